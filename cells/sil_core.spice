@@ -1,0 +1,67 @@
+* sil_core: cascode pair, loads and emitter followers of the ring
+.subckt sil_core vcc vss vcas tail inp inn ep en
+
+* differential pair, four unit devices a side
+XQ1A cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ1B cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ1C cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ1D cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2A cn inn tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2B cn inn tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2C cn inn tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2D cn inn tail vss npn13G2 Nx=1 le=0.9u we=0.07u
+
+* cascode
+XQ3 lp vcas cp vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ4 ln vcas cn vss npn13G2 Nx=1 le=0.9u we=0.07u
+
+* loads, two unit segments a side
+XRL1A vcc lp1 vss rppd w=1u l=1u
+XRL1B lp1 lp vss rppd w=1u l=1u
+XRL2A vcc ln1 vss rppd w=1u l=1u
+XRL2B ln1 ln vss rppd w=1u l=1u
+XCL1A lp vcc cap_cmim w=4u l=4u
+XCL1B lp vcc cap_cmim w=4u l=4u
+XCL2A ln vcc cap_cmim w=4u l=4u
+XCL2B ln vcc cap_cmim w=4u l=4u
+
+* follower base low-pass, three unit segments a side
+XRF1A lp gp1 vss rppd w=1u l=1u
+XRF1B gp1 gp2 vss rppd w=1u l=1u
+XRF1C gp2 gp vss rppd w=1u l=1u
+XRF2A ln gn1 vss rppd w=1u l=1u
+XRF2B gn1 gn2 vss rppd w=1u l=1u
+XRF2C gn2 gn vss rppd w=1u l=1u
+XCF1 gp vss cap_cmim w=4u l=4u
+XCF2 gn vss cap_cmim w=4u l=4u
+
+* emitter followers with collector resistors
+XQ5 fcp gp ep vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ6 fcn gn en vss npn13G2 Nx=1 le=0.9u we=0.07u
+XRC1 vcc fcp vss rppd w=1u l=1u
+XRC2 vcc fcn vss rppd w=1u l=1u
+
+* follower emitter capacitance, six units a side
+XCB1A ep vss cap_cmim w=4u l=4u
+XCB1B ep vss cap_cmim w=4u l=4u
+XCB1C ep vss cap_cmim w=4u l=4u
+XCB1D ep vss cap_cmim w=4u l=4u
+XCB1E ep vss cap_cmim w=4u l=4u
+XCB1F ep vss cap_cmim w=4u l=4u
+XCB2A en vss cap_cmim w=4u l=4u
+XCB2B en vss cap_cmim w=4u l=4u
+XCB2C en vss cap_cmim w=4u l=4u
+XCB2D en vss cap_cmim w=4u l=4u
+XCB2E en vss cap_cmim w=4u l=4u
+XCB2F en vss cap_cmim w=4u l=4u
+
+* cascode bias bypass, eight units
+XCV1 vcas vss cap_cmim w=4u l=4u
+XCV2 vcas vss cap_cmim w=4u l=4u
+XCV3 vcas vss cap_cmim w=4u l=4u
+XCV4 vcas vss cap_cmim w=4u l=4u
+XCV5 vcas vss cap_cmim w=4u l=4u
+XCV6 vcas vss cap_cmim w=4u l=4u
+XCV7 vcas vss cap_cmim w=4u l=4u
+XCV8 vcas vss cap_cmim w=4u l=4u
+.ends sil_core

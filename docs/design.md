@@ -1,0 +1,69 @@
+# Design notes
+
+## The core
+
+The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) drives rppd loads, and emitter followers (Q5, Q6) feed the signal back to the pair's bases. The loop inverts at DC and oscillates where the poles add another 180 degrees. The cell `sil_core` holds the pair, the cascode, the loads, the followers with their collector resistors and the cascode bias bypass. The tail current, the follower tails and the bridge come later, so their nodes are ports, and the feedback connection is brought out as two pairs of ports (`ep`, `en` at the follower emitters and `inp`, `inn` at the pair's bases) so that a bench can close or open the loop.
+
+| Port | Description |
+|---|---|
+| vcc | 3.3 V supply |
+| vss | ground and substrate |
+| vcas | cascode base bias, bypassed to vss inside the cell |
+| tail | common emitter of the pair, fed by the tail mirror |
+| inp, inn | bases of the pair |
+| ep, en | follower emitters, fed by the follower tails and driving the bridge |
+
+Every resistor is built from one unit rppd segment (w = 1 um, l = 1 um, 327 ohm at tt and 27 C) and every capacitor from one unit MIM (4 um by 4 um, 24.6 fF), so that the layout tiles from drawn unit cells. Each transistor is a unit npn13G2 with one emitter.
+
+## First cut
+
+The sizes come from hand equations. We wrote them for a free-running core of 7 to 10 GHz, which gives a doubled output of 14 to 20 GHz, inside the 12 mA budget.
+
+**Currents.** We aim at 10 mA for the whole block to keep margin on the 12 mA limit. The core takes 4 mA: a 2 mA tail for the pair and 1 mA for each follower. That leaves about 6 mA for the bridge, the ladder, the mirror references and the converter.
+
+**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at 0.5 mA per emitter, four unit devices a side, because the emitter and base resistances of one device at 1 mA cost about 5 dB of loop gain. The lower current density also slows the devices, which we want here.
+
+**Load.** Three equal poles need a loop gain of more than 8 (18 dB). The low-frequency gain of the pair is
+
+    A0 = (Itail / 2) * RL / VT
+
+With two unit segments, RL = 654 ohm and A0 = 1 mA * 654 ohm / 25.9 mV = 25.3, or 28 dB, before the losses in the devices. Fully switched, the load node swings by Itail * RL = 1.31 V.
+
+**Poles.** An unslowed core has its 180 degree point between 100 and 200 GHz, so MIM capacitance sets the poles:
+
+| Node | Elements | Pole |
+|---|---|---|
+| load (lp, ln) | RL = 654 ohm, CL = 2 units = 49.2 fF to vcc | 1 / (2 pi RL CL) = 4.95 GHz |
+| follower base (gp, gn) | RF = 3 units = 981 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 6.60 GHz |
+| follower emitter (ep, en) | CB = 6 units = 148 fF to vss, driven by the follower | gm / (2 pi CB) = 41.6 GHz at 1 mA |
+
+These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.7 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model must include it. The follower current sets both gm and this inductance, so the follower tails are the natural tuning handle.
+
+**Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. One unit segment (327 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
+
+**Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas = 2.7 V splits the room between the pair and the cascode about evenly (0.87 V and 0.82 V). Eight unit MIMs (197 fF) bypass vcas to vss.
+
+## Simulated core
+
+One ngspice run of `benches/openloop.sp` on the schematic at tt and 27 C, with ideal tail sources (2 mA and 1 mA) and vcas = 2.7 V, gave the figures below. The loop is broken at the pair's bases and closed at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency.
+
+    cd benches && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
+
+| Figure | Value |
+|---|---|
+| Open-loop gain at 100 MHz | 25.1 dB |
+| 180 degree frequency | 10.74 GHz |
+| Loop gain at that frequency | 6.1 dB |
+| Q from the phase slope | 0.72 |
+| Free-running frequency of the closed ring | 10.02 GHz |
+| Swing at the follower emitters | 385 mVppd |
+| Load node, follower emitter, tail (DC) | 2.65 V, 1.77 V, 0.95 V |
+| VCE of pair, cascode, follower (DC) | 0.87 V, 0.82 V, 1.20 V |
+
+The bridge will load the follower emitters and pull the core down, as it did in the reference design (from 13 GHz to about 10 GHz, section 2 of the paper), so the core alone sits at the top of its range. The sizer re-sizes it once the bridge exists.
+
+## Rules for parts still to come
+
+**Tuning sense.** The output frequency rises with vctrl over the whole control range, at every corner. A curve that turns over can meet fout_low, fout_high and tuning_gap and still lock a PLL to the rail, because the loop's feedback turns positive past the peak. The tuning bench therefore prints the smallest signed step between neighbouring control points (`min_step_ghz`), and a project row holds it above zero at every corner.
+
+**Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing.
