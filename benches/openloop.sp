@@ -48,13 +48,14 @@ echo "vce_follower = $&vce_follower"
 
 ac dec 200 100meg 200g
 let loop = (v(ep)-v(en))/(v(inp)-v(inn))
-let phase = 180/pi*cph(loop)
-let shift = phase - phase[0]
-let slope = deriv(phase)
+
+* the loop inverts at DC, so the lag is read from minus the loop
+let lag = 180/pi*cph(-loop)
+let slope = deriv(lag)
 meas ac gain_db find vdb(loop) at=100meg
-meas ac f180 when shift=-180 cross=1
-meas ac gain180_db find vdb(loop) when shift=-180 cross=1
-meas ac slope180 find slope when shift=-180 cross=1
+meas ac f180 when lag=-180 cross=1
+meas ac gain180_db find vdb(loop) when lag=-180 cross=1
+meas ac slope180 find slope when lag=-180 cross=1
 let f180_ghz = f180/1e9
 let q = abs(slope180)*pi/180*f180/2
 echo "f180_ghz = $&f180_ghz"

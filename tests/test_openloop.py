@@ -1,0 +1,60 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "openloop.sp"
+STAND_IN = ROOT / "tests" / "cases" / "three_pole_core.spice"
+
+
+def probe(tmp_path, gain=16, poles=(5e9, 5e9, 5e9)):
+    """The open-loop deck run on the three-pole stand-in: {figure: value}."""
+    deck = BENCH.read_text().replace(".include ../cells/sil_core.spice", f".include {STAND_IN}")
+    deck = deck.replace(".param vcc=3.3", f".param gain={gain} pole1={poles[0]} pole2={poles[1]} pole3={poles[2]}\n.param vcc=3.3")
+    assert deck.count(str(STAND_IN)) == 1
+    (tmp_path / "openloop.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice"))
+    result = subprocess.run(["ngspice", "-b", "openloop.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M)}
+
+
+def three_pole(gain, poles):
+    """Hand figures: 180 degree frequency, loop gain there in dB, and Q = (w0/2)|dphi/dw|."""
+    phase = lambda f: sum(math.atan(f / pole) for pole in poles)
+    low, high = 1e6, 1e13
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if phase(middle) < math.pi else (low, middle)
+    f180 = math.sqrt(low * high)
+    loop = gain / math.prod(math.sqrt(1 + (f180 / pole) ** 2) for pole in poles)
+    slope = sum((1 / pole) / (1 + (f180 / pole) ** 2) for pole in poles)
+    return f180, 20 * math.log10(loop), f180 / 2 * slope
+
+
+def test_openloop_equal_poles(tmp_path):
+    figures = probe(tmp_path)
+    assert figures["q"] == pytest.approx(3 * math.sqrt(3) / 8, rel=0.02)
+    assert figures["f180_ghz"] == pytest.approx(math.sqrt(3) * 5, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(16), abs=0.1)
+    assert figures["gain180_db"] == pytest.approx(20 * math.log10(2), abs=0.1)
+    # A limiter only lowers the gain, so the ring runs near the 180 degree frequency.
+    assert figures["fcore_ghz"] == pytest.approx(math.sqrt(3) * 5, rel=0.03)
+
+
+@pytest.mark.parametrize("poles", [(3e9, 5e9, 12e9), (12e9, 5e9, 3e9)])
+def test_openloop_unequal_poles(tmp_path, poles):
+    figures = probe(tmp_path, poles=poles)
+    f180, loop_db, q = three_pole(16, poles)
+    assert figures["f180_ghz"] == pytest.approx(f180 / 1e9, rel=0.01)
+    assert figures["gain180_db"] == pytest.approx(loop_db, abs=0.1)
+    assert figures["q"] == pytest.approx(q, rel=0.02)
+
+
+def test_openloop_no_crossing_prints_no_frequency(tmp_path):
+    # Two slow poles and a third far out of the sweep never reach 180 degrees.
+    figures = probe(tmp_path, poles=(5e9, 5e9, 1e15))
+    assert "f180_ghz" not in figures and "q" not in figures
