@@ -37,7 +37,7 @@ With two unit segments, RL = 654 ohm and A0 = 1 mA * 654 ohm / 25.9 mV = 25.3, o
 | follower base (gp, gn) | RF = 3 units = 981 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 6.60 GHz |
 | follower emitter (ep, en) | CB = 6 units = 148 fF to vss, driven by the follower | gm / (2 pi CB) = 41.6 GHz at 1 mA |
 
-These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.7 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model must include it. The follower current sets both gm and this inductance, so the follower tails are the natural tuning handle.
+These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.4 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model must include it. The follower current sets both gm and this inductance, so the follower tails are the natural tuning handle.
 
 **Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. One unit segment (327 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
 
@@ -45,20 +45,22 @@ These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simula
 
 ## Simulated core
 
-One ngspice run of `benches/openloop.sp` on the schematic at tt and 27 C, with ideal tail sources (2 mA and 1 mA) and vcas = 2.7 V, gave the figures below. The loop is broken at the pair's bases and closed at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency.
+One ngspice run of `benches/openloop.sp` at commit 5b063d8, on the schematic at tt and 27 C, with ideal tail sources (2 mA and 1 mA) and vcas = 2.7 V, gave the figures below. The loop is broken at the pair's bases and closed at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency.
 
     cd benches && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
 | Figure | Value |
 |---|---|
 | Open-loop gain at 100 MHz | 25.1 dB |
-| 180 degree frequency | 10.74 GHz |
-| Loop gain at that frequency | 6.1 dB |
-| Q from the phase slope | 0.72 |
+| 180 degree frequency | 10.36 GHz |
+| Loop gain at that frequency | 6.7 dB |
+| Q from the phase slope | 0.73 |
 | Free-running frequency of the closed ring | 10.02 GHz |
 | Swing at the follower emitters | 385 mVppd |
 | Load node, follower emitter, tail (DC) | 2.65 V, 1.77 V, 0.95 V |
 | VCE of pair, cascode, follower (DC) | 0.87 V, 0.82 V, 1.20 V |
+
+The deck's readings of the 180 degree frequency, the loop gain there, Q and the ring frequency were compared with hand figures on a stand-in core of three buffered RC poles with equal and unequal poles (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2% and the ring frequency within 3% of the hand figures.
 
 The bridge will load the follower emitters and pull the core down, as it did in the reference design (from 13 GHz to about 10 GHz, section 2 of the paper), so the core alone sits at the top of its range. The sizer re-sizes it once the bridge exists.
 
