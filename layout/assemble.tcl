@@ -37,11 +37,19 @@ if {[cellname list self] ne $cell} {
     fail "could not load $cell"
 }
 set known [lmap path $units {file rootname [file tail $path]}]
-foreach child [cellname list children $cell] {
-    if {$child ni $known} {
-        fail "$cell places $child, which no device GDS in $env(DEVICES) holds"
+proc check_children {parent} {
+    global env known
+    foreach child [cellname list children $parent] {
+        if {$child in $known} {
+            continue
+        }
+        if {![file isfile [file join $env(MAG) $child.mag]]} {
+            fail "$parent places $child, which neither a device GDS in $env(DEVICES) nor a .mag in $env(MAG) holds"
+        }
+        check_children $child
     }
 }
+check_children $cell
 
 # layout
 file mkdir [file dirname $env(GDS)]
