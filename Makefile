@@ -29,7 +29,7 @@ build/views/%.gds: layout/leaf/%.mag $(LEAVES) build/devices/stamp layout/assemb
 	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 signoff:
-	signoff run signoff/sil_vco.toml
+	signoff run signoff/sil_vco.toml $(SIGNOFF_FLAGS)
 
 test:
 	python3 tests/run.py
