@@ -60,6 +60,17 @@ One ngspice run of `benches/openloop.sp` at commit 5b063d8, on the schematic at 
 | Load node, follower emitter, tail (DC) | 2.65 V, 1.77 V, 0.95 V |
 | VCE of pair, cascode, follower (DC) | 0.87 V, 0.82 V, 1.20 V |
 
+The same deck was also run on the netlist that `signoff run` extracts from the layout with parasitics "rc" (`build/signoff/sil_vco/netlists/sil_core.spice`, from `make views signoff` at commit 95efe32), with the deck's `.include` line pointed at that file. The wiring adds 105 fF over the cell.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Open-loop gain at 100 MHz | 25.1 dB | 25.2 dB |
+| 180 degree frequency | 10.36 GHz | 9.92 GHz |
+| Loop gain at that frequency | 6.7 dB | 5.0 dB |
+| Q from the phase slope | 0.73 | 0.65 |
+| Free-running frequency | 10.02 GHz | 9.67 GHz |
+| Swing at the follower emitters | 385 mVppd | 306 mVppd |
+
 The deck's readings of the 180 degree frequency, the loop gain there, Q and the ring frequency were compared with hand figures on a stand-in core of three buffered RC poles with equal and unequal poles (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2% and the ring frequency within 3% of the hand figures.
 
 The bridge will load the follower emitters and pull the core down, as it did in the reference design (from 13 GHz to about 10 GHz, section 2 of the paper), so the core alone sits at the top of its range. The sizer re-sizes it once the bridge exists.
@@ -69,3 +80,13 @@ The bridge will load the follower emitters and pull the core down, as it did in 
 **Tuning sense.** The output frequency rises with vctrl over the whole control range, at every corner. A curve that turns over can meet fout_low, fout_high and tuning_gap and still lock a PLL to the rail, because the loop's feedback turns positive past the peak. The tuning bench therefore prints the smallest signed step between neighbouring control points (`min_step_ghz`), and a project row holds it above zero at every corner.
 
 **Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing.
+
+## Layout
+
+The layout of `sil_core` is 92.7 um by 23.0 um (2136 um2), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in a row above (the follower emitter and load capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. A ptap1 under each transistor ties the substrate to vss.
+
+Each unit device is written from the kit's PCell by `layout/devices.py` into `build/devices/`, read into Magic read-only by `layout/assemble.tcl`, and the GDS goes through `layout/add_extblock.py`, which adds EXTBlock over any rppd body that lacks it. The pair is mirrored but not interleaved, so a gradient across the row shows up as pair offset. That is left for the mismatch runs to judge.
+
+## CI time
+
+One run of `.ci/run` on a clean clone at commit 95efe32, on this machine's 8 cores, took 33 s in all, of which `signoff run` took 8 s (drc 7 s, lvs and pex 1 s each). The tests take most of the rest, about 23 s, mostly in KLayout's start-up.
