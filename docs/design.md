@@ -21,7 +21,7 @@ The sizes come from hand equations. We wrote them for a free-running core of 7 t
 
 **Currents.** We aim at 10 mA for the whole block to keep margin on the 12 mA limit. The core takes 4 mA: a 2 mA tail for the pair and 1 mA for each follower. That leaves about 6 mA for the bridge, the ladder, the mirror references and the converter.
 
-**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at 0.5 mA per emitter, four unit devices a side, because the emitter and base resistances of one device at 1 mA cost about 5 dB of loop gain. The lower current density also slows the devices, which we want here.
+**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at 0.5 mA per emitter, four unit devices a side, to keep the drop across the emitter and base resistances small against VT, which would otherwise eat into the loop gain. The lower current density also slows the devices, which we want here.
 
 **Load.** Three equal poles need a loop gain of more than 8 (18 dB). The low-frequency gain of the pair is
 
