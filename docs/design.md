@@ -13,7 +13,7 @@ The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) driv
 | inp, inn | bases of the pair |
 | ep, en | follower emitters, fed by the follower tails and driving the bridge |
 
-Every resistor is built from one unit rppd segment (w = 1 um, l = 1 um, 327 ohm at tt and 27 C) and every capacitor from one unit MIM (4 um by 4 um, 24.6 fF), so that the layout tiles from drawn unit cells. Each transistor is a unit npn13G2 with one emitter.
+Every resistor is built from one unit rppd segment (w = 1 um, l = 1 um) and every capacitor from one unit MIM (4 um by 4 um), so that the layout tiles from drawn unit cells. From the kit's typical model parameters, a segment is 260 ohm per square over one square plus 35 ohm at each head, about 328 ohm, and a MIM unit is 1.5 fF/um2 over 16 um2 plus 0.04 fF/um along its 16 um edge, 24.6 fF. Each transistor is a unit npn13G2 with one emitter.
 
 ## First cut
 
@@ -27,19 +27,19 @@ The sizes come from hand equations. We wrote them for a free-running core of 7 t
 
     A0 = (Itail / 2) * RL / VT
 
-With two unit segments, RL = 654 ohm and A0 = 1 mA * 654 ohm / 25.9 mV = 25.3, or 28 dB, before the losses in the devices. Fully switched, the load node swings by Itail * RL = 1.31 V.
+With two unit segments, RL = 657 ohm and A0 = 1 mA * 657 ohm / 25.9 mV = 25.4, or 28 dB, before the losses in the devices. Fully switched, the load node swings by Itail * RL = 1.31 V.
 
 **Poles.** An unslowed core has its 180 degree point between 100 and 200 GHz, so MIM capacitance sets the poles:
 
 | Node | Elements | Pole |
 |---|---|---|
-| load (lp, ln) | RL = 654 ohm, CL = 2 units = 49.2 fF to vcc | 1 / (2 pi RL CL) = 4.95 GHz |
-| follower base (gp, gn) | RF = 3 units = 981 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 6.60 GHz |
+| load (lp, ln) | RL = 657 ohm, CL = 2 units = 49.3 fF to vcc | 1 / (2 pi RL CL) = 4.92 GHz |
+| follower base (gp, gn) | RF = 3 units = 985 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 6.56 GHz |
 | follower emitter (ep, en) | CB = 6 units = 148 fF to vss, driven by the follower | gm / (2 pi CB) = 41.6 GHz at 1 mA |
 
 These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.4 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model must include it. The follower current sets both gm and this inductance, so the follower tails are the natural tuning handle.
 
-**Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. One unit segment (327 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
+**Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. One unit segment (328 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
 
 **Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas = 2.7 V splits the room between the pair and the cascode about evenly (0.87 V and 0.82 V). Eight unit MIMs (197 fF) bypass vcas to vss.
 
