@@ -1,334 +1,329 @@
 magic
 tech ihp-sg13g2
-timestamp 1797976355
+magscale 1 2
+timestamp 1797978197
 << checkpaint >>
-rect -5610 1371 970 2204
-rect -5628 -1326 993 1371
-rect -5610 -1680 970 -1326
-rect -5610 -2100 -770 -1680
+rect -11220 2742 1940 4408
+rect -11256 -2652 1986 2742
+rect -11220 -3360 1940 -2652
+rect -11220 -4200 -1540 -3360
 << metal1 >>
-rect -3745 622 -3581 654
-rect -3745 522 -3713 622
-rect -3613 522 -3581 622
-rect -3745 460 -3581 522
-rect -3745 390 -2985 460
-rect -3500 348 -3420 390
-rect -3708 318 -3412 348
-rect -4220 101 -3860 160
-rect -3708 96 -3612 192
-rect -3508 96 -3412 192
-rect -3045 110 -2985 390
-rect -2720 390 -305 460
-rect -2720 350 -2640 390
-rect -2375 110 -2315 390
-rect -1705 110 -1645 390
-rect -1035 110 -975 390
-rect -365 110 -305 390
-rect -3812 -5 -3708 0
-rect -3812 -30 -3800 -5
-rect -3908 -60 -3800 -30
-rect -3812 -85 -3800 -60
-rect -3720 -30 -3708 -5
-rect -3720 -60 -3612 -30
-rect -3720 -85 -3708 -60
-rect -3812 -90 -3708 -85
-rect -4330 -252 -4270 -110
-rect -3508 -126 -3412 -30
-rect -4330 -282 -3412 -252
-rect -4330 -386 -4270 -282
-rect -4432 -418 -4268 -386
-rect -4432 -518 -4400 -418
-rect -4300 -518 -4268 -418
-rect -4432 -550 -4268 -518
-rect -4136 -580 -4086 -345
-rect -3045 -500 -2985 -110
-rect -2851 -580 -2801 -345
-rect -2375 -420 -2315 -110
-rect -2181 -580 -2131 -345
-rect -1705 -420 -1645 -110
-rect -1511 -580 -1461 -345
-rect -1035 -420 -975 -110
-rect -841 -580 -791 -345
-rect -365 -420 -305 -110
-rect -171 -580 -121 -345
-rect -4160 -630 -150 -580
+rect -7490 1244 -7162 1308
+rect -7490 1044 -7426 1244
+rect -7226 1044 -7162 1244
+rect -7490 996 -7162 1044
+rect -7490 636 -5845 996
+rect -8785 202 -7624 562
+rect -7500 192 -7140 384
+rect -7016 192 -6824 384
+rect -6215 202 -5845 636
+rect -5700 502 -485 562
+rect -5380 222 -485 502
+rect -5700 202 -485 222
+rect -7900 -140 -7140 -60
+rect -8660 -504 -8540 -220
+rect -7580 -420 -7460 -140
+rect -7016 -252 -6824 -60
+rect -8660 -564 -6824 -504
+rect -8660 -772 -8540 -564
+rect -8864 -836 -8536 -772
+rect -8864 -1036 -8800 -836
+rect -8600 -1036 -8536 -836
+rect -8864 -1100 -8536 -1036
+rect -8272 -1160 -8172 -690
+rect -6090 -1000 -5970 -220
+rect -5702 -1160 -5602 -690
+rect -4750 -840 -4630 -220
+rect -4362 -1160 -4262 -690
+rect -3410 -840 -3290 -220
+rect -3022 -1160 -2922 -690
+rect -2070 -840 -1950 -220
+rect -1682 -1160 -1582 -690
+rect -730 -840 -610 -220
+rect -342 -1160 -242 -690
+rect -8320 -1260 -300 -1160
 << via1 >>
-rect -3713 522 -3613 622
-rect -2720 270 -2640 350
-rect -3800 -85 -3720 -5
-rect -4400 -518 -4300 -418
-rect -3045 -550 -2985 -500
-rect -2375 -470 -2315 -420
-rect -1705 -470 -1645 -420
-rect -1035 -470 -975 -420
-rect -365 -470 -305 -420
-rect -150 -630 -30 -580
+rect -7426 1044 -7226 1244
+rect -5700 222 -5380 502
+rect -7900 -420 -7580 -140
+rect -7460 -420 -7140 -140
+rect -8800 -1036 -8600 -836
+rect -6090 -1100 -5970 -1000
+rect -4750 -940 -4630 -840
+rect -3410 -940 -3290 -840
+rect -2070 -940 -1950 -840
+rect -730 -940 -610 -840
+rect -300 -1260 -60 -1160
 << metal2 >>
-rect -4230 622 -4066 654
-rect -4230 522 -4198 622
-rect -4098 522 -4066 622
-rect -4230 460 -4066 522
-rect -3745 622 -3581 654
-rect -3745 522 -3713 622
-rect -3613 522 -3581 622
-rect -3745 490 -3581 522
-rect -4230 380 -60 460
-rect -4330 0 -4270 380
-rect -3800 -5 -3720 380
-rect -2720 75 -2640 270
-rect -3015 -75 -2640 75
-rect -2345 -75 -60 75
-rect -4432 -418 -4268 -386
-rect -4432 -518 -4400 -418
-rect -4300 -518 -4268 -418
-rect -4432 -550 -4268 -518
-rect -3272 -418 -3108 -386
-rect -3272 -518 -3240 -418
-rect -3140 -500 -3108 -418
-rect -2315 -470 -1705 -420
-rect -1645 -470 -1035 -420
-rect -975 -470 -365 -420
-rect -3140 -518 -3045 -500
-rect -3272 -550 -3045 -518
-rect -2985 -550 -60 -500
+rect -7900 1244 -7572 1308
+rect -7900 1044 -7836 1244
+rect -7636 1044 -7572 1244
+rect -7900 920 -7572 1044
+rect -7490 1244 -7162 1308
+rect -7490 1044 -7426 1244
+rect -7226 1044 -7162 1244
+rect -7490 980 -7162 1044
+rect -8785 900 -8415 920
+rect -8785 0 -8415 620
+rect -7900 560 -120 920
+rect -7900 -140 -7140 560
+rect -5700 150 -5380 222
+rect -7580 -420 -7460 -140
+rect -6030 -150 -5380 150
+rect -4690 -150 -120 150
+rect -8864 -836 -8536 -772
+rect -8864 -1036 -8800 -836
+rect -8600 -1036 -8536 -836
+rect -8864 -1100 -8536 -1036
+rect -6544 -836 -6216 -772
+rect -6544 -1036 -6480 -836
+rect -6280 -1000 -6216 -836
+rect -4630 -940 -3410 -840
+rect -3290 -940 -2070 -840
+rect -1950 -940 -730 -840
+rect -6280 -1036 -6090 -1000
+rect -6544 -1100 -6090 -1036
+rect -5970 -1100 -120 -1000
 << via2 >>
-rect -4198 522 -4098 622
-rect -3713 522 -3613 622
-rect -4330 380 -4270 460
-rect -4400 -518 -4300 -418
-rect -3240 -518 -3140 -418
-rect -150 -630 -30 -580
+rect -7836 1044 -7636 1244
+rect -7426 1044 -7226 1244
+rect -8785 620 -8415 900
+rect -8800 -1036 -8600 -836
+rect -6480 -1036 -6280 -836
+rect -300 -1260 -60 -1160
 << metal3 >>
-rect -4230 622 -4066 654
-rect -4230 522 -4198 622
-rect -4098 522 -4066 622
-rect -4230 490 -4066 522
-rect -3745 622 -3581 654
-rect -3745 522 -3713 622
-rect -3613 522 -3581 622
-rect -3745 490 -3581 522
-rect -3272 622 -3108 654
-rect -3272 522 -3240 622
-rect -3140 522 -3108 622
-rect -3272 460 -3108 522
-rect -4270 380 -3108 460
-rect -4432 -418 -4268 -386
-rect -4432 -518 -4400 -418
-rect -4300 -518 -4268 -418
-rect -4432 -550 -4268 -518
-rect -3272 -418 -3108 -386
-rect -3272 -518 -3240 -418
-rect -3140 -518 -3108 -418
-rect -3272 -550 -3108 -518
+rect -7900 1244 -7572 1308
+rect -7900 1044 -7836 1244
+rect -7636 1044 -7572 1244
+rect -7900 980 -7572 1044
+rect -7490 1244 -7162 1308
+rect -7490 1044 -7426 1244
+rect -7226 1044 -7162 1244
+rect -7490 980 -7162 1044
+rect -6544 1244 -6216 1308
+rect -6544 1044 -6480 1244
+rect -6280 1044 -6216 1244
+rect -6544 920 -6216 1044
+rect -8785 900 -6216 920
+rect -8415 620 -6216 900
+rect -8785 600 -6216 620
+rect -8864 -836 -8536 -772
+rect -8864 -1036 -8800 -836
+rect -8600 -1036 -8536 -836
+rect -8864 -1100 -8536 -1036
+rect -6544 -836 -6216 -772
+rect -6544 -1036 -6480 -836
+rect -6280 -1036 -6216 -836
+rect -6544 -1100 -6216 -1036
 << via3 >>
-rect -4198 522 -4098 622
-rect -3713 522 -3613 622
-rect -3240 522 -3140 622
-rect -4400 -518 -4300 -418
-rect -3240 -518 -3140 -418
-rect -150 -630 -30 -580
+rect -7836 1044 -7636 1244
+rect -7426 1044 -7226 1244
+rect -6480 1044 -6280 1244
+rect -8800 -1036 -8600 -836
+rect -6480 -1036 -6280 -836
+rect -300 -1260 -60 -1160
 << metal4 >>
-rect -4230 622 -4066 654
-rect -4230 522 -4198 622
-rect -4098 522 -4066 622
-rect -4230 490 -4066 522
-rect -3745 622 -3581 654
-rect -3745 522 -3713 622
-rect -3613 522 -3581 622
-rect -3745 490 -3581 522
-rect -3272 622 -3108 654
-rect -3272 522 -3240 622
-rect -3140 522 -3108 622
-rect -3272 490 -3108 522
-rect -4432 -418 -4268 -386
-rect -4432 -518 -4400 -418
-rect -4300 -518 -4268 -418
-rect -4432 -550 -4268 -518
-rect -3272 -418 -3108 -386
-rect -3272 -518 -3240 -418
-rect -3140 -518 -3108 -418
-rect -3272 -550 -3108 -518
+rect -7900 1244 -7572 1308
+rect -7900 1044 -7836 1244
+rect -7636 1044 -7572 1244
+rect -7900 980 -7572 1044
+rect -7490 1244 -7162 1308
+rect -7490 1044 -7426 1244
+rect -7226 1044 -7162 1244
+rect -7490 980 -7162 1044
+rect -6544 1244 -6216 1308
+rect -6544 1044 -6480 1244
+rect -6280 1044 -6216 1244
+rect -6544 980 -6216 1044
+rect -8864 -836 -8536 -772
+rect -8864 -1036 -8800 -836
+rect -8600 -1036 -8536 -836
+rect -8864 -1100 -8536 -1036
+rect -6544 -836 -6216 -772
+rect -6544 -1036 -6480 -836
+rect -6280 -1036 -6216 -836
+rect -6544 -1100 -6216 -1036
 << via4 >>
-rect -4198 522 -4098 622
-rect -3713 522 -3613 622
-rect -3240 522 -3140 622
-rect -4400 -518 -4300 -418
-rect -3240 -518 -3140 -418
-rect -150 -630 -30 -580
+rect -7836 1044 -7636 1244
+rect -7426 1044 -7226 1244
+rect -6480 1044 -6280 1244
+rect -8800 -1036 -8600 -836
+rect -6480 -1036 -6280 -836
+rect -300 -1260 -60 -1160
 << metal5 >>
-rect -4610 684 -3510 1204
-rect -3450 684 -30 1204
-rect -4230 622 -4066 684
-rect -4230 522 -4198 622
-rect -4098 522 -4066 622
-rect -4230 490 -4066 522
-rect -3745 622 -3581 654
-rect -3745 522 -3713 622
-rect -3613 522 -3581 622
-rect -3745 490 -3581 522
-rect -3272 622 -3108 654
-rect -3272 522 -3240 622
-rect -3140 522 -3108 622
-rect -3272 490 -3108 522
-rect -4432 -418 -4268 -386
-rect -4432 -518 -4400 -418
-rect -4300 -518 -4268 -418
-rect -4432 -550 -4268 -518
-rect -3272 -418 -3108 -386
-rect -3272 -518 -3240 -418
-rect -3140 -518 -3108 -418
-rect -3272 -550 -3108 -518
-rect -150 -580 -30 684
-rect -4610 -630 -150 -580
-rect -4610 -680 -30 -630
-rect -4610 -1100 -1770 -680
+rect -9220 1368 -7020 2408
+rect -6900 1368 -60 2408
+rect -7900 1244 -7572 1368
+rect -7900 1044 -7836 1244
+rect -7636 1044 -7572 1244
+rect -7900 980 -7572 1044
+rect -7490 1244 -7162 1308
+rect -7490 1044 -7426 1244
+rect -7226 1044 -7162 1244
+rect -7490 980 -7162 1044
+rect -6544 1244 -6216 1308
+rect -6544 1044 -6480 1244
+rect -6280 1044 -6216 1244
+rect -6544 980 -6216 1044
+rect -8864 -836 -8536 -772
+rect -8864 -1036 -8800 -836
+rect -8600 -1036 -8536 -836
+rect -8864 -1100 -8536 -1036
+rect -6544 -836 -6216 -772
+rect -6544 -1036 -6480 -836
+rect -6280 -1036 -6216 -836
+rect -6544 -1100 -6216 -1036
+rect -300 -1160 -60 1368
+rect -9220 -1260 -300 -1160
+rect -9220 -1360 -60 -1260
+rect -9220 -2200 -3540 -1360
 << via5 >>
-rect -3713 522 -3613 622
-rect -3240 522 -3140 622
-rect -4400 -518 -4300 -418
-rect -3240 -518 -3140 -418
+rect -7426 1044 -7226 1244
+rect -6480 1044 -6280 1244
+rect -8800 -1036 -8600 -836
+rect -6480 -1036 -6280 -836
 << metal6 >>
-rect -4539 755 -3581 1133
-rect -3379 755 -101 1133
-rect -3745 622 -3581 755
-rect -3745 522 -3713 622
-rect -3613 522 -3581 622
-rect -3745 490 -3581 522
-rect -3272 622 -3108 755
-rect -3272 522 -3240 622
-rect -3140 522 -3108 622
-rect -3272 490 -3108 522
-rect -4432 -418 -4268 -386
-rect -4432 -518 -4400 -418
-rect -4300 -518 -4268 -418
-rect -4432 -660 -4268 -518
-rect -3272 -418 -3108 -386
-rect -3272 -518 -3240 -418
-rect -3140 -518 -3108 -418
-rect -3272 -651 -3108 -518
-rect -3959 -1029 -1841 -651
+rect -9078 1510 -7162 2266
+rect -6758 1510 -202 2266
+rect -7490 1244 -7162 1510
+rect -7490 1044 -7426 1244
+rect -7226 1044 -7162 1244
+rect -7490 980 -7162 1044
+rect -6544 1244 -6216 1510
+rect -6544 1044 -6480 1244
+rect -6280 1044 -6216 1244
+rect -6544 980 -6216 1044
+rect -8864 -836 -8536 -772
+rect -8864 -1036 -8800 -836
+rect -8600 -1036 -8536 -836
+rect -8864 -1320 -8536 -1036
+rect -6544 -836 -6216 -772
+rect -6544 -1036 -6480 -836
+rect -6280 -1036 -6216 -836
+rect -6544 -1302 -6216 -1036
+rect -7918 -2058 -3682 -1302
 use cmim_unit  base_cap
-timestamp 1626576916
-transform 1 0 -4550 0 1 -1040
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -9100 0 1 -2080
+box -120 -120 920 920
 use cmim_unit  bias_cap_0
-timestamp 1626576916
-transform 1 0 -2230 0 1 -1040
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -4460 0 1 -2080
+box -120 -120 920 920
 use cmim_unit  bias_cap_1
-timestamp 1626576916
-transform 1 0 -2810 0 1 -1040
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -5620 0 1 -2080
+box -120 -120 920 920
 use cmim_unit  bias_cap_2
-timestamp 1626576916
-transform 1 0 -3390 0 1 -1040
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -6780 0 1 -2080
+box -120 -120 920 920
 use cmim_unit  bias_cap_3
-timestamp 1626576916
-transform 1 0 -3970 0 1 -1040
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -7940 0 1 -2080
+box -120 -120 920 920
 use npn13g2_1  cascode
-timestamp 1626576916
-transform 1 0 -3015 0 1 0
-box -328 -326 328 371
+timestamp 1626578697
+transform 1 0 -6030 0 1 0
+box -656 -652 656 742
 use rppd_unit  collector_load
-timestamp 1626576916
-transform 1 0 -3910 0 1 -17
-box 0 -43 100 143
+timestamp 1626578697
+transform 1 0 -7820 0 1 -34
+box 0 -86 200 286
 use cmim_unit  emitter_cap_0
-timestamp 1626576916
-transform 1 0 -490 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -980 0 1 1488
+box -120 -120 920 920
 use cmim_unit  emitter_cap_1
-timestamp 1626576916
-transform 1 0 -1070 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -2140 0 1 1488
+box -120 -120 920 920
 use cmim_unit  emitter_cap_2
-timestamp 1626576916
-transform 1 0 -1650 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -3300 0 1 1488
+box -120 -120 920 920
 use cmim_unit  emitter_cap_3
-timestamp 1626576916
-transform 1 0 -2230 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -4460 0 1 1488
+box -120 -120 920 920
 use cmim_unit  emitter_cap_4
-timestamp 1626576916
-transform 1 0 -2810 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -5620 0 1 1488
+box -120 -120 920 920
 use cmim_unit  emitter_cap_5
-timestamp 1626576916
-transform 1 0 -3390 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -6780 0 1 1488
+box -120 -120 920 920
 use rppd_unit  feedback_a
-timestamp 1626576916
-transform 1 0 -3510 0 1 -239
-box 0 -43 100 143
+timestamp 1626578697
+transform 1 0 -7020 0 1 -478
+box 0 -86 200 286
 use rppd_unit  feedback_b
-timestamp 1626576916
-transform 1 0 -3510 0 1 -17
-box 0 -43 100 143
+timestamp 1626578697
+transform 1 0 -7020 0 1 -34
+box 0 -86 200 286
 use rppd_unit  feedback_c
-timestamp 1626576916
-transform 1 0 -3510 0 1 205
-box 0 -43 100 143
+timestamp 1626578697
+transform 1 0 -7020 0 1 410
+box 0 -86 200 286
 use npn13g2_1  follower
-timestamp 1626576916
-transform 1 0 -4300 0 1 0
-box -328 -326 328 371
+timestamp 1626578697
+transform 1 0 -8600 0 1 0
+box -656 -652 656 742
 use rppd_unit  load_a
-timestamp 1626576916
-transform 1 0 -3710 0 1 -17
-box 0 -43 100 143
+timestamp 1626578697
+transform 1 0 -7420 0 1 -34
+box 0 -86 200 286
 use rppd_unit  load_b
-timestamp 1626576916
-transform 1 0 -3710 0 1 205
-box 0 -43 100 143
+timestamp 1626578697
+transform 1 0 -7420 0 1 410
+box 0 -86 200 286
 use cmim_unit  load_cap_0
-timestamp 1626576916
-transform 1 0 -3970 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -7940 0 1 1488
+box -120 -120 920 920
 use cmim_unit  load_cap_1
-timestamp 1626576916
-transform 1 0 -4550 0 1 744
-box -60 -60 460 460
+timestamp 1626578697
+transform 1 0 -9100 0 1 1488
+box -120 -120 920 920
 use npn13g2_1  pair_a
-timestamp 1626576916
-transform 1 0 -335 0 1 0
-box -328 -326 328 371
+timestamp 1626578697
+transform 1 0 -670 0 1 0
+box -656 -652 656 742
 use npn13g2_1  pair_b
-timestamp 1626576916
-transform 1 0 -1005 0 1 0
-box -328 -326 328 371
+timestamp 1626578697
+transform 1 0 -2010 0 1 0
+box -656 -652 656 742
 use npn13g2_1  pair_c
-timestamp 1626576916
-transform 1 0 -1675 0 1 0
-box -328 -326 328 371
+timestamp 1626578697
+transform 1 0 -3350 0 1 0
+box -656 -652 656 742
 use npn13g2_1  pair_d
-timestamp 1626576916
-transform 1 0 -2345 0 1 0
-box -328 -326 328 371
+timestamp 1626578697
+transform 1 0 -4690 0 1 0
+box -656 -652 656 742
 use ptap1_unit  tie_cascode
-timestamp 1626576916
-transform 1 0 -2865 0 1 -414
-box -13 -13 91 91
+timestamp 1626578697
+transform 1 0 -5730 0 1 -828
+box -26 -26 182 182
 use ptap1_unit  tie_follower
-timestamp 1626576916
-transform 1 0 -4150 0 1 -414
-box -13 -13 91 91
+timestamp 1626578697
+transform 1 0 -8300 0 1 -828
+box -26 -26 182 182
 use ptap1_unit  tie_pair_a
-timestamp 1626576916
-transform 1 0 -185 0 1 -414
-box -13 -13 91 91
+timestamp 1626578697
+transform 1 0 -370 0 1 -828
+box -26 -26 182 182
 use ptap1_unit  tie_pair_b
-timestamp 1626576916
-transform 1 0 -855 0 1 -414
-box -13 -13 91 91
+timestamp 1626578697
+transform 1 0 -1710 0 1 -828
+box -26 -26 182 182
 use ptap1_unit  tie_pair_c
-timestamp 1626576916
-transform 1 0 -1525 0 1 -414
-box -13 -13 91 91
+timestamp 1626578697
+transform 1 0 -3050 0 1 -828
+box -26 -26 182 182
 use ptap1_unit  tie_pair_d
-timestamp 1626576916
-transform 1 0 -2195 0 1 -414
-box -13 -13 91 91
+timestamp 1626578697
+transform 1 0 -4390 0 1 -828
+box -26 -26 182 182
 << end >>
