@@ -60,16 +60,16 @@ One ngspice run of `benches/openloop.sp` at commit 5b063d8, on the schematic at 
 | Load node, follower emitter, tail (DC) | 2.65 V, 1.77 V, 0.95 V |
 | VCE of pair, cascode, follower (DC) | 0.87 V, 0.82 V, 1.20 V |
 
-The same deck was also run on the netlist that `signoff run` extracts from the layout with parasitics "rc" (`build/signoff/sil_vco/netlists/sil_core.spice`, from `make views signoff` at commit 95efe32), with the deck's `.include` line pointed at that file. The wiring adds 105 fF over the cell.
+The same deck was also run on the netlist that `signoff run` extracts from the layout with parasitics "rc" (`build/signoff/sil_vco/netlists/sil_core.spice`, from `make views signoff` at commit c1753bd), with the deck's `.include` line pointed at that file. The wiring adds 115 fF over the cell.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
 | Open-loop gain at 100 MHz | 25.1 dB | 25.2 dB |
-| 180 degree frequency | 10.36 GHz | 9.92 GHz |
-| Loop gain at that frequency | 6.7 dB | 5.0 dB |
-| Q from the phase slope | 0.73 | 0.65 |
-| Free-running frequency | 10.02 GHz | 9.67 GHz |
-| Swing at the follower emitters | 385 mVppd | 306 mVppd |
+| 180 degree frequency | 10.36 GHz | 9.69 GHz |
+| Loop gain at that frequency | 6.7 dB | 5.3 dB |
+| Q from the phase slope | 0.73 | 0.66 |
+| Free-running frequency | 10.02 GHz | 9.43 GHz |
+| Swing at the follower emitters | 385 mVppd | 317 mVppd |
 
 The deck's readings of the 180 degree frequency, the loop gain there, Q and the ring frequency were compared with hand figures on a stand-in core of three buffered RC poles with equal and unequal poles (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2% and the ring frequency within 3% of the hand figures.
 
@@ -84,6 +84,8 @@ The bridge will load the follower emitters and pull the core down, as it did in 
 ## Layout
 
 The layout of `sil_core` is 92.7 um by 23.0 um (2136 um2), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in a row above (the follower emitter and load capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. A ptap1 under each transistor ties the substrate to vss.
+
+Every wire and via array that carries DC is sized for the kit's maximum current densities (SG13G2 process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via) at tuning currents of up to 1.5 mA a side in the pair and 1.5 mA a follower, with at least 20% to spare. The rppd unit is the exception. At 1 um wide it is rated for 1.2 mA (section 2.8), which the loads and collector resistors meet at the 1 mA design point but not at 1.5 mA, so a tuning range that runs a side above 1.2 mA needs two segments in parallel or a wider unit. The contact bars inside the kit's device cells carry the full branch current and are left as the PCells draw them.
 
 Each unit device is written from the kit's PCell by `layout/devices.py` into `build/devices/`, read into Magic read-only by `layout/assemble.tcl`, and the GDS goes through `layout/add_extblock.py`, which adds EXTBlock over any rppd body that lacks it. The pair is mirrored but not interleaved, so a gradient across the row shows up as pair offset. That is left for the mismatch runs to judge.
 
