@@ -91,4 +91,4 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-One run of `.ci/run` on a clean clone at commit 95efe32, on this machine's 8 cores, took 33 s in all, of which `signoff run` took 8 s (drc 7 s, lvs and pex 1 s each). The tests take most of the rest, about 23 s, mostly in KLayout's start-up.
+One run of `.ci/run` on a clean clone at commit 7d8e5b9, with an empty HOME, took 29 s in all on this machine's 8 cores, of which `signoff run` took 6 s (drc 5 s, lvs and pex 1 s each). The same run held to two cores with `taskset -c 0,1` took 32 s, with 8 s in `signoff run`. The tests take most of the rest, about 23 s, much of it in KLayout's start-up.
