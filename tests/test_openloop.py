@@ -35,6 +35,19 @@ def three_pole(gain, poles):
     return f180, 20 * math.log10(loop), f180 / 2 * slope
 
 
+def ring_swing_mvppd(gain, attenuation, limit=0.2):
+    """Describing-function amplitude of the stand-in ring: the limiter's fundamental, seen through the poles, equals its input."""
+    def fundamental(amplitude, steps=2000):
+        angles = [2 * math.pi * k / steps for k in range(steps)]
+        return 2 / steps * sum(limit * math.tanh(gain * amplitude * math.sin(a) / limit) * math.sin(a) for a in angles)
+
+    low, high = 1e-6, limit
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if fundamental(middle) * attenuation > middle else (low, middle)
+    return 2e3 * low
+
+
 def test_openloop_equal_poles(tmp_path):
     figures = probe(tmp_path)
     assert figures["q"] == pytest.approx(3 * math.sqrt(3) / 8, rel=0.02)
@@ -43,6 +56,8 @@ def test_openloop_equal_poles(tmp_path):
     assert figures["gain180_db"] == pytest.approx(20 * math.log10(2), abs=0.1)
     # A limiter only lowers the gain, so the ring runs near the 180 degree frequency.
     assert figures["fcore_ghz"] == pytest.approx(math.sqrt(3) * 5, rel=0.03)
+    # Three equal poles pass an eighth of the limiter's fundamental at that frequency.
+    assert figures["swing_core_mvppd"] == pytest.approx(ring_swing_mvppd(16, 1 / 8), rel=0.05)
 
 
 @pytest.mark.parametrize("poles", [(3e9, 5e9, 12e9), (12e9, 5e9, 3e9)])
@@ -57,4 +72,5 @@ def test_openloop_unequal_poles(tmp_path, poles):
 def test_openloop_no_crossing_prints_no_frequency(tmp_path):
     # Two slow poles and a third far out of the sweep never reach 180 degrees.
     figures = probe(tmp_path, poles=(5e9, 5e9, 1e15))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(16), abs=0.1), "the deck did not run"
     assert "f180_ghz" not in figures and "q" not in figures

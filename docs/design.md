@@ -71,7 +71,7 @@ The same deck was also run on the netlist that `signoff run` extracts from the l
 | Free-running frequency | 10.02 GHz | 9.43 GHz |
 | Swing at the follower emitters | 385 mVppd | 317 mVppd |
 
-The deck's readings of the 180 degree frequency, the loop gain there, Q and the ring frequency were compared with hand figures on a stand-in core of three buffered RC poles with equal and unequal poles (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2% and the ring frequency within 3% of the hand figures.
+The deck's readings of the 180 degree frequency, the loop gain there, Q, the ring frequency and the ring swing were compared with hand figures on a stand-in core of a tanh limiter and three buffered RC poles, with equal and unequal poles (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3% and the swing within 5% of the hand figures, the swing being the limiter's describing-function amplitude.
 
 The bridge will load the follower emitters and pull the core down, as it did in the reference design (from 13 GHz to about 10 GHz, section 2 of the paper), so the core alone sits at the top of its range. The sizer re-sizes it once the bridge exists.
 
