@@ -1,0 +1,262 @@
+# The core's operating point, its differential half circuit, and the VCE window
+namespace eval gsizer::core {
+    # Each tail device sits at least one degeneration drop above vss. The kit's model card is
+    # measured from 0.4 V of VCE, so we keep every HBT above that.
+    variable degeneration 0.2
+    variable degeneration_step 0.05
+    variable tail_margin 0.1
+    variable vce_min 0.4
+
+    # collector-emitter voltage guesses for the characterisation run
+    variable vce_guess {pair 0.9 cascode 0.8 follower 1.2}
+}
+
+proc gsizer::core::kelvin {celsius} {
+    expr {$celsius + 273.15}
+}
+
+proc gsizer::core::thermal_voltage {celsius} {
+    expr {1.380649e-23 * [kelvin $celsius] / 1.602176634e-19}
+}
+
+# Unit devices to characterise: each role at each temperature, the followers at both ends of vctrl.
+proc gsizer::core::points {target currents counts} {
+    variable vce_guess
+    set itail [dict get $currents itail]
+    set roles [dict create \
+        pair [expr {$itail / 2.0 / [dict get $counts pair]}] \
+        cascode [expr {$itail / 2.0 / [dict get $counts cascode]}] \
+        follower [expr {[dict get $currents ifollow] / [dict get $counts follower]}] \
+        follower_low [expr {[dict get $currents ifollow_low] / [dict get $counts follower]}] \
+        follower_high [expr {[dict get $currents ifollow_high] / [dict get $counts follower]}]]
+    set points {}
+    set index {}
+    foreach temp [dict get $target temp_c] {
+        dict for {role current} $roles {
+            set vce [dict get $vce_guess [lindex [split $role _] 0]]
+            dict set index $temp $role [llength $points]
+            lappend points [dict create temp $temp ic $current vce $vce]
+        }
+    }
+    list $points $index
+}
+
+# One characterised unit: the operating point and the extrinsic parts. ngspice's VBIC go is
+# dIc/dVbc, so the output conductance seen from collector to emitter is minus go.
+proc gsizer::core::unit {characterised index extrinsic temp role} {
+    set point [dict get $characterised points [dict get $index $temp $role]]
+    dict set point go [expr {-[dict get $point go]}]
+    dict merge $point $extrinsic
+}
+
+proc gsizer::core::operating_point {design characterised index extrinsic vcc temp end} {
+    set counts [dict get $design counts]
+    set r [dict get $characterised temps $temp r_unit]
+    set follower_role [dict get {low follower_low nominal follower high follower_high} $end]
+    set follower [unit $characterised $index $extrinsic $temp $follower_role]
+    set ifollow [dict get $design currents [dict get {low ifollow_low nominal ifollow high ifollow_high} $end]]
+    set vbe_pair [dict get [unit $characterised $index $extrinsic $temp pair] vbe]
+    set vbe_cascode [dict get [unit $characterised $index $extrinsic $temp cascode] vbe]
+    set itail [dict get $design currents itail]
+
+    set load [expr {$vcc - $itail / 2.0 * [dict get $counts load] * $r}]
+    set base [expr {$load - [dict get $follower ib] * [dict get $counts follower] * [dict get $counts base_res] * $r}]
+    set emitter [expr {$base - [dict get $follower vbe]}]
+    set tail [expr {$emitter - $vbe_pair}]
+    set vcas [expr {$vcc - [dict get $design vcasdrop]}]
+    set cascode_emitter [expr {$vcas - $vbe_cascode}]
+    set collector [expr {$vcc - $ifollow * [dict get $counts collector_res] * $r}]
+
+    dict create load $load base $base emitter $emitter tail $tail vcas $vcas \
+        cascode_emitter $cascode_emitter collector $collector
+}
+
+proc gsizer::core::vce {node degeneration} {
+    dict with node {
+        dict create \
+            pair [expr {$cascode_emitter - $tail}] \
+            cascode [expr {$load - $cascode_emitter}] \
+            follower [expr {$collector - $emitter}] \
+            pair_tail [expr {$tail - [dict get $degeneration pair_tail]}] \
+            follower_tail [expr {$emitter - [dict get $degeneration follower_tail]}]
+    }
+}
+
+# Each tail takes the degeneration drop that keeps its peak VCE a margin below the limit, and
+# at least the smallest drop, in whole steps.
+proc gsizer::core::degeneration {peaks limit} {
+    variable degeneration
+    variable tail_margin
+    variable degeneration_step
+    dict map {tail peak} $peaks {
+        set drop [expr {max($degeneration, $peak - ($limit - $tail_margin))}]
+        expr {ceil($drop / $degeneration_step - 1e-9) * $degeneration_step}
+    }
+}
+
+# Differential half circuit: tail, vcas and vcc are ac ground. The next stage's pair and
+# cascode load the follower emitter as in the closed ring; the rest of that stage is left out.
+proc gsizer::core::elements {counts units} {
+    set r [dict get $units r_unit]
+    set c [dict get $units c_unit]
+    set elements {}
+    foreach {prefix input} {"" inp next. ep} {
+        lappend elements {*}[gsizer::smallsignal::hbt ${prefix}q1 $input ${prefix}cp 0 [dict get $units pair] [dict get $counts pair]]
+        lappend elements {*}[gsizer::smallsignal::hbt ${prefix}q3 0 ${prefix}lp ${prefix}cp [dict get $units cascode] [dict get $counts cascode]]
+        lappend elements [list R ${prefix}lp 0 [expr {[dict get $counts load] * $r}]]
+        lappend elements [list C ${prefix}lp 0 [expr {[dict get $counts load_cap] * $c}]]
+    }
+    lappend elements [list R lp gp [expr {[dict get $counts base_res] * $r}]]
+    lappend elements [list C gp 0 [expr {[dict get $counts base_cap] * $c}]]
+    lappend elements {*}[gsizer::smallsignal::hbt q5 gp fcp ep [dict get $units follower] [dict get $counts follower]]
+    lappend elements [list R fcp 0 [expr {[dict get $counts collector_res] * $r}]]
+    lappend elements [list C ep 0 [expr {[dict get $counts emitter_cap] * $c}]]
+    return $elements
+}
+
+# Amplitude of a tanh pair in a ring whose small-signal loop gain is gain: the describing
+# function of the pair falls to 1/gain. Returns the differential amplitude at the pair input.
+proc gsizer::core::ring_amplitude {gain vt} {
+    if {$gain <= 1.0} {
+        return 0.0
+    }
+    set low 0.0
+    set high 200.0
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[describing $middle] > 1.0 / $gain} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {2.0 * $vt * ($low + $high) / 2.0}
+}
+
+# Fundamental of tanh(x sin), over its small-signal value x
+proc gsizer::core::describing {x} {
+    if {$x < 1e-9} {
+        return 1.0
+    }
+    set steps 400
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set angle [expr {$pi * ($k + 0.5) / $steps}]
+        set sum [expr {$sum + tanh($x * sin($angle)) * sin($angle)}]
+    }
+    expr {2.0 / $steps * $sum / $x}
+}
+
+# Loop figures at one temperature and follower current, with each device's ac VCE amplitude
+# scaled to the ring's own swing.
+proc gsizer::core::loop {design characterised index extrinsic temp end} {
+    set counts [dict get $design counts]
+    set role [dict get {low follower_low nominal follower high follower_high} $end]
+    set units [dict create \
+        r_unit [dict get $characterised temps $temp r_unit] \
+        c_unit [dict get $characterised temps $temp c_unit] \
+        pair [unit $characterised $index $extrinsic $temp pair] \
+        cascode [unit $characterised $index $extrinsic $temp cascode] \
+        follower [unit $characterised $index $extrinsic $temp $role]]
+    set elements [elements $counts $units]
+    # The scan starts at 1 GHz, far below any pole, to keep the solves few.
+    set figures [gsizer::smallsignal::loop_figures $elements inp ep 1e9]
+    dict set figures gain_db [expr {20.0 * log10([magnitude [gsizer::smallsignal::transfer $elements inp ep 1e8]])}]
+    if {![dict get $figures found]} {
+        return $figures
+    }
+
+    set f180 [dict get $figures f180]
+    set gain [expr {pow(10.0, [dict get $figures gain180_db] / 20.0)}]
+    set amplitude [expr {[ring_amplitude $gain [thermal_voltage $temp]] / 2.0}]
+    foreach node {cp lp fcp ep} {
+        set voltage($node) [gsizer::smallsignal::transfer $elements inp $node $f180]
+    }
+    set scale [expr {$amplitude / [magnitude $voltage(ep)]}]
+    dict set figures emitter_amplitude $amplitude
+    dict set figures swing_mvppd [expr {4.0 * $amplitude * 1e3}]
+    dict set figures ac [dict create \
+        pair [expr {$scale * [magnitude $voltage(cp)]}] \
+        cascode [expr {$scale * [magnitude [difference $voltage(lp) $voltage(cp)]]}] \
+        follower [expr {$scale * [magnitude [difference $voltage(fcp) $voltage(ep)]]}] \
+        follower_tail $amplitude]
+    return $figures
+}
+
+proc gsizer::core::magnitude {value} {
+    lassign $value re im
+    expr {hypot($re, $im)}
+}
+
+proc gsizer::core::difference {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+# Peak VCE of every device at the supply, temperature and vctrl ends. The common tail rises
+# by the emitter amplitude at twice the core rate, which the differential half circuit leaves out.
+# Returns the tails' degeneration drops and one row a device and corner.
+proc gsizer::core::window {target design characterised index extrinsic} {
+    variable vce_min
+    set limit [dict get $target vce_max_v]
+    lassign [dict get $target vcc_v] vcc_low - vcc_high
+    lassign [dict get $target temp_c] temp_low - temp_high
+    lassign [dict get $target vctrl_v] vctrl_low vctrl_high
+
+    # operating points, swings and the tail nodes' peaks
+    set corners {}
+    set peaks {pair_tail 0.0 follower_tail 0.0}
+    foreach temp [list $temp_low $temp_high] {
+        foreach end {low high} vctrl [list $vctrl_low $vctrl_high] {
+            set figures [loop $design $characterised $index $extrinsic $temp $end]
+            if {![dict get $figures found]} {
+                error "first cut: the core has no 180-degree point at $temp C, vctrl $vctrl V"
+            }
+            foreach vcc [list $vcc_low $vcc_high] {
+                set node [operating_point $design $characterised $index $extrinsic $vcc $temp $end]
+                set amplitude [dict get $figures emitter_amplitude]
+                dict set peaks pair_tail [expr {max([dict get $peaks pair_tail], [dict get $node tail] + $amplitude)}]
+                dict set peaks follower_tail [expr {max([dict get $peaks follower_tail], [dict get $node emitter] + $amplitude)}]
+                lappend corners [list $vcc $temp $vctrl $node $figures]
+            }
+        }
+    }
+    set drops [degeneration $peaks $limit]
+
+    set rows {}
+    foreach corner $corners {
+        lassign $corner vcc temp vctrl node figures
+        set ac [dict get $figures ac]
+        set tail_ac [dict get $figures emitter_amplitude]
+        dict for {device level} [vce $node $drops] {
+            switch -- $device {
+                pair      { set low [expr {$level - [dict get $ac pair] - $tail_ac}]; set high [expr {$level + [dict get $ac pair]}] }
+                pair_tail { set low $level; set high [expr {$level + $tail_ac}] }
+                default   { set swing [dict get $ac $device]; set low [expr {$level - $swing}]; set high [expr {$level + $swing}] }
+            }
+            set ok [expr {$low >= $vce_min && $high <= $limit}]
+            lappend rows [dict create device $device vcc $vcc temp $temp vctrl $vctrl \
+                dc $level low $low high $high ok $ok]
+        }
+    }
+    list $drops $rows
+}
+
+# The rows that leave the window, and the extremes over all rows
+proc gsizer::core::window_summary {rows} {
+    set worst_high [lindex $rows 0]
+    set worst_low [lindex $rows 0]
+    set failed {}
+    foreach row $rows {
+        if {[dict get $row high] > [dict get $worst_high high]} {
+            set worst_high $row
+        }
+        if {[dict get $row low] < [dict get $worst_low low]} {
+            set worst_low $row
+        }
+        if {![dict get $row ok]} {
+            lappend failed $row
+        }
+    }
+    dict create high $worst_high low $worst_low failed $failed
+}

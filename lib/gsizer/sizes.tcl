@@ -1,0 +1,59 @@
+# Sizes file: one entry a device, with the unit cells, the bench bias and the prediction
+namespace eval gsizer::sizes {
+    variable sections {unit bias device predicted}
+}
+
+proc gsizer::sizes::write {path header sizes} {
+    set text "# $header\n"
+    foreach section [dict keys $sizes] {
+        append text "\n$section \{\n"
+        set width [tcl::mathfunc::max 0 {*}[lmap key [dict keys [dict get $sizes $section]] {string length $key}]]
+        dict for {key value} [dict get $sizes $section] {
+            append text [format "    %-*s %s\n" $width $key [list $value]]
+        }
+        append text "\}\n"
+    }
+    gsizer::util::write_atomic $path $text
+}
+
+proc gsizer::sizes::read {path} {
+    variable sections
+    if {![file isfile $path]} {
+        error "sizes $path: no such file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {![string match #* [string trimleft $line]]} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        error "sizes $path: not a Tcl dict of sections"
+    }
+    foreach section $sections {
+        if {![dict exists $body $section] || [catch {dict size [dict get $body $section]}]} {
+            error "sizes $path: missing or garbled section $section"
+        }
+    }
+    dict for {name entry} [dict get $body device] {
+        if {[catch {dict get $entry cell} cell] || [catch {dict get $entry units} units]} {
+            error "sizes $path: device $name needs a cell and units"
+        }
+        if {![string is integer -strict $units] || $units < 1} {
+            error "sizes $path: device $name has $units units, not a whole number of at least 1"
+        }
+        if {![dict exists $body unit $cell]} {
+            error "sizes $path: device $name is of cell $cell, which the unit section lacks"
+        }
+    }
+    return $body
+}
+
+# SPICE value from amperes or volts, kept as text so that no later step rounds it.
+proc gsizer::sizes::milli {value} {
+    format %gm [expr {$value * 1e3}]
+}

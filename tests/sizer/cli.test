@@ -1,0 +1,174 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sizer [file join $::root bin gradient-sizer]
+set cases [file join $::root tests cases]
+set work [file join [temporaryDirectory] cli]
+file delete -force $work
+file mkdir $work
+
+# exit code, stdout and stderr of one run, from the repo root
+proc sizer {args} {
+    set saved [pwd]
+    cd $::root
+    set code [catch {exec tclsh $::sizer {*}$args 2>@1} output options]
+    cd $saved
+    if {$code} {
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list [expr {$code ? [lindex [dict get $options -errorcode] 2] : 0}] $output
+}
+
+proc sizes_for {name} {
+    file join $::work $name sizes.tcl
+}
+
+proc size {name target args} {
+    sizer size -target $target -sizes [sizes_for $name] -runs [file join $::work $name runs] {*}$args
+}
+
+# a folder whose ngspice is one of the stand-in programs
+proc fake_path {program} {
+    set folder [file join $::work fake-$program]
+    file mkdir $folder
+    file delete -force [file join $folder ngspice]
+    file link -symbolic [file join $folder ngspice] [file join $::cases $program]
+    return $folder
+}
+
+proc last_line {text} {
+    lindex [split [string trimright $text \n] \n] end
+}
+
+test cli-help-1 {-help lists the commands} -body {
+    lassign [sizer -help] code output
+    list $code [regexp -line {^  size } $output] [regexp -line {^  views } $output]
+} -result {0 1 1}
+
+test cli-command-1 {an unknown command fails in one line} -body {
+    lassign [sizer resize] code output
+    list $code $output
+} -result {1 {gradient-sizer: no command 'resize'; try gradient-sizer -help}}
+
+test cli-option-1 {an unknown option fails} -body {
+    lassign [sizer size -speed 3] code output
+    list $code [llength [split $output \n]]
+} -result {1 1}
+
+foreach {name pattern} {
+    nothere                {gradient-sizer: target */nothere.tcl: no such file}
+    non_number             {gradient-sizer: target *: swing_mvppd must be numeric, not 'two-hundred'}
+    missing_key            {gradient-sizer: target *: missing key vce_max_v}
+    negative_swing         {gradient-sizer: target *: swing_mvppd must be positive, not -200}
+    output_40ghz_from_5ma  {gradient-sizer: infeasible target: the branches need 11.0 mA, over the 5 mA limit}
+    output_200ghz          {gradient-sizer: infeasible target: the load capacitor needs *, under half a unit*}
+} {
+    test cli-bad-$name "a bad target ($name) fails in one line and writes no sizes file" -body {
+        lassign [size $name [file join $::cases targets $name.tcl]] code output
+        list $code [string match $pattern [last_line $output]] [file exists [sizes_for $name]]
+    } -result {1 1 0}
+}
+
+foreach {program pattern} {
+    fake-ngspice-exit1    {gradient-sizer: ngspice failed in *}
+    fake-ngspice-garbled  {gradient-sizer: *}
+} {
+    test cli-simulator-$program "a simulator that fails ($program) stops the sizer and writes no sizes file" -body {
+        set saved $::env(PATH)
+        set ::env(PATH) [fake_path $program]:$saved
+        lassign [size $program [file join $::root targets sil_vco.tcl]] code output
+        set ::env(PATH) $saved
+        list $code [string match $pattern [last_line $output]] [file exists [sizes_for $program]]
+    } -result {1 1 0}
+}
+
+# The core alone reaches a 20 GHz ring at 12 mA: a schematic run of this first cut's probe gave
+# a 180-degree point of 21.1 GHz and a 20.6 GHz ring. Its output path is not sized yet.
+test cli-fast-1 {a 40 GHz output at 12 mA sizes a core near 20 GHz} -body {
+    lassign [size output_40ghz [file join $::cases targets output_40ghz.tcl]] code output
+    set predicted [dict get [gsizer::sizes::read [sizes_for output_40ghz]] predicted]
+    list $code [expr {abs([dict get $predicted f180_ghz] / 20.0 - 1.0) < 0.15}]
+} -result {0 1}
+
+# The default target is sized once; the tests below read that run.
+set default_run [size default [file join $::root targets sil_vco.tcl]]
+
+test cli-default-1 {the default target sizes, printing each step, and names its target and commit} -body {
+    lassign $default_run code output
+    set channel [open [sizes_for default] r]
+    set header [gets $channel]
+    close $channel
+    set steps [lsort -unique [regexp -all -line -inline {^(?:target|first cut|kit|analysis|window|lock|sizes): } $output]]
+    list $code [llength $steps] \
+        [string match {# sil_vco sizes, written by gradient-sizer from */targets/sil_vco.tcl at *commit*} $header]
+} -result {0 7 1}
+
+test cli-default-2 {the first cut of the default target is the drawn core} -body {
+    set sizes [gsizer::sizes::read [sizes_for default]]
+    set channel [open [file join $::root cells sil_core.spice] r]
+    set committed [read $channel]
+    close $channel
+    expr {[gsizer::views::netlist $sizes sizes/sil_vco.tcl] eq $committed}
+} -result 1
+
+test cli-default-3 {Einj/E and the margin are reported as not available, never as numbers} -body {
+    set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
+    list [dict get $predicted einj_ratio] [dict get $predicted lock_margin] [regexp -line {^lock: .*not available} [lindex $default_run 1]]
+} -result {{not available} {not available} 1}
+
+# A second simulation of the same sizes: the probe that views writes, on the schematic at tt.
+proc probe_figures {} {
+    set folder [file join $::work default views]
+    lassign [sizer views -sizes [sizes_for default] -out $folder] code output
+    if {$code} {
+        error "views failed: $output"
+    }
+    set saved [pwd]
+    cd $folder
+    set ::env(SPICE_USERINIT_DIR) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set ::env(PDK) ihp-sg13g2
+    set failed [catch {exec ngspice -b openloop.sp 2>@1} log]
+    cd $saved
+    if {$failed} {
+        error "ngspice failed on the probe: [lindex [split $log \n] end]"
+    }
+    set figures {}
+    foreach {- name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)\s*$} $log] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Tolerances hold each figure tight enough to catch a factor of 2 or a swapped sense. The
+# ring swing is the loosest: the describing function of the pair alone reads it a third low.
+test cli-compare-1 {predicted figures of the default target against its simulated probe} -body {
+    set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
+    set simulated [probe_figures]
+    set misses {}
+    foreach {figure simulated_name tolerance kind} {
+        gain_db             gain_db           1.0   absolute
+        f180_ghz            f180_ghz          0.08  relative
+        gain180_db          gain180_db        1.5   absolute
+        q                   q                 0.08  relative
+        vce_pair_v          vce_pair          0.03  absolute
+        vce_cascode_v       vce_cascode       0.03  absolute
+        vce_follower_v      vce_follower      0.03  absolute
+        vce_follower_peak_v vce_follower_peak 0.1   absolute
+        swing_core_mvppd    swing_core_mvppd  0.4   relative
+    } {
+        set expected [dict get $simulated $simulated_name]
+        set value [dict get $predicted $figure]
+        set error [expr {$kind eq "relative" ? abs($value / $expected - 1.0) : abs($value - $expected)}]
+        if {$error > $tolerance} {
+            lappend misses "$figure $value against $expected"
+        }
+    }
+    return $misses
+} -result {}
+
+test cli-lock-1 {-require-lock refuses an unknown margin, after writing its outputs} -body {
+    lassign [size required [file join $::root targets sil_vco.tcl] -require-lock] code output
+    list $code [string match {gradient-sizer: lock margin not available*refused by -require-lock} [last_line $output]] \
+        [file exists [sizes_for required]]
+} -result {1 1 1}
+
+cleanupTests

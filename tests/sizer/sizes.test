@@ -1,0 +1,57 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sample {
+    unit {npn13G2 {Nx 1 le 0.9u we 0.07u} rppd {w 1u l 1u}}
+    bias {itail 2m}
+    device {Q1 {cell npn13G2 units 4 role {pair, p side}} RL1 {cell rppd units 2 role load}}
+    predicted {q 0.700}
+}
+
+proc written {text} {
+    set path [makeFile {} sizes_case.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test sizes-roundtrip-1 {a written sizes file reads back the same, with its header line} -body {
+    set path [file join [temporaryDirectory] sizes_roundtrip.tcl]
+    gsizer::sizes::write $path "sil_vco sizes, test" $sample
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    set read [gsizer::sizes::read $path]
+    set same [expr {[dict keys $read] eq [dict keys $sample]}]
+    dict for {section entries} $sample {
+        dict for {key value} $entries {
+            if {[dict get $read $section $key] ne $value} { set same 0 }
+        }
+    }
+    list $first $same [file exists $path.partial]
+} -result {{# sil_vco sizes, test} 1 0}
+
+test sizes-milli-1 {currents become SPICE values with no rounding of their digits} -body {
+    list [gsizer::sizes::milli 2e-3] [gsizer::sizes::milli 0.7142857e-3]
+} -result {2m 0.714286m}
+
+foreach {name text pattern} {
+    garbled   "unit \{"                                       {*not a Tcl dict of sections}
+    section   "unit {} bias {} device {}"                     {*missing or garbled section predicted}
+    nounits   "unit {rppd {}} bias {} predicted {} device {R {cell rppd}}"            {*device R needs a cell and units}
+    zero      "unit {rppd {}} bias {} predicted {} device {R {cell rppd units 0}}"    {*device R has 0 units*}
+    fraction  "unit {rppd {}} bias {} predicted {} device {R {cell rppd units 1.5}}"  {*device R has 1.5 units*}
+    nocell    "unit {rppd {}} bias {} predicted {} device {R {cell rhigh units 1}}"   {*cell rhigh, which the unit section lacks}
+} {
+    test sizes-garbled-$name "a garbled sizes file fails: $name" -body {
+        catch {gsizer::sizes::read [written $text]} message
+        string match $pattern $message
+    } -result 1
+}
+
+test sizes-missing-1 {a missing sizes file fails} -body {
+    catch {gsizer::sizes::read [file join [temporaryDirectory] nothere.tcl]} message
+    string match {*no such file} $message
+} -result 1
+
+cleanupTests
