@@ -5,15 +5,28 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGICRC = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 
+SIZER = bin/gradient-sizer
+TARGET = targets/sil_vco.tcl
+SIZES = sizes/sil_vco.tcl
+LIBRARY = $(wildcard lib/gsizer/*.tcl) lib/gsizer/templates/openloop.sp
+
 CELLS = sil_core
 LEAVES = $(wildcard layout/leaf/*.mag)
+NETLISTS = build/views/sil_core.spice build/views/benches/openloop.sp build/views/openloop.sp
 
-.PHONY: all views signoff test clean
+.PHONY: all size views signoff test study clean
 
-all: views
+all: size
+	$(MAKE) views
 	$(MAKE) signoff
 
-views: $(CELLS:%=build/views/%.gds)
+size:
+	$(SIZER) size -target $(TARGET) -sizes $(SIZES)
+
+views: $(NETLISTS) $(CELLS:%=build/views/%.gds)
+
+$(NETLISTS) &: $(SIZES) $(LIBRARY) $(SIZER)
+	$(SIZER) views -sizes $(SIZES) -out build/views
 
 build/devices/stamp: layout/devices.py layout/devices.txt
 	rm -rf build/devices
@@ -33,6 +46,17 @@ signoff:
 
 test:
 	python3 tests/run.py
+
+# predicted against simulated open-loop figures, on the schematic at tt
+STUDY = sil_vco sil_vco_12g sil_vco_24g
+study:
+	for name in $(STUDY); do \
+	    $(SIZER) size -target targets/$$name.tcl -sizes build/study/$$name/sizes.tcl -runs build/study/$$name/runs \
+	        && $(SIZER) views -sizes build/study/$$name/sizes.tcl -out build/study/$$name \
+	        && (cd build/study/$$name && SPICE_USERINIT_DIR=$(KIT)/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp >openloop.log 2>&1) \
+	        || exit 1; \
+	    grep -E '^[a-z0-9_]+ = ' build/study/$$name/openloop.log; \
+	done
 
 clean:
 	rm -rf build

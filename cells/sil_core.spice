@@ -1,7 +1,7 @@
-* sil_core: cascode pair, loads and emitter followers of the ring
+* sil_core: written by gradient-sizer from sizes/sil_vco.tcl
 .subckt sil_core vcc vss vcas tail inp inn ep en
 
-* differential pair, four unit devices a side
+* differential pair, 4 unit devices a side
 XQ1A cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ1B cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ1C cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
@@ -15,7 +15,7 @@ XQ2D cn inn tail vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ3 lp vcas cp vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ4 ln vcas cn vss npn13G2 Nx=1 le=0.9u we=0.07u
 
-* loads, two unit segments a side
+* loads, 2 unit segments a side
 XRL1A vcc lp1 vss rppd w=1u l=1u
 XRL1B lp1 lp vss rppd w=1u l=1u
 XRL2A vcc ln1 vss rppd w=1u l=1u
@@ -25,7 +25,7 @@ XCL1B lp vcc cap_cmim w=4u l=4u
 XCL2A ln vcc cap_cmim w=4u l=4u
 XCL2B ln vcc cap_cmim w=4u l=4u
 
-* follower base low-pass, three unit segments a side
+* follower base low-pass, 3 unit segments a side
 XRF1A lp gp1 vss rppd w=1u l=1u
 XRF1B gp1 gp2 vss rppd w=1u l=1u
 XRF1C gp2 gp vss rppd w=1u l=1u
@@ -41,7 +41,7 @@ XQ6 fcn gn en vss npn13G2 Nx=1 le=0.9u we=0.07u
 XRC1 vcc fcp vss rppd w=1u l=1u
 XRC2 vcc fcn vss rppd w=1u l=1u
 
-* follower emitter capacitance, six units a side
+* follower emitter capacitance, 6 units a side
 XCB1A ep vss cap_cmim w=4u l=4u
 XCB1B ep vss cap_cmim w=4u l=4u
 XCB1C ep vss cap_cmim w=4u l=4u
@@ -55,13 +55,13 @@ XCB2D en vss cap_cmim w=4u l=4u
 XCB2E en vss cap_cmim w=4u l=4u
 XCB2F en vss cap_cmim w=4u l=4u
 
-* cascode bias bypass, eight units
-XCV1 vcas vss cap_cmim w=4u l=4u
-XCV2 vcas vss cap_cmim w=4u l=4u
-XCV3 vcas vss cap_cmim w=4u l=4u
-XCV4 vcas vss cap_cmim w=4u l=4u
-XCV5 vcas vss cap_cmim w=4u l=4u
-XCV6 vcas vss cap_cmim w=4u l=4u
-XCV7 vcas vss cap_cmim w=4u l=4u
-XCV8 vcas vss cap_cmim w=4u l=4u
+* cascode bias bypass, 8 units
+XCVA vcas vss cap_cmim w=4u l=4u
+XCVB vcas vss cap_cmim w=4u l=4u
+XCVC vcas vss cap_cmim w=4u l=4u
+XCVD vcas vss cap_cmim w=4u l=4u
+XCVE vcas vss cap_cmim w=4u l=4u
+XCVF vcas vss cap_cmim w=4u l=4u
+XCVG vcas vss cap_cmim w=4u l=4u
+XCVH vcas vss cap_cmim w=4u l=4u
 .ends sil_core
