@@ -89,6 +89,13 @@ test cli-fast-1 {a 40 GHz output at 12 mA sizes a core near 20 GHz} -body {
     list $code [expr {abs([dict get $predicted f180_ghz] / 20.0 - 1.0) < 0.15}]
 } -result {0 1}
 
+# Its first cut writes its sizes, and names the tail device that leaves the window.
+test cli-window-1 {a first cut with a tail device outside its VCE window names it} -body {
+    lassign [size tail [file join $::cases targets tail_outside_window.tcl]] code output
+    set named [regexp -line {^window: pair tail device at 3\.135 V, -40 C, vctrl [0-9.]+ V leaves its window: } $output]
+    list $code $named [dict get [gsizer::sizes::read [sizes_for tail]] predicted window_misses]
+} -result {0 1 10}
+
 # The default target is sized once; the tests below read that run.
 set default_run [size default [file join $::root targets sil_vco.tcl]]
 

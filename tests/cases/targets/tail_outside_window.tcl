@@ -1,0 +1,10 @@
+# Test target: a 5 mA core for 17 to 24 GHz, whose pair tail device falls under 0.4 V when cold
+fout_ghz         {17 24}
+swing_mvppd      200
+current_limit_ma 12
+branch_ma        {core 5.0 bridge 1.0 gain 1.5 output 3.5 bias 1.0}
+vce_max_v        1.5
+vctrl_v          {0 1.2}
+vcc_v            {3.135 3.3 3.465}
+temp_c           {-40 27 85}
+area_um2         30000
