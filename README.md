@@ -2,14 +2,18 @@
 
 gradient sizer sizes an inductorless SiGe VCO on IHP SG13G2 from a target, and this repository holds the block it produces. The block is a single-stage ring (a cascode pair with rppd loads and emitter followers) whose four-diode bridge doubler pulls the core into self-injection lock at twice its free-running rate, so a core running at 7 to 10 GHz gives a doubled output of 14 to 20 GHz. The sizer is a Tcl program that sets the npn13G2 bias currents, the rppd loads, the tail mirrors and their sg13_lv bias, and the bridge ladder, checks Adler's lock condition, writes ngspice netlists and benches, and tiles drawn Magic leaf cells into the layout.
 
-The design and its numbers are in `docs/design.md`, and the findings of the design review with what answers each are in `docs/review.md`.
+The design and its numbers are in `docs/design.md`, the comparison of predicted and simulated open-loop figures in `docs/lock-study.md`, and the findings of the design review with what answers each in `docs/review.md`.
 
 ## Use
 
-    make          # builds the views and runs the sign-off
+    make          # sizes the default target, builds the views and runs the sign-off
+    make size     # bin/gradient-sizer size: rewrites sizes/sil_vco.tcl from targets/sil_vco.tcl
+    make views    # netlists, benches and layout from the committed sizes file, with no simulation
+    make signoff  # signoff run signoff/sil_vco.toml
     make test     # the project's own tests, ending with a line "N passed, N failed"
+    make study    # the lock study's runs: three targets, predicted against simulated
 
-`make views` writes the layout of each drawn cell into `build/views/`, and `make signoff` runs `signoff run signoff/sil_vco.toml`.
+`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes `build/views/sil_core.spice`, the sign-off bench `build/views/benches/openloop.sp`, and `build/views/openloop.sp`, a probe that runs alone in ngspice. The committed `cells/sil_core.spice` and `benches/openloop.sp` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes.
 
 ## Tools
 

@@ -17,19 +17,19 @@ Every resistor is built from one unit rppd segment (w = 1 um, l = 1 um) and ever
 
 ## First cut
 
-The sizes come from hand equations. We wrote them for a free-running core of 7 to 10 GHz, which gives a doubled output of 14 to 20 GHz, inside the 12 mA budget.
+The sizes come from hand equations, which the sizer (`bin/gradient-sizer size`, rules in `lib/gsizer/firstcut.tcl`) evaluates from the target. They are written for a free-running core at the top of its band, half the target's highest output frequency (10 GHz for 14 to 20 GHz), because the bridge will pull it down. The default target gives exactly the drawn core.
 
-**Currents.** We aim at 10 mA for the whole block to keep margin on the 12 mA limit. The core takes 4 mA: a 2 mA tail for the pair and 1 mA for each follower. That leaves about 6 mA for the bridge, the ladder, the mirror references and the converter.
+**Currents.** The target splits its current into branches (core 4.0 mA, bridge and ladder 1.0 mA, gain stage 1.5 mA, output stage 3.5 mA, mirror references 1.0 mA), and a target whose branches need more than its current limit is refused. The pair's tail takes half the core branch (2 mA) and each follower a quarter (1 mA).
 
-**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at 0.5 mA per emitter, four unit devices a side, to keep the drop across the emitter and base resistances small against VT, which would otherwise eat into the loop gain. The lower current density also slows the devices, which we want here.
+**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at 0.5 mA per emitter when one side takes the whole tail, four unit devices a side, to keep the drop across the emitter and base resistances small against VT, which would otherwise eat into the loop gain. The lower current density also slows the devices, which we want here. The cascode and the follower get one unit for every 2.5 mA they carry, so one each.
 
-**Load.** Three equal poles need a loop gain of more than 8 (18 dB). The low-frequency gain of the pair is
+**Load.** Three equal poles need a loop gain of more than 8 (18 dB), and we ask three times that of the pair alone. The low-frequency gain of the pair is
 
     A0 = (Itail / 2) * RL / VT
 
-With two unit segments, RL = 657 ohm and A0 = 1 mA * 657 ohm / 25.9 mV = 25.4, or 28 dB, before the losses in the devices. Fully switched, the load node swings by Itail * RL = 1.31 V.
+so the load is the smallest whole number of segments with A0 of at least 24. With two unit segments, RL = 657 ohm and A0 = 1 mA * 657 ohm / 25.9 mV = 25.4, or 28 dB, before the losses in the devices. Fully switched, the load node swings by Itail * RL = 1.31 V.
 
-**Poles.** An unslowed core has its 180 degree point between 100 and 200 GHz, so MIM capacitance sets the poles:
+**Poles.** An unslowed core has its 180 degree point between 100 and 200 GHz, so MIM capacitance sets the poles. The load pole is placed at half the top core frequency, the follower base pole at two thirds of it with one MIM unit, and the follower emitter pole at four times it. Each count is rounded to the nearest whole unit, and a pole that would take less than half a unit is refused, because the drawn units cannot set it.
 
 | Node | Elements | Pole |
 |---|---|---|
@@ -37,41 +37,55 @@ With two unit segments, RL = 657 ohm and A0 = 1 mA * 657 ohm / 25.9 mV = 25.4, o
 | follower base (gp, gn) | RF = 3 units = 985 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 6.56 GHz |
 | follower emitter (ep, en) | CB = 6 units = 148 fF to vss, driven by the follower | gm / (2 pi CB) = 41.6 GHz at 1 mA |
 
-These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.4 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model must include it. The follower current sets both gm and this inductance, so the follower tails are the natural tuning handle.
+These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.4 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model (below) carries the whole hybrid-pi of each device, so it includes this.
 
-**Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. One unit segment (328 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
+**Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. The first cut takes enough whole segments to bring it to 1.25 V or below. One unit segment (328 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
 
-**Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas = 2.7 V splits the room between the pair and the cascode about evenly (0.87 V and 0.82 V). Eight unit MIMs (197 fF) bypass vcas to vss.
+**Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas is set to split the room between the pair and the cascode evenly and rounded to 0.1 V. That gives 2.7 V (0.87 V and 0.82 V), which the bench takes as vdd - 0.6 V until the bias network exists. The bypass is sized so that its reactance at the lowest core frequency (7 GHz) is at most a fifth of the load, which takes eight unit MIMs (197 fF) to vss.
+
+**Tuning and tails.** Until the converter exists, the first cut assumes that the followers tune, over the square of the band's ratio (0.70 to 1.43 mA for 14 to 20 GHz), on the idea that the frequency goes with the square root of the follower current. The sizer's own model does not bear this out. It puts the 180 degree point at 10.20 GHz at 0.70 mA and 11.07 GHz at 1.43 mA, so the followers alone will not tune the band, and the tuning design is left to the bias issue. The tails are still bench-fed, so the first cut gives each tail device the degeneration drop that keeps its peak VCE 0.1 V under the limit, with at least 0.2 V. That is 0.20 V for the pair's tail and 0.70 V for the follower tails, whose emitters reach about 2.06 V at 3.465 V and 85 C.
+
+## The sizer
+
+`bin/gradient-sizer size` reads the target, applies the first cut, characterises the unit devices in ngspice, predicts the open loop, checks every device's VCE window and writes `sizes/sil_vco.tcl`. `bin/gradient-sizer views` writes `build/views/sil_core.spice`, the sign-off bench `build/views/benches/openloop.sp` and a probe for standalone runs `build/views/openloop.sp` from the sizes file, with no simulation. The committed `cells/sil_core.spice` and `benches/openloop.sp` are held equal to them by `[[rebuilt]]`. The sizes file has one entry a device, each with its unit cell and count, and the bench bias as SPICE text, so the views are copied from it and never rounded.
+
+The unit devices are characterised in one ngspice run a temperature (`build/runs/size/kit`), at each device's own current. For the npn13G2 it reads the VBIC operating point (gm, gpi, gmu, gx, go, cbe, cbc, cbcx, cbep, cbcp and VBE), and adds the extrinsic rbx, re and rcx and the overlap capacitances cbeo and cbco from the kit's model card, which the operating point leaves out. Note that ngspice's VBIC go is dIc/dVbc, so the output conductance is minus go. The rppd and MIM units are measured at each temperature. On one unit device at 0.25 mA and VCE 0.9 V, the y-parameters of this hybrid-pi at 10 GHz came within 0.5% of ngspice's ac analysis for y12 and y22, within 0.1% in the magnitude of y21 with 0.5 degrees less phase, and 7% low in the susceptance of y11. That comparison was a scratch run and is not committed.
+
+The model is the differential half circuit, with the tail, vcas and vcc at ac ground, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. Einj/E and the lock margin are reported as not available until the bridge exists. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown.
+
+The default target, from `make size` at commit 1918cd4, against the sizer's probe on the schematic at tt (`make study` at commit fe7f0c0, which sizes the same target again):
+
+| Figure | Predicted | Simulated |
+|---|---|---|
+| Open-loop gain at 100 MHz | 25.09 dB | 25.08 dB |
+| 180 degree frequency | 10.67 GHz | 10.36 GHz |
+| Loop gain there | 6.41 dB | 6.71 dB |
+| Q | 0.713 | 0.726 |
+| Ring swing at the follower emitters | 254 mVppd | 385 mVppd |
+| VCE of pair, cascode, follower (DC) | 0.871, 0.824, 1.203 V | 0.870, 0.825, 1.202 V |
+| Follower peak VCE in the ring | 1.470 V | 1.524 V |
+
+The ring swing is read a third low. The simulated ring is close to a sine (2.2% distortion in ngspice's `fourier`, 379 mVppd of fundamental), so the gap is in the amplitude itself, which the tanh pair alone does not capture. The follower's peak VCE is read low with it. The window check names the followers at -40 C and vctrl 0 V, at 1.60 V, and the simulated ring already peaks at 1.524 V at tt. This is review finding O1: the follower's collector resistor swings 0.69 Vpp with the emitter capacitor's current and adds it to the peak.
 
 ## Simulated core
 
-One ngspice run of `benches/openloop.sp` at commit 5b063d8, on the schematic at tt and 27 C, with ideal tail sources (2 mA and 1 mA) and vcas = 2.7 V, gave the figures below. The loop is broken at the pair's bases and closed at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency.
+The open-loop bench `benches/openloop.sp` breaks the loop at the pair's bases and closes it at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and the ring figures are printed only when the swing of the last 2 ns is within 2% of the nanosecond before. The tail currents (2 mA and 1 mA) and vcas (vdd - 0.6 V) are ideal bench sources. The bench runs with KLU, which cut the transient on the extracted core from 31 s to 6 s with the same figures to three digits. `signoff run` runs it at every corner on the extracted netlist, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
 
-    cd benches && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
+    make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
-| Figure | Value |
-|---|---|
-| Open-loop gain at 100 MHz | 25.1 dB |
-| 180 degree frequency | 10.36 GHz |
-| Loop gain at that frequency | 6.7 dB |
-| Q from the phase slope | 0.73 |
-| Free-running frequency of the closed ring | 10.02 GHz |
-| Swing at the follower emitters | 385 mVppd |
-| Load node, follower emitter, tail (DC) | 2.65 V, 1.77 V, 0.95 V |
-| VCE of pair, cascode, follower (DC) | 0.87 V, 0.82 V, 1.20 V |
+From `bash .ci/run` on a clean clone at commit fe7f0c0 (extracted, parasitics "rc", 115 fF of wiring over the cell) and `make study` at the same commit (schematic, tt):
 
-The same deck was also run on the netlist that `signoff run` extracts from the layout with parasitics "rc" (`build/signoff/sil_vco/netlists/sil_core.spice`, from `make views signoff` at commit c1753bd), with the deck's `.include` line pointed at that file. The wiring adds 115 fF over the cell.
+| Figure | tt schematic | tt extracted | slow_hot extracted | fast_cold extracted |
+|---|---|---|---|---|
+| Open-loop gain at 100 MHz | 25.08 dB | 25.19 dB | 24.15 dB | 26.77 dB |
+| 180 degree frequency | 10.36 GHz | 9.69 GHz | 7.91 GHz | 12.28 GHz |
+| Loop gain there | 6.71 dB | 5.29 dB | 4.62 dB | 6.19 dB |
+| Q | 0.726 | 0.665 | 0.677 | 0.644 |
+| Free-running frequency | 10.02 GHz | 9.44 GHz | 7.70 GHz | 11.98 GHz |
+| Swing at the follower emitters | 385 mVppd | 316 mVppd | 345 mVppd | 278 mVppd |
+| Follower peak VCE | 1.524 V | 1.500 V | 1.512 V | 1.495 V |
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| Open-loop gain at 100 MHz | 25.1 dB | 25.2 dB |
-| 180 degree frequency | 10.36 GHz | 9.69 GHz |
-| Loop gain at that frequency | 6.7 dB | 5.3 dB |
-| Q from the phase slope | 0.73 | 0.66 |
-| Free-running frequency | 10.02 GHz | 9.43 GHz |
-| Swing at the follower emitters | 385 mVppd | 317 mVppd |
-
-The deck's readings of the 180 degree frequency, the loop gain there, Q, the ring frequency and the ring swing were compared with hand figures on a stand-in core of a tanh limiter and three buffered RC poles, with equal and unequal poles (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3% and the swing within 5% of the hand figures, the swing being the limiter's describing-function amplitude.
+The deck's readings of the 180 degree frequency, the loop gain there, Q, the ring frequency and the ring swing are held against hand figures on a stand-in core of a tanh limiter and three buffered RC poles, with equal and unequal poles in both orders (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3% and the swing within 5% of the hand figures, the swing being the limiter's describing-function amplitude. A ring whose loop gain is too low prints no ring figures.
 
 The bridge will load the follower emitters and pull the core down, as it did in the reference design (from 13 GHz to about 10 GHz, section 2 of the paper), so the core alone sits at the top of its range. The sizer re-sizes it once the bridge exists.
 
