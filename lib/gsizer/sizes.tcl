@@ -18,22 +18,7 @@ proc gsizer::sizes::write {path header sizes} {
 
 proc gsizer::sizes::read {path} {
     variable sections
-    if {![file isfile $path]} {
-        error "sizes $path: no such file"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set body {}
-    foreach line [split $text \n] {
-        if {![string match #* [string trimleft $line]]} {
-            append body $line \n
-        }
-    }
-    if {[catch {dict size $body}]} {
-        error "sizes $path: not a Tcl dict of sections"
-    }
+    set body [gsizer::util::read_dict $path sizes sections]
     foreach section $sections {
         if {![dict exists $body $section] || [catch {dict size [dict get $body $section]}]} {
             error "sizes $path: missing or garbled section $section"

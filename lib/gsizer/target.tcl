@@ -15,22 +15,7 @@ namespace eval gsizer::target {
 }
 
 proc gsizer::target::load {path} {
-    if {![file isfile $path]} {
-        error "target $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set body {}
-    foreach line [split $text \n] {
-        if {![string match #* [string trimleft $line]]} {
-            append body $line \n
-        }
-    }
-    if {[catch {dict size $body}]} {
-        error "target $path: not a Tcl dict of key and value"
-    }
+    set body [gsizer::util::read_dict $path target "key and value"]
     check $path $body
     return $body
 }

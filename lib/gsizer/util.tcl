@@ -19,3 +19,24 @@ proc gsizer::util::write_atomic {path text} {
     close $channel
     file rename -force $temporary $path
 }
+
+# A Tcl dict in a file, with whole-line comments; what names the file in errors.
+proc gsizer::util::read_dict {path what shape} {
+    if {![file isfile $path]} {
+        error "$what $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {![string match #* [string trimleft $line]]} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        error "$what $path: not a Tcl dict of $shape"
+    }
+    return $body
+}
