@@ -53,7 +53,7 @@ The unit devices are characterised in one ngspice run a temperature (`build/runs
 
 The model is the differential half circuit, with the tail, vcas and vcc at ac ground, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. Einj/E and the lock margin are reported as not available until the bridge exists. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown.
 
-The default target, from `make size` at commit 1918cd4, against the sizer's probe on the schematic at tt (`make study` at commit fe7f0c0, which sizes the same target again):
+The default target, from `make size` at commit 1918cd4, against the sizer's probe on the schematic at tt (`make study` at commit fe9252c, which sizes the same target again):
 
 | Figure | Predicted | Simulated |
 |---|---|---|
@@ -73,7 +73,7 @@ The open-loop bench `benches/openloop.sp` breaks the loop at the pair's bases an
 
     make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
-From `bash .ci/run` on a clean clone at commit fe7f0c0 (extracted, parasitics "rc", 115 fF of wiring over the cell) and `make study` at the same commit (schematic, tt):
+From `bash .ci/run` on a clean clone at commit fe9252c (extracted, parasitics "rc", 115 fF of wiring over the cell) and `make study` at the same commit (schematic, tt):
 
 | Figure | tt schematic | tt extracted | slow_hot extracted | fast_cold extracted |
 |---|---|---|---|---|
@@ -105,4 +105,4 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-One run of `.ci/run` on a clean clone at commit 7d8e5b9, with an empty HOME, took 29 s in all on this machine's 8 cores, of which `signoff run` took 6 s (drc 5 s, lvs and pex 1 s each). The same run held to two cores with `taskset -c 0,1` took 32 s, with 8 s in `signoff run`. The tests take most of the rest, about 23 s, much of it in KLayout's start-up.
+One run of `.ci/run` on a clean clone at commit fe9252c, with an empty HOME and held to two cores with `taskset -c 0,1`, took 119 s, of which `signoff run` took 17 s (drc 8 s, the open-loop bench at three corners 16 s, running beside drc). The same run on all 8 cores at commit 0de1460 took 115 s, with 9 s in `signoff run`. Both ran beside a `make study` on other cores. The tests take most of the rest, about 90 s, of which the sizer's command-line tests take about 55 s, because they run four full first cuts of about 14 s each. One run of the open-loop bench takes 4 to 8 CPU-s a corner on the extracted core, against the plan's budget of 30 s.

@@ -4,7 +4,7 @@ The core locks to the bridge's doubled tone when Adler's condition Einj/E > 2Q h
 
 ## Runs
 
-Three targets were sized and simulated by `make study` at commit fe7f0c0. It runs `bin/gradient-sizer size` on each target (sizes in `build/study/NAME/sizes.tcl`), writes its views, and runs the probe `build/study/NAME/openloop.sp` in ngspice on the schematic at tt, 27 C and 3.3 V. The extracted figures are those of `bash .ci/run` on a clean clone at the same commit, read from the sign-off's own open-loop runs at tt. Only the default target is drawn, so only it has extracted figures.
+Three targets were sized and simulated by `make study` at commit fe9252c. It runs `bin/gradient-sizer size` on each target (sizes in `build/study/NAME/sizes.tcl`), writes its views, and runs the probe `build/study/NAME/openloop.sp` in ngspice on the schematic at tt, 27 C and 3.3 V. The extracted figures are those of `bash .ci/run` on a clean clone at the same commit, read from the sign-off's own open-loop runs at tt. Only the default target is drawn, so only it has extracted figures.
 
 | Target | Output band | Core branch | First cut |
 |---|---|---|---|
