@@ -181,8 +181,10 @@ proc gsizer::cli::size {arguments} {
         [dict get $drops pair_tail] [dict get $drops follower_tail]]
     set high [dict get $summary high]
     set low [dict get $summary low]
+    set devices [llength [lsort -unique [lmap row $rows {dict get $row device}]]]
+    set corners [llength [lsort -unique [lmap row $rows {list [dict get $row vcc] [dict get $row temp] [dict get $row vctrl]}]]]
     gsizer::util::say [format "window: %d devices at %d corners of supply, temperature and vctrl; highest VCE %.3f V (%s), lowest %.3f V (%s)" \
-        5 8 [dict get $high high] [describe $high] [dict get $low low] [describe $low]]
+        $devices $corners [dict get $high high] [describe $high] [dict get $low low] [describe $low]]
     foreach row [dict get $summary failed] {
         gsizer::util::say [format "window: %s leaves its window: %.3f to %.3f V" [describe $row] [dict get $row low] [dict get $row high]]
     }
