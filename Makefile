@@ -8,13 +8,14 @@ export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 SIZER = bin/gradient-sizer
 TARGET = targets/sil_vco.tcl
 SIZES = sizes/sil_vco.tcl
-LIBRARY = $(wildcard lib/gsizer/*.tcl) lib/gsizer/templates/openloop.sp
+LIBRARY = $(wildcard lib/gsizer/*.tcl) lib/gsizer/templates/openloop.sp lib/gsizer/templates/spectrum.sp
 
 CELLS = sil_core
 LEAVES = $(wildcard layout/leaf/*.mag)
-NETLISTS = build/views/sil_core.spice build/views/benches/openloop.sp build/views/openloop.sp
+NETLISTS = build/views/sil_core.spice build/views/sil_loop.spice build/views/benches/openloop.sp \
+    build/views/benches/spectrum.sp build/views/openloop.sp build/views/spectrum.sp
 
-.PHONY: all size views signoff test study clean
+.PHONY: all size views signoff test study study-output clean
 
 all: size
 	$(MAKE) views
@@ -57,6 +58,10 @@ study:
 	        || exit 1; \
 	    grep -E '^[a-z0-9_]+ = ' build/study/$$name/openloop.log; \
 	done
+
+# output path on the schematic: bridge current, core tail and gain stage, from the committed views
+study-output: views
+	benches/study/output_trade.sh build/views build/study/output
 
 clean:
 	rm -rf build

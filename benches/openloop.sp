@@ -4,7 +4,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../cells/sil_core.spice
 
-.param itail=2m ifollow=1m vcasdrop=0.60
+.param itail=2.44m ifollow=0.96m vcasdrop=0.80
 
 * loop broken at the pair bases, closed at DC through the inductors
 Vcc vcc 0 {vdd}
@@ -83,11 +83,11 @@ let settle = settle_max-settle_min
 let swing = ring_max-ring_min
 
 * A ring whose last 2 ns swing more than 2% away from the nanosecond before has died out or
-* not settled, and gets no figures. The 20 periods counted from 1 ns fit in the run down to 7 GHz.
+* not settled, and gets no figures. The 14 periods counted from 1 ns fit in the run down to 5 GHz.
 if abs(swing-settle) lt 0.02*settle
   meas tran first when ring=0 rise=1 td=1n
-  meas tran last when ring=0 rise=21 td=1n
-  let fcore_ghz = 20/(last-first)/1e9
+  meas tran last when ring=0 rise=15 td=1n
+  let fcore_ghz = 14/(last-first)/1e9
   let swing_core_mvppd = swing*1e3
   let follower_vce = v(x3.fcp)-v(ep3)
   meas tran follower_vce_max max follower_vce from=2n to=4n

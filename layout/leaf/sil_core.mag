@@ -2,7 +2,7 @@ magic
 tech ihp-sg13g2
 timestamp 1797978197
 << checkpaint >>
-rect -5628 -2100 5628 2204
+rect -5628 -2100 5628 2784
 << metal1 >>
 rect -80 -630 80 -580
 << metal2 >>
@@ -17,13 +17,13 @@ rect 3520 300 3680 460
 << metal5 >>
 rect -60 -200 60 200
 use core_half  n_side
-timestamp 1797978197
+timestamp 1797987167
 transform -1 0 0 0 1 0
-box -4628 -1100 -7 1204
+box -4628 -1100 -7 1784
 use core_half  p_side
-timestamp 1797978197
+timestamp 1797987167
 transform 1 0 0 0 1 0
-box -4628 -1100 -7 1204
+box -4628 -1100 -7 1784
 << labels >>
 rlabel metal2 -80 280 80 460 0 vcc
 port 1 nsew

@@ -37,13 +37,47 @@ namespace eval gsizer::cli {
         Q6 {npn13G2 follower {follower, n side}}
         RC1 {rppd collector_res {follower collector resistor, p side}}
         RC2 {rppd collector_res {follower collector resistor, n side}}
+        CC1 {cap_cmim collector_cap {follower collector bypass, p side}}
+        CC2 {cap_cmim collector_cap {follower collector bypass, n side}}
         CB1 {cap_cmim emitter_cap {follower emitter capacitor, p side}}
         CB2 {cap_cmim emitter_cap {follower emitter capacitor, n side}}
         CV {cap_cmim vcas_cap {cascode bias bypass}}
+        CX1 {cap_cmim input_coupling_cap {bridge input coupling, p side}}
+        CX2 {cap_cmim input_coupling_cap {bridge input coupling, n side}}
+        RX1 {rppd input_bias_res {bridge input bias, p side}}
+        RX2 {rppd input_bias_res {bridge input bias, n side}}
+        QB1 {npn13G2 bridge {bridge, top p}}
+        QB2 {npn13G2 bridge {bridge, top n}}
+        QB3 {npn13G2 bridge {bridge, bottom p}}
+        QB4 {npn13G2 bridge {bridge, bottom n}}
+        RT {rppd bridge_feed {bridge top feed}}
+        RA1 {rppd ladder_res {ladder arm 1, top resistor}}
+        QL1 {npn13G2 ladder {ladder arm 1, top diode}}
+        QL2 {npn13G2 ladder {ladder arm 1, bottom diode}}
+        RA2 {rppd ladder_res {ladder arm 1, bottom resistor}}
+        RA3 {rppd ladder_res {ladder arm 2, top resistor}}
+        QL3 {npn13G2 ladder {ladder arm 2, top diode}}
+        QL4 {npn13G2 ladder {ladder arm 2, bottom diode}}
+        RA4 {rppd ladder_res {ladder arm 2, bottom resistor}}
+        CG1 {cap_cmim coupling_cap {gain stage coupling, p side}}
+        CG2 {cap_cmim coupling_cap {gain stage coupling, n side}}
+        RB1 {rppd gain_bias_res {gain stage base bias, p side}}
+        RB2 {rppd gain_bias_res {gain stage base bias, n side}}
+        QG1 {npn13G2 gain {gain stage, p side}}
+        QG2 {npn13G2 gain {gain stage, n side}}
+        RE {rppd gain_emitter_res {gain stage emitter degeneration}}
+        CE {cap_cmim gain_emitter_cap {gain stage emitter bypass}}
+        RG1 {rppd gain_load {gain stage load, p side}}
+        RG2 {rppd gain_load {gain stage load, n side}}
+        QO1 {npn13G2 output {output stage, p side}}
+        QO2 {npn13G2 output {output stage, n side}}
+        RO1 {rppd output_load {output load, p side}}
+        RO2 {rppd output_load {output load, n side}}
     }
     variable device_names {
         pair {Q1 Q2} cascode {Q3 Q4} follower {Q5 Q6}
         pair_tail {{pair tail device}} follower_tail {{follower tail devices}}
+        bridge {QB1 QB2 QB3 QB4} ladder {QL1 QL2 QL3 QL4} gain {QG1 QG2} output {QO1 QO2}
     }
 }
 
@@ -119,9 +153,15 @@ proc gsizer::cli::size {arguments} {
     gsizer::util::say [format "target: %s, output %g to %g GHz, core %g to %g GHz, branches %.1f of %g mA" \
         $target_path $fout_low $fout_high [expr {$fout_low / 2.0}] [expr {$fout_high / 2.0}] \
         [dict get $currents total_ma] [dict get $target current_limit_ma]]
-    gsizer::util::say [format "first cut: tail %.2f mA, followers %.2f mA each (%.2f to %.2f mA over vctrl)" \
-        [expr {[dict get $currents itail] * 1e3}] [expr {[dict get $currents ifollow] * 1e3}] \
-        [expr {[dict get $currents ifollow_low] * 1e3}] [expr {[dict get $currents ifollow_high] * 1e3}]]
+    set draw [lmap end {low high} {
+        set tails [dict get $currents ends $end]
+        expr {([dict get $tails itail] + 2.0 * [dict get $tails ifollow]) * 1e3}
+    }]
+    gsizer::util::say [format "first cut: pair tail %.2f %+.3f mA/V, followers %.2f %+.3f mA/V each, core %.2f to %.2f mA over vctrl; bridge %.2f mA, gain stage %.2f mA, output stage %.2f mA" \
+        [expr {[dict get $currents itail0] * 1e3}] [expr {[dict get $currents itail1] * 1e3}] \
+        [expr {[dict get $currents ifollow0] * 1e3}] [expr {[dict get $currents ifollow1] * 1e3}] \
+        {*}$draw [expr {[dict get $currents ibridge] * 1e3}] [expr {[dict get $currents igain] * 1e3}] \
+        [expr {[dict get $currents ioutput] * 1e3}]]
     set counts [gsizer::firstcut::transistors $currents]
 
     # unit devices
@@ -131,27 +171,49 @@ proc gsizer::cli::size {arguments} {
     set characterised [gsizer::kit::characterise $corner $points $folder]
     set extrinsic [gsizer::kit::extrinsic $corner]
 
-    # passives from the nominal temperature
+    # output stage, which needs only the rppd unit
     set nominal [lindex [dict get $target temp_c] 1]
     set vcc [lindex [dict get $target vcc_v] 1]
-    set follower [gsizer::core::unit $characterised $index $extrinsic $nominal follower]
+    foreach role {follower cascode bridge gain output} {
+        set unit($role) [gsizer::core::unit $characterised $index $extrinsic $nominal $role]
+    }
     set units [dict create \
         r_unit [dict get $characterised temps $nominal r_unit] \
         c_unit [dict get $characterised temps $nominal c_unit] \
         vt [gsizer::core::thermal_voltage $nominal] \
-        vbe_follower [dict get $follower vbe]]
+        vbe_follower [dict get $unit(follower) vbe] \
+        vbe_output [dict get $unit(output) vbe] \
+        vbe_bridge [dict get $unit(bridge) vbe] \
+        gain $unit(gain)]
+    set output [gsizer::firstcut::output_stage $target $currents $units]
+    set counts [dict merge $counts [dict remove $output swing_mvppd aim_mvppd]]
+
+    # core passives and cascode bias from the nominal temperature
     set counts [dict merge $counts [gsizer::firstcut::passives $target $currents $units]]
     set design [dict create currents $currents counts $counts vcasdrop 0.0]
     set node [gsizer::core::operating_point $design $characterised $index $extrinsic $vcc $nominal nominal]
-    set vbe_cascode [dict get [gsizer::core::unit $characterised $index $extrinsic $nominal cascode] vbe]
+    set vbe_cascode [dict get $unit(cascode) vbe]
     set vcas [gsizer::firstcut::vcas [dict get $node load] [dict get $node tail] $vbe_cascode]
     dict set design vcasdrop [format %.2f [expr {$vcc - $vcas}]]
     set node [gsizer::core::operating_point $design $characterised $index $extrinsic $vcc $nominal nominal]
-    gsizer::util::say [format "first cut: pair %d units a side, cascode %d, follower %d, load %d rppd and %d MIM, follower base %d rppd and %d MIM, emitter %d MIM, collector %d rppd, vcas %.1f V with %d MIM" \
+    gsizer::util::say [format "first cut: pair %d units a side, cascode %d, follower %d, load %d rppd and %d MIM, follower base %d rppd and %d MIM, emitter %d MIM, collector %d rppd and %d MIM, vcas %.1f V with %d MIM" \
         [dict get $counts pair] [dict get $counts cascode] [dict get $counts follower] \
         [dict get $counts load] [dict get $counts load_cap] [dict get $counts base_res] \
         [dict get $counts base_cap] [dict get $counts emitter_cap] [dict get $counts collector_res] \
-        $vcas [dict get $counts vcas_cap]]
+        [dict get $counts collector_cap] $vcas [dict get $counts vcas_cap]]
+
+    # gain stage, bridge and ladder
+    set counts [dict merge $counts [gsizer::firstcut::gain_stage $target $currents $units]]
+    dict set units v_ep [dict get $node emitter]
+    set bridge [gsizer::firstcut::bridge $target $currents $units $counts]
+    set counts [dict merge $counts [dict remove $bridge gain_input_c]]
+    dict set design counts $counts
+    gsizer::util::say [format "first cut: bridge %d unit diodes, top feed %d rppd from %.3f V at the follower emitters; ladder arms %d rppd; gain stage bias %d rppd, coupling %d MIM against %.1f fF; gain stage loads %d rppd, degeneration %d rppd, bypass %d MIM; output stage %d units a side, loads %d rppd, %.0f mVppd fully switched against %.0f" \
+        [expr {4 * [dict get $counts bridge]}] [dict get $counts bridge_feed] [dict get $node emitter] \
+        [dict get $counts ladder_res] [dict get $counts gain_bias_res] [dict get $counts coupling_cap] \
+        [expr {[dict get $bridge gain_input_c] * 1e15}] [dict get $counts gain_load] \
+        [dict get $counts gain_emitter_res] [dict get $counts gain_emitter_cap] [dict get $counts output] \
+        [dict get $counts output_load] [dict get $output swing_mvppd] [dict get $output aim_mvppd]]
 
     # analysis at the nominal point and the vctrl ends
     set figures [gsizer::core::loop $design $characterised $index $extrinsic $nominal nominal]
@@ -174,11 +236,15 @@ proc gsizer::cli::size {arguments} {
         [dict get $figures gain_db] $f180 [dict get $figures gain180_db] [dict get $figures q] \
         [dict get $figures swing_mvppd] [dict get $ends low] [dict get $ends high]]
 
-    # VCE window
-    lassign [gsizer::core::window $target $design $characterised $index $extrinsic] drops rows
+    # VCE window and tail nodes
+    lassign [gsizer::core::window $target $design $characterised $index $extrinsic] drops rows tails
     set summary [gsizer::core::window_summary $rows]
     gsizer::util::say [format "window: tail degeneration %.2f V at the pair tail and %.2f V at the follower tails" \
         [dict get $drops pair_tail] [dict get $drops follower_tail]]
+    lassign [dict get $target vcc_v] - - vcc_high
+    lassign [dict get $target temp_c] temp_low - temp_high
+    gsizer::util::say [format "window: tail nodes at %g V from %g to %g C: %s" $vcc_high $temp_low $temp_high \
+        [join [lmap {tail range} $tails {format "%s %.2f to %.2f V" $tail {*}$range}] ", "]]
     set high [dict get $summary high]
     set low [dict get $summary low]
     set devices [llength [lsort -unique [lmap row $rows {dict get $row device}]]]
@@ -191,37 +257,42 @@ proc gsizer::cli::size {arguments} {
 
     # lock
     set lock [gsizer::lock::verdict [dict get $figures q] "" [dict get $parsed require-lock]]
-    gsizer::util::say "lock: Q [format %.3f [dict get $figures q]], Einj/E not available until the bridge exists, margin [dict get $lock verdict]"
+    gsizer::util::say "lock: Q [format %.3f [dict get $figures q]], Einj/E not predicted yet (the sizer has no model of the bridge's injection), margin [dict get $lock verdict]"
 
     # sizes
+    set bias [dict create \
+        itail [gsizer::sizes::milli [dict get $currents itail]] \
+        ifollow [gsizer::sizes::milli [dict get $currents ifollow]]]
+    foreach key {itail0 itail1 ifollow0 ifollow1 ibridge igain ioutput} {
+        dict set bias $key [gsizer::sizes::milli [dict get $currents $key]]
+    }
+    dict set bias vcasdrop [dict get $design vcasdrop]
+    dict set bias degeneration_pair_tail [format %.2f [dict get $drops pair_tail]]
+    dict set bias degeneration_follower_tail [format %.2f [dict get $drops follower_tail]]
+    set predicted [dict create \
+        gain_db [format %.2f [dict get $figures gain_db]] \
+        f180_ghz [format %.3f $f180] \
+        gain180_db [format %.2f [dict get $figures gain180_db]] \
+        q [format %.3f [dict get $figures q]] \
+        swing_core_mvppd [format %.0f [dict get $figures swing_mvppd]] \
+        swing_switched_mvppd [format %.0f [dict get $output swing_mvppd]] \
+        f180_vctrl_low_ghz [dict get $ends low] \
+        f180_vctrl_high_ghz [dict get $ends high] \
+        vce_pair_v [format %.3f [dict get $nominal_vce pair]] \
+        vce_cascode_v [format %.3f [dict get $nominal_vce cascode]] \
+        vce_follower_v [format %.3f [dict get $nominal_vce follower]] \
+        vce_follower_peak_v [format %.3f $follower_peak] \
+        vce_peak_v [format %.3f [dict get $high high]] \
+        vce_peak_at [describe $high] \
+        window_misses [llength [dict get $summary failed]]]
+    dict for {tail range} $tails {
+        dict set predicted tail_v_$tail [lmap level $range {format %.2f $level}]
+    }
+    dict set predicted einj_ratio "not available"
+    dict set predicted lock_margin "not available"
     set sizes [dict create \
         unit {npn13G2 {Nx 1 le 0.9u we 0.07u} rppd {w 1u l 1u} cap_cmim {w 4u l 4u}} \
-        bias [dict create \
-            itail [gsizer::sizes::milli [dict get $currents itail]] \
-            ifollow [gsizer::sizes::milli [dict get $currents ifollow]] \
-            ifollow_low [gsizer::sizes::milli [dict get $currents ifollow_low]] \
-            ifollow_high [gsizer::sizes::milli [dict get $currents ifollow_high]] \
-            vcasdrop [dict get $design vcasdrop] \
-            degeneration_pair_tail [format %.2f [dict get $drops pair_tail]] \
-            degeneration_follower_tail [format %.2f [dict get $drops follower_tail]]] \
-        device {} \
-        predicted [dict create \
-            gain_db [format %.2f [dict get $figures gain_db]] \
-            f180_ghz [format %.3f $f180] \
-            gain180_db [format %.2f [dict get $figures gain180_db]] \
-            q [format %.3f [dict get $figures q]] \
-            swing_core_mvppd [format %.0f [dict get $figures swing_mvppd]] \
-            f180_vctrl_low_ghz [dict get $ends low] \
-            f180_vctrl_high_ghz [dict get $ends high] \
-            vce_pair_v [format %.3f [dict get $nominal_vce pair]] \
-            vce_cascode_v [format %.3f [dict get $nominal_vce cascode]] \
-            vce_follower_v [format %.3f [dict get $nominal_vce follower]] \
-            vce_follower_peak_v [format %.3f $follower_peak] \
-            vce_peak_v [format %.3f [dict get $high high]] \
-            vce_peak_at [describe $high] \
-            window_misses [llength [dict get $summary failed]] \
-            einj_ratio "not available" \
-            lock_margin "not available"]]
+        bias $bias device {} predicted $predicted]
     dict for {name role} $roles {
         lassign $role cell count about
         dict set sizes device $name [dict create cell $cell units [dict get $counts $count] role $about]

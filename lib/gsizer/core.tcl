@@ -7,8 +7,11 @@ namespace eval gsizer::core {
     variable tail_margin 0.1
     variable vce_min 0.4
 
+    # bench-fed tails and the node each one feeds
+    variable tail_nodes {pair tail follower emitter bridge btail gain gain_tail output output_tail}
+
     # collector-emitter voltage guesses for the characterisation run
-    variable vce_guess {pair 0.9 cascode 0.8 follower 1.2}
+    variable vce_guess {pair 0.9 cascode 0.8 follower 1.2 bridge 0.8 gain 0.8 output 1.0}
 }
 
 proc gsizer::core::kelvin {celsius} {
@@ -19,16 +22,25 @@ proc gsizer::core::thermal_voltage {celsius} {
     expr {1.380649e-23 * [kelvin $celsius] / 1.602176634e-19}
 }
 
-# Unit devices to characterise: each role at each temperature, the followers at both ends of vctrl.
+# A core role at one vctrl end: pair, pair_low or pair_high
+proc gsizer::core::role {name end} {
+    expr {$end eq "nominal" ? $name : "${name}_$end"}
+}
+
+# Unit devices to characterise: each role at each temperature, the core's at every vctrl end.
 proc gsizer::core::points {target currents counts} {
     variable vce_guess
-    set itail [dict get $currents itail]
-    set roles [dict create \
-        pair [expr {$itail / 2.0 / [dict get $counts pair]}] \
-        cascode [expr {$itail / 2.0 / [dict get $counts cascode]}] \
-        follower [expr {[dict get $currents ifollow] / [dict get $counts follower]}] \
-        follower_low [expr {[dict get $currents ifollow_low] / [dict get $counts follower]}] \
-        follower_high [expr {[dict get $currents ifollow_high] / [dict get $counts follower]}]]
+    set roles {}
+    dict for {end tails} [dict get $currents ends] {
+        set itail [dict get $tails itail]
+        dict set roles [role pair $end] [expr {$itail / 2.0 / [dict get $counts pair]}]
+        dict set roles [role cascode $end] [expr {$itail / 2.0 / [dict get $counts cascode]}]
+        dict set roles [role follower $end] [expr {[dict get $tails ifollow] / [dict get $counts follower]}]
+    }
+    set quarter [expr {[dict get $currents ibridge] / $gsizer::firstcut::bridge_split}]
+    dict set roles bridge [expr {$quarter / [dict get $counts bridge]}]
+    dict set roles gain [expr {[dict get $currents igain] / 2.0 / [dict get $counts gain]}]
+    dict set roles output [expr {[dict get $currents ioutput] / 2.0 / [dict get $counts output]}]
     set points {}
     set index {}
     foreach temp [dict get $target temp_c] {
@@ -52,12 +64,11 @@ proc gsizer::core::unit {characterised index extrinsic temp role} {
 proc gsizer::core::operating_point {design characterised index extrinsic vcc temp end} {
     set counts [dict get $design counts]
     set r [dict get $characterised temps $temp r_unit]
-    set follower_role [dict get {low follower_low nominal follower high follower_high} $end]
-    set follower [unit $characterised $index $extrinsic $temp $follower_role]
-    set ifollow [dict get $design currents [dict get {low ifollow_low nominal ifollow high ifollow_high} $end]]
-    set vbe_pair [dict get [unit $characterised $index $extrinsic $temp pair] vbe]
-    set vbe_cascode [dict get [unit $characterised $index $extrinsic $temp cascode] vbe]
-    set itail [dict get $design currents itail]
+    set follower [unit $characterised $index $extrinsic $temp [role follower $end]]
+    set vbe_pair [dict get [unit $characterised $index $extrinsic $temp [role pair $end]] vbe]
+    set vbe_cascode [dict get [unit $characterised $index $extrinsic $temp [role cascode $end]] vbe]
+    set itail [dict get $design currents ends $end itail]
+    set ifollow [dict get $design currents ends $end ifollow]
 
     set load [expr {$vcc - $itail / 2.0 * [dict get $counts load] * $r}]
     set base [expr {$load - [dict get $follower ib] * [dict get $counts follower] * [dict get $counts base_res] * $r}]
@@ -69,6 +80,39 @@ proc gsizer::core::operating_point {design characterised index extrinsic vcc tem
 
     dict create load $load base $base emitter $emitter tail $tail vcas $vcas \
         cascode_emitter $cascode_emitter collector $collector
+}
+
+# Output path nodes from the follower emitter at rest. The ladder holds bm at the core's
+# common mode, and the bridge sits one diode either side of it.
+proc gsizer::core::path_point {design characterised index extrinsic vcc temp emitter} {
+    set counts [dict get $design counts]
+    set currents [dict get $design currents]
+    set r [dict get $characterised temps $temp r_unit]
+    set vbe_bridge [dict get [unit $characterised $index $extrinsic $temp bridge] vbe]
+    set gain [unit $characterised $index $extrinsic $temp gain]
+    set output [unit $characterised $index $extrinsic $temp output]
+
+    set gain_base [expr {$emitter - [dict get $gain ib] * [dict get $counts gain] * [dict get $counts gain_bias_res] * $r}]
+    set gain_tail [expr {$gain_base - [dict get $gain vbe]}]
+    set gain_current [expr {[dict get $currents igain] / 2.0 + [dict get $output ib] * [dict get $counts output]}]
+    set gain_collector [expr {$vcc - $gain_current * [dict get $counts gain_load] * $r}]
+    set output_tail [expr {$gain_collector - [dict get $output vbe]}]
+    set output_collector [expr {$vcc - [dict get $currents ioutput] / 2.0 * [dict get $counts output_load] * $r}]
+
+    dict create bt [expr {$emitter + $vbe_bridge}] btail [expr {$emitter - $vbe_bridge}] bm $emitter \
+        vbe_bridge $vbe_bridge gain_tail $gain_tail gain_collector $gain_collector \
+        output_tail $output_tail output_collector $output_collector
+}
+
+# Bridge and ladder devices are diode-connected, so their VCE is their VBE.
+proc gsizer::core::path_vce {path} {
+    dict with path {
+        dict create \
+            bridge $vbe_bridge \
+            ladder $vbe_bridge \
+            gain [expr {$gain_collector - $gain_tail}] \
+            output [expr {$output_collector - $output_tail}]
+    }
 }
 
 proc gsizer::core::vce {node degeneration} {
@@ -110,6 +154,7 @@ proc gsizer::core::elements {counts units} {
     lappend elements [list C gp 0 [expr {[dict get $counts base_cap] * $c}]]
     lappend elements {*}[gsizer::smallsignal::hbt q5 gp fcp ep [dict get $units follower] [dict get $counts follower]]
     lappend elements [list R fcp 0 [expr {[dict get $counts collector_res] * $r}]]
+    lappend elements [list C fcp 0 [expr {[dict get $counts collector_cap] * $c}]]
     lappend elements [list C ep 0 [expr {[dict get $counts emitter_cap] * $c}]]
     return $elements
 }
@@ -152,13 +197,12 @@ proc gsizer::core::describing {x} {
 # scaled to the ring's own swing.
 proc gsizer::core::loop {design characterised index extrinsic temp end} {
     set counts [dict get $design counts]
-    set role [dict get {low follower_low nominal follower high follower_high} $end]
     set units [dict create \
         r_unit [dict get $characterised temps $temp r_unit] \
         c_unit [dict get $characterised temps $temp c_unit] \
-        pair [unit $characterised $index $extrinsic $temp pair] \
-        cascode [unit $characterised $index $extrinsic $temp cascode] \
-        follower [unit $characterised $index $extrinsic $temp $role]]
+        pair [unit $characterised $index $extrinsic $temp [role pair $end]] \
+        cascode [unit $characterised $index $extrinsic $temp [role cascode $end]] \
+        follower [unit $characterised $index $extrinsic $temp [role follower $end]]]
     set elements [elements $counts $units]
     # The scan starts at 1 GHz, far below any pole, to keep the solves few.
     set figures [gsizer::smallsignal::loop_figures $elements inp ep 1e9]
@@ -195,13 +239,18 @@ proc gsizer::core::difference {a b} {
 
 # Peak VCE of every device at the supply, temperature and vctrl ends. The common tail rises
 # by the emitter amplitude at twice the core rate, which the differential half circuit leaves out.
-# Returns the tails' degeneration drops and one row a device and corner.
+# The output stage swings by its full-switch current into its load and 50 ohm. The rest of the
+# output path has no amplitude in this model, so its rows are DC only.
+# Returns the tails' degeneration drops, one row a device and corner, and the lowest and highest
+# level of every bench-fed tail node at the high supply.
 proc gsizer::core::window {target design characterised index extrinsic} {
     variable vce_min
+    variable tail_nodes
     set limit [dict get $target vce_max_v]
     lassign [dict get $target vcc_v] vcc_low - vcc_high
     lassign [dict get $target temp_c] temp_low - temp_high
     lassign [dict get $target vctrl_v] vctrl_low vctrl_high
+    set counts [dict get $design counts]
 
     # operating points, swings and the tail nodes' peaks
     set corners {}
@@ -214,21 +263,26 @@ proc gsizer::core::window {target design characterised index extrinsic} {
             }
             foreach vcc [list $vcc_low $vcc_high] {
                 set node [operating_point $design $characterised $index $extrinsic $vcc $temp $end]
+                set path [path_point $design $characterised $index $extrinsic $vcc $temp [dict get $node emitter]]
                 set amplitude [dict get $figures emitter_amplitude]
                 dict set peaks pair_tail [expr {max([dict get $peaks pair_tail], [dict get $node tail] + $amplitude)}]
                 dict set peaks follower_tail [expr {max([dict get $peaks follower_tail], [dict get $node emitter] + $amplitude)}]
-                lappend corners [list $vcc $temp $vctrl $node $figures]
+                lappend corners [list $vcc $temp $vctrl $node $path $figures]
             }
         }
     }
     set drops [degeneration $peaks $limit]
 
     set rows {}
+    set levels {}
     foreach corner $corners {
-        lassign $corner vcc temp vctrl node figures
-        set ac [dict get $figures ac]
+        lassign $corner vcc temp vctrl node path figures
+        set r [expr {[dict get $counts output_load] * [dict get $characterised temps $temp r_unit]}]
+        set load $gsizer::firstcut::output_load
+        set output_ac [expr {[dict get $design currents ioutput] / 2.0 * $r * $load / ($r + $load)}]
+        set ac [dict merge [dict get $figures ac] [dict create bridge 0.0 ladder 0.0 gain 0.0 output $output_ac]]
         set tail_ac [dict get $figures emitter_amplitude]
-        dict for {device level} [vce $node $drops] {
+        dict for {device level} [dict merge [vce $node $drops] [path_vce $path]] {
             switch -- $device {
                 pair      { set low [expr {$level - [dict get $ac pair] - $tail_ac}]; set high [expr {$level + [dict get $ac pair]}] }
                 pair_tail { set low $level; set high [expr {$level + $tail_ac}] }
@@ -238,8 +292,23 @@ proc gsizer::core::window {target design characterised index extrinsic} {
             lappend rows [dict create device $device vcc $vcc temp $temp vctrl $vctrl \
                 dc $level low $low high $high ok $ok]
         }
+        if {$vcc == $vcc_high} {
+            set nodes [dict merge $node $path]
+            dict for {tail name} $tail_nodes {
+                dict lappend levels $tail [dict get $nodes $name]
+            }
+        }
     }
-    list $drops $rows
+    set tails [dict map {tail values} $levels {tail_range $values}]
+    list $drops $rows $tails
+}
+
+# lowest and highest of a tail node's levels
+proc gsizer::core::tail_range {values} {
+    if {[llength $values] == 0} {
+        error "first cut: a tail node has no levels"
+    }
+    list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
 # The rows that leave the window, and the extremes over all rows

@@ -1,24 +1,61 @@
-# First cut of the core: bias currents and unit counts from hand equations
+# First cut of the core and the output path: bias currents and unit counts from hand equations
 namespace eval gsizer::firstcut {
-    # full-switch current of one pair emitter, and the npn13G2's peak-fT current
-    variable pair_current 0.5e-3
+    # full-switch current of one pair emitter (a quarter of the npn13G2's peak-fT current)
     variable peak_current 2.5e-3
+    variable pair_current [expr {$peak_current / 4.0}]
+
+    # tuning law: the core over each follower's current at vctrl 0, and that current over its
+    # rise per volt, which the pair tail gives up
+    variable follower_divisor 5.0
+    variable slope_divisor 9.0
+    variable tail_step 0.1e-3
 
     # Three equal poles need a loop gain of 8; we ask three times that of the pair alone.
     variable gain_aim 24.0
 
     # pole placement against the top core frequency
     variable load_pole 0.5
-    variable base_pole [expr {2.0 / 3.0}]
-    variable emitter_pole 4.0
+    variable base_pole 0.5
+    variable emitter_pole 2.5
 
-    # follower VCE at rest, cascode bias step, bypass reactance against the load
+    # follower VCE at rest, cascode bias step, bypass reactances against their resistors
     variable follower_vce 1.25
     variable vcas_step 0.1
     variable bypass_ratio 5.0
+    variable collector_bypass_ratio 2.5
+
+    # output stage
+    variable output_emitter_current 1e-3
+    variable output_drop 1.65
+    variable output_load 50.0
+    variable swing_ratio 1.5
+
+    # gain stage
+    variable output_emitter 0.7
+    variable dc_gain_max 1.7
+    variable emitter_bypass_ratio 0.8
+
+    # bridge current at most the follower's over bridge_clamp, each diode at rest a quarter of it
+    variable bridge_clamp 4.0
+    variable bridge_split 4.0
+    variable ladder_ratio 7.0
+    variable base_bias_ratio 4.4
+    variable coupling_ratio 5.6
+
+    # Two units a diode: the 40-sample mismatch run favoured two over one and four, because the
+    # bridge's area mismatch acts through its capacitance as well as its VBE.
+    variable bridge_units 2
+
+    # bridge input coupling reactance at the lowest core frequency
+    variable input_coupling_reactance 57.0
 }
 
 proc gsizer::firstcut::currents {target} {
+    variable follower_divisor
+    variable slope_divisor
+    variable tail_step
+    variable bridge_clamp
+
     set branches [dict get $target branch_ma]
     set total 0.0
     dict for {name current} $branches {
@@ -28,29 +65,78 @@ proc gsizer::firstcut::currents {target} {
     if {$total > $limit} {
         error [format "infeasible target: the branches need %.1f mA, over the %g mA limit" $total $limit]
     }
+    foreach name {core bridge gain output} {
+        set $name [expr {[dict get $branches $name] * 1e-3}]
+    }
 
-    # The followers carry half the tail each, and tune over the square of the band's ratio,
-    # because the core's frequency goes roughly with the square root of the follower current.
-    set core [expr {[dict get $branches core] * 1e-3}]
-    lassign [dict get $target fout_ghz] low high
-    set ratio [expr {double($high) / $low}]
-    set follower [expr {$core / 4.0}]
-    dict create \
+    # tuning law
+    lassign [dict get $target vctrl_v] vctrl_low vctrl_high
+    set ifollow0 [expr {$core / $follower_divisor}]
+    set ifollow1 [expr {$ifollow0 / $slope_divisor}]
+    set itail1 [expr {-$ifollow1}]
+    set itail0 [expr {floor(($core - 2.0 * $ifollow0 - $ifollow1 * $vctrl_high) / $tail_step + 1e-9) * $tail_step}]
+    set currents [dict create itail0 $itail0 itail1 $itail1 ifollow0 $ifollow0 ifollow1 $ifollow1]
+    set middle [expr {($vctrl_low + $vctrl_high) / 2.0}]
+    dict for {end vctrl} [dict create low $vctrl_low nominal $middle high $vctrl_high] {
+        dict set currents ends $end [tails $currents $vctrl]
+    }
+    core_draw $currents $core
+
+    # The bridge clamps the core's swing with its own current.
+    if {$bridge > $ifollow0 / $bridge_clamp * (1 + 1e-9)} {
+        error [format "infeasible target: the bridge takes %.3f mA, over %.4g mA (the follower's %.3f mA over %g)" \
+            [expr {$bridge * 1e3}] [expr {$ifollow0 / $bridge_clamp * 1e3}] [expr {$ifollow0 * 1e3}] $bridge_clamp]
+    }
+
+    dict merge $currents [dict create \
         total_ma $total \
-        itail [expr {$core / 2.0}] \
-        ifollow $follower \
-        ifollow_low [expr {$follower / $ratio}] \
-        ifollow_high [expr {$follower * $ratio}]
+        itail [dict get $currents ends nominal itail] \
+        ifollow [dict get $currents ends nominal ifollow] \
+        ibridge $bridge igain $gain ioutput $output]
+}
+
+# pair tail and each follower's current at one control voltage
+proc gsizer::firstcut::tails {currents vctrl} {
+    dict create \
+        vctrl $vctrl \
+        itail [expr {[dict get $currents itail0] + [dict get $currents itail1] * $vctrl}] \
+        ifollow [expr {[dict get $currents ifollow0] + [dict get $currents ifollow1] * $vctrl}]
+}
+
+# The core's own draw at every vctrl end must stay within its branch.
+proc gsizer::firstcut::core_draw {currents core} {
+    set most 0.0
+    dict for {end tails} [dict get $currents ends] {
+        set draw [expr {[dict get $tails itail] + 2.0 * [dict get $tails ifollow]}]
+        if {$draw > $most} {
+            set most $draw
+            set worst [dict get $tails vctrl]
+        }
+    }
+    if {$most > $core * (1 + 1e-9)} {
+        error [format "infeasible target: the core draws %.4f mA at vctrl %g V, over its %g mA branch" \
+            [expr {$most * 1e3}] $worst [expr {$core * 1e3}]]
+    }
+    return $most
 }
 
 proc gsizer::firstcut::transistors {currents} {
     variable pair_current
     variable peak_current
-    set itail [dict get $currents itail]
+    variable output_emitter_current
+    variable bridge_units
+    set itail [tcl::mathfunc::max {*}[lmap {end tails} [dict get $currents ends] {dict get $tails itail}]]
+    set ifollow [tcl::mathfunc::max {*}[lmap {end tails} [dict get $currents ends] {dict get $tails ifollow}]]
     dict create \
-        pair [expr {int(ceil($itail / $pair_current - 1e-9))}] \
-        cascode [expr {int(ceil($itail / $peak_current - 1e-9))}] \
-        follower [expr {int(ceil([dict get $currents ifollow_high] / $peak_current - 1e-9))}]
+        pair [whole_up [expr {$itail / $pair_current}]] \
+        cascode [whole_up [expr {$itail / $peak_current}]] \
+        follower [whole_up [expr {$ifollow / $peak_current}]] \
+        bridge $bridge_units ladder 1 gain 1 \
+        output [whole_up [expr {[dict get $currents ioutput] / 2.0 / $output_emitter_current}]]
+}
+
+proc gsizer::firstcut::whole_up {value} {
+    expr {int(ceil($value - 1e-9))}
 }
 
 # units: r_unit, c_unit, vt at the nominal temperature, and vbe of the follower at its current
@@ -61,6 +147,7 @@ proc gsizer::firstcut::passives {target currents units} {
     variable emitter_pole
     variable follower_vce
     variable bypass_ratio
+    variable collector_bypass_ratio
 
     set r [dict get $units r_unit]
     set c [dict get $units c_unit]
@@ -69,11 +156,13 @@ proc gsizer::firstcut::passives {target currents units} {
     lassign [dict get $target fout_ghz] low high
     set core_high [expr {$high * 0.5e9}]
     set core_low [expr {$low * 0.5e9}]
+
+    # Every core rule takes the currents at the middle of the vctrl range.
     set itail [dict get $currents itail]
     set ifollow [dict get $currents ifollow]
 
     # load from the gain aim, its capacitor from the load pole
-    set load [expr {int(ceil($gain_aim * $vt / ($itail / 2.0) / $r - 1e-9))}]
+    set load [whole_up [expr {$gain_aim * $vt / ($itail / 2.0) / $r}]]
     set load_c [expr {1.0 / (2 * $pi * $load * $r * $load_pole * $core_high)}]
     set load_cap [whole_units $load_c $c "load capacitor"]
 
@@ -89,14 +178,115 @@ proc gsizer::firstcut::passives {target currents units} {
     set vcc [lindex [dict get $target vcc_v] 1]
     set emitter [expr {$vcc - $itail / 2.0 * $load * $r - [dict get $units vbe_follower]}]
     set drop [expr {$vcc - $emitter - $follower_vce}]
-    set collector_res [expr {max(1, int(ceil($drop / ($ifollow * $r) - 1e-9)))}]
+    set collector_res [expr {max(1, [whole_up [expr {$drop / ($ifollow * $r)}]])}]
 
-    # vcas bypass against the lowest core frequency
+    # bypasses against the lowest core frequency
+    set collector_c [expr {$collector_bypass_ratio / (2 * $pi * $core_low * $collector_res * $r)}]
+    set collector_cap [whole_up [expr {$collector_c / $c}]]
     set bypass_c [expr {$bypass_ratio / (2 * $pi * $core_low * $load * $r)}]
-    set vcas_cap [expr {int(ceil($bypass_c / $c - 1e-9))}]
+    set vcas_cap [whole_up [expr {$bypass_c / $c}]]
 
     dict create load $load load_cap $load_cap base_res $base_res base_cap 1 \
-        emitter_cap $emitter_cap collector_res $collector_res vcas_cap $vcas_cap
+        emitter_cap $emitter_cap collector_res $collector_res collector_cap $collector_cap \
+        vcas_cap $vcas_cap
+}
+
+# Output stage: each side's collector resistor drops output_drop at half the tail, and a fully
+# switched stage into 50 ohm a side must reach swing_ratio times the target's swing.
+proc gsizer::firstcut::output_stage {target currents units} {
+    variable output_drop
+    variable output_load
+    variable swing_ratio
+    set r [dict get $units r_unit]
+    set ioutput [dict get $currents ioutput]
+
+    set load [expr {int(floor($output_drop / ($ioutput / 2.0 * $r) + 1e-9))}]
+    if {$load < 1} {
+        error [format "infeasible target: the output stage's %.2f V drop is under one rppd segment at %.2f mA a side" \
+            $output_drop [expr {$ioutput / 2.0 * 1e3}]]
+    }
+    set resistance [expr {$load * $r}]
+    set swing [expr {2.0 * $ioutput * $resistance * $output_load / ($resistance + $output_load) * 1e3}]
+    set aim [expr {$swing_ratio * [dict get $target swing_mvppd]}]
+    if {$swing < $aim} {
+        error [format "infeasible target: the output stage swings %.1f mVppd fully switched, under the %.1f mVppd aim" $swing $aim]
+    }
+    dict create output_load $load swing_mvppd $swing aim_mvppd $aim
+}
+
+# Gain stage: vbe_output is the output stage's vbe at its own current.
+proc gsizer::firstcut::gain_stage {target currents units} {
+    variable output_emitter
+    variable dc_gain_max
+    variable emitter_bypass_ratio
+    set r [dict get $units r_unit]
+    set c [dict get $units c_unit]
+    set side [expr {[dict get $currents igain] / 2.0}]
+    set vcc [lindex [dict get $target vcc_v] 1]
+    set pi [expr {acos(-1)}]
+
+    # loads set the gain stage's collectors, and so the output stage's emitters
+    set room [expr {$vcc - $output_emitter - [dict get $units vbe_output]}]
+    set load [expr {int(round($room / ($side * $r)))}]
+    if {$load < 1} {
+        error [format "infeasible target: the gain stage's loads need %.2f V, under half a segment" $room]
+    }
+    set degeneration [whole_up [expr {2.0 * $load / $dc_gain_max}]]
+
+    # The bypass reactance is held to 0.8 re at the lowest doubled frequency. Each emitter sees
+    # half of it, in quadrature with re, so the gain there falls by under 1 dB.
+    set re [expr {[dict get $units vt] / $side}]
+    set fout_low [expr {[lindex [dict get $target fout_ghz] 0] * 1e9}]
+    set bypass_c [expr {1.0 / (2 * $pi * $fout_low * $emitter_bypass_ratio * $re)}]
+    set bypass [whole_up [expr {$bypass_c / $c}]]
+
+    dict create gain_load $load gain_emitter_res $degeneration gain_emitter_cap $bypass
+}
+
+# Bridge and ladder: v_ep is the follower emitter at rest, vbe_bridge a unit's vbe at a quarter
+# of the bridge current, and gain the gain stage's characterised unit.
+proc gsizer::firstcut::bridge {target currents units counts} {
+    variable bridge_split
+    variable ladder_ratio
+    variable base_bias_ratio
+    variable coupling_ratio
+    variable input_coupling_reactance
+    set r [dict get $units r_unit]
+    set c [dict get $units c_unit]
+    set ibridge [dict get $currents ibridge]
+    set pi [expr {acos(-1)}]
+    set vcc [lindex [dict get $target vcc_v] 1]
+
+    # top feed holds bt one diode above the follower emitters
+    set drop [expr {$vcc - [dict get $units v_ep] - [dict get $units vbe_bridge]}]
+    set feed [expr {int(round($drop / ($ibridge * $r)))}]
+    if {$feed < 1} {
+        error [format "infeasible target: the bridge feed has %.2f V, under half a segment at %.3f mA" $drop [expr {$ibridge * 1e3}]]
+    }
+
+    # ladder arms and base bias against a diode's resistance at a quarter of the bridge current
+    set diode [expr {[dict get $units vt] / ($ibridge / $bridge_split)}]
+    set arm [whole_up [expr {$ladder_ratio * $diode / $r}]]
+    set base [expr {max(1, int(round($base_bias_ratio * $diode / $r)))}]
+
+    # The bridge inputs are AC-coupled from the follower emitters and biased from the ladder's
+    # midpoint through the same resistance as the gain stage's bases. Each input then centres
+    # itself on the bridge's own threshold, so the core's offset never reaches the rectifier.
+    set core_low [expr {[lindex [dict get $target fout_ghz] 0] * 0.5e9}]
+    set input_c [expr {1.0 / (2 * $pi * $core_low * $input_coupling_reactance)}]
+    set input_coupling [expr {max(1, int(round($input_c / $c)))}]
+
+    # CG and the gain device's input capacitance divide the bridge tone. The input takes the
+    # Miller gain of the bypassed stage at low frequency, an upper bound at the doubled rate.
+    set unit [dict get $units gain]
+    set gain [expr {[dict get $unit gm] * [dict get $counts gain_load] * $r}]
+    set cbe [expr {[dict get $unit cbe] + [dict get $unit cbex] + [dict get $unit cbeo]}]
+    set cbc [expr {[dict get $unit cbc] + [dict get $unit cbcx] + [dict get $unit cbep] + [dict get $unit cbco]}]
+    set input [expr {$cbe + $cbc * (1.0 + $gain)}]
+    set coupling [whole_up [expr {$coupling_ratio * $input / $c}]]
+
+    dict create bridge_feed $feed ladder_res $arm gain_bias_res $base coupling_cap $coupling \
+        gain_input_c $input input_coupling_cap $input_coupling input_bias_res $base
 }
 
 # A pole that would take under half a unit can't be set by the drawn units.

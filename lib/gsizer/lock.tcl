@@ -7,7 +7,7 @@ proc gsizer::lock::verdict {q einj {require 0}} {
         error "lock: Q must be a positive number, not '$q'"
     }
     if {$einj eq ""} {
-        return [dict create margin "" verdict "not available, Einj/E needs the bridge" \
+        return [dict create margin "" verdict "not available, Einj/E is not predicted" \
             refuse [expr {$require ? 1 : 0}]]
     }
     if {![gsizer::util::finite $einj] || $einj < 0} {

@@ -1,65 +1,141 @@
 # Netlists and benches from a sizes file, with no simulation and no arithmetic on sizes
 namespace eval gsizer::views {
-    variable ports {vcc vss vcas tail inp inn ep en}
-
-    # device: pins in the cell's order (c b e for npn13G2, a b for the others)
-    variable topology {
-        Q1  {cp inp tail}
-        Q2  {cn inn tail}
-        Q3  {lp vcas cp}
-        Q4  {ln vcas cn}
-        RL1 {vcc lp}
-        RL2 {vcc ln}
-        CL1 {lp vcc}
-        CL2 {ln vcc}
-        RF1 {lp gp}
-        RF2 {ln gn}
-        CF1 {gp vss}
-        CF2 {gn vss}
-        Q5  {fcp gp ep}
-        Q6  {fcn gn en}
-        RC1 {vcc fcp}
-        RC2 {vcc fcn}
-        CB1 {ep vss}
-        CB2 {en vss}
-        CV  {vcas vss}
+    # Each cell: its ports, fixed instances, the devices it draws from the sizes file with their
+    # pins in the cell's order (c b e for npn13G2, a b for the others), and the groups they are
+    # written in.
+    variable cells {
+        sil_core {
+            ports {vcc vss vcas tail inp inn ep en}
+            fixed {}
+            topology {
+                Q1  {cp inp tail}
+                Q2  {cn inn tail}
+                Q3  {lp vcas cp}
+                Q4  {ln vcas cn}
+                RL1 {vcc lp}
+                RL2 {vcc ln}
+                CL1 {lp vcc}
+                CL2 {ln vcc}
+                RF1 {lp gp}
+                RF2 {ln gn}
+                CF1 {gp vss}
+                CF2 {gn vss}
+                Q5  {fcp gp ep}
+                Q6  {fcn gn en}
+                RC1 {vcc fcp}
+                RC2 {vcc fcn}
+                CC1 {fcp vcc}
+                CC2 {fcn vcc}
+                CB1 {ep vss}
+                CB2 {en vss}
+                CV  {vcas vss}
+            }
+            groups {
+                {{differential pair, %s unit devices a side} {Q1 Q2}}
+                {{cascode} {Q3 Q4}}
+                {{loads, %s unit segments a side} {RL1 RL2 CL1 CL2}}
+                {{follower base low-pass, %s unit segments a side} {RF1 RF2 CF1 CF2}}
+                {{emitter followers with collector resistors} {Q5 Q6 RC1 RC2}}
+                {{follower collector bypass, %s units a side} {CC1 CC2}}
+                {{follower emitter capacitance, %s units a side} {CB1 CB2}}
+                {{cascode bias bypass, %s units} {CV}}
+            }
+        }
+        sil_loop {
+            ports {vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn}
+            fixed {{core {Xcore vcc vss vcas tail inp inn ep en sil_core}}}
+            topology {
+                CX1 {xp ep}
+                CX2 {xn en}
+                RX1 {bm xp}
+                RX2 {bm xn}
+                QB1 {bt bt xp}
+                QB2 {bt bt xn}
+                QB3 {xp xp btail}
+                QB4 {xn xn btail}
+                RT  {vcc bt}
+                RA1 {bt lt1}
+                QL1 {lt1 lt1 bm}
+                QL2 {bm bm lb1}
+                RA2 {btail lb1}
+                RA3 {bt lt2}
+                QL3 {lt2 lt2 bm}
+                QL4 {bm bm lb2}
+                RA4 {btail lb2}
+                CG1 {bt gip}
+                CG2 {btail gin}
+                RB1 {bm gip}
+                RB2 {bm gin}
+                QG1 {gcp gip gtailp}
+                QG2 {gcn gin gtailn}
+                RE  {gtailp gtailn}
+                CE  {gtailp gtailn}
+                RG1 {vcc gcp}
+                RG2 {vcc gcn}
+                QO1 {outp gcp otail}
+                QO2 {outn gcn otail}
+                RO1 {vcc outp}
+                RO2 {vcc outn}
+            }
+            groups {
+                {{bridge input coupling, %s units a side} {CX1 CX2}}
+                {{bridge input bias, %s unit segments a side} {RX1 RX2}}
+                {{bridge of diode-connected devices, %s units each} {QB1 QB2 QB3 QB4}}
+                {{bridge top feed, %s unit segments} {RT}}
+                {{ladder, %s unit segments a resistor} {RA1 QL1 QL2 RA2 RA3 QL3 QL4 RA4}}
+                {{gain stage coupling, %s units a side} {CG1 CG2}}
+                {{gain stage base bias, %s unit segments a side} {RB1 RB2}}
+                {{gain stage} {QG1 QG2}}
+                {{emitter degeneration, %s unit segments} {RE}}
+                {{emitter bypass, %s units} {CE}}
+                {{gain stage loads, %s unit segments a side} {RG1 RG2}}
+                {{output stage, %s unit devices a side} {QO1 QO2}}
+                {{output loads, %s unit segments a side} {RO1 RO2}}
+            }
+        }
     }
 
-    variable groups {
-        {{differential pair, %s unit devices a side} {Q1 Q2}}
-        {{cascode} {Q3 Q4}}
-        {{loads, %s unit segments a side} {RL1 RL2 CL1 CL2}}
-        {{follower base low-pass, %s unit segments a side} {RF1 RF2 CF1 CF2}}
-        {{emitter followers with collector resistors} {Q5 Q6 RC1 RC2}}
-        {{follower emitter capacitance, %s units a side} {CB1 CB2}}
-        {{cascode bias bypass, %s units} {CV}}
+    # bench bias lines, each rewritten from the sizes file
+    variable benches {
+        openloop {itail ifollow vcasdrop}
+        spectrum {itail0 itail1 ifollow0 ifollow1 ibridge igain ioutput vcasdrop}
     }
 
-    # bench bias line, rewritten from the sizes file
-    variable bias_line {^\.param itail=\S+ ifollow=\S+ vcasdrop=\S+$}
+    variable letters {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z}
 }
 
-proc gsizer::views::netlist {sizes source} {
-    variable ports
-    variable topology
-    variable groups
+proc gsizer::views::netlist {sizes source {cell sil_core}} {
+    variable cells
     set devices [dict get $sizes device]
     set named [dict keys $devices]
-    set drawn [dict keys $topology]
+    set drawn {}
+    dict for {name description} $cells {
+        lappend drawn {*}[dict keys [dict get $description topology]]
+    }
     foreach name $named {
         if {$name ni $drawn} {
-            error "views: sil_core has no place for device $name of $source"
+            error "views: no cell has a place for device $name of $source"
         }
     }
-    foreach name $drawn {
+    if {![dict exists $cells $cell]} {
+        error "views: no cell $cell"
+    }
+    set description [dict get $cells $cell]
+    set topology [dict get $description topology]
+    foreach name [dict keys $topology] {
         if {$name ni $named} {
-            error "views: $source has no entry for device $name of sil_core"
+            error "views: $source has no entry for device $name of $cell"
         }
     }
+    series_nodes $sizes $description $cell
 
-    set text "* sil_core: written by gradient-sizer from $source\n"
-    append text ".subckt sil_core $ports\n"
-    foreach group $groups {
+    set text "* $cell: written by gradient-sizer from $source\n"
+    append text ".subckt $cell [dict get $description ports]\n"
+    foreach fixed [dict get $description fixed] {
+        lassign $fixed comment line
+        append text "\n* $comment\n$line\n"
+    }
+    foreach group [dict get $description groups] {
         lassign $group comment members
         set units [dict get $devices [lindex $members 0] units]
         append text "\n* [format $comment $units]\n"
@@ -67,7 +143,48 @@ proc gsizer::views::netlist {sizes source} {
             append text [instances $sizes $name [dict get $topology $name]]
         }
     }
-    append text ".ends sil_core\n"
+    append text ".ends $cell\n"
+}
+
+# The nodes inside resistor chains must not meet a pin or another chain's nodes.
+proc gsizer::views::series_nodes {sizes description cell} {
+    set pins [dict get $description ports]
+    foreach fixed [dict get $description fixed] {
+        lappend pins {*}[lrange [lindex $fixed 1] 1 end-1]
+    }
+    dict for {name nodes} [dict get $description topology] {
+        lappend pins {*}$nodes
+    }
+    set owners {}
+    dict for {name nodes} [dict get $description topology] {
+        if {[dict get $sizes device $name cell] ne "rppd"} {
+            continue
+        }
+        lassign $nodes from to
+        for {set index 1} {$index < [dict get $sizes device $name units]} {incr index} {
+            set node $to$index
+            if {$node in $pins || [dict exists $owners $node]} {
+                error "views: node $node inside $name of $cell is already a node of the cell"
+            }
+            dict set owners $node $name
+        }
+    }
+}
+
+# instance suffix: one letter, or two for a device of more than 26 units
+proc gsizer::views::suffix {name units index} {
+    variable letters
+    set count [llength $letters]
+    if {$units == 1} {
+        return ""
+    }
+    if {$units <= $count} {
+        return [lindex $letters $index]
+    }
+    if {$units > $count * $count} {
+        error "views: device $name has $units units, more than two letters each"
+    }
+    return [lindex $letters [expr {$index / $count}]][lindex $letters [expr {$index % $count}]]
 }
 
 # One line a unit cell: transistors and capacitors in parallel, resistor segments in series.
@@ -79,14 +196,10 @@ proc gsizer::views::instances {sizes name pins} {
     dict for {key value} [dict get $sizes unit $cell] {
         lappend parameters $key=$value
     }
-    set letters {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z}
-    if {$units > [llength $letters]} {
-        error "views: device $name has $units units, more than one letter each"
-    }
 
     set text ""
     for {set index 0} {$index < $units} {incr index} {
-        set instance X$name[expr {$units > 1 ? [lindex $letters $index] : ""}]
+        set instance X$name[suffix $name $units $index]
         switch -- $cell {
             npn13G2 {
                 set nodes [concat $pins vss]
@@ -101,7 +214,7 @@ proc gsizer::views::instances {sizes name pins} {
                 set nodes $pins
             }
             default {
-                error "views: device $name is of cell $cell, which sil_core does not use"
+                error "views: device $name is of cell $cell, which no cell of ours uses"
             }
         }
         append text "$instance [join $nodes] $cell [join $parameters]\n"
@@ -109,49 +222,71 @@ proc gsizer::views::instances {sizes name pins} {
     return $text
 }
 
-# The sign-off bench: the template with the bias line of the sizes file.
-proc gsizer::views::bench {sizes source template} {
-    variable bias_line
+# A sign-off bench: the template with the bias line of the sizes file.
+proc gsizer::views::bench {sizes source template {name openloop}} {
+    variable benches
+    set keys [dict get $benches $name]
     set bias [dict get $sizes bias]
-    set line ".param itail=[dict get $bias itail] ifollow=[dict get $bias ifollow] vcasdrop=[dict get $bias vcasdrop]"
+    set line ".param [join [lmap key $keys {string cat $key = [dict get $bias $key]}]]"
+    set pattern "^\\.param [join [lmap key $keys {string cat $key {=\S+}}] { }]\$"
     set lines [split [string trimright $template \n] \n]
-    set matches [lsearch -all -regexp $lines $bias_line]
+    set matches [lsearch -all -regexp $lines $pattern]
     if {[llength $matches] != 1} {
-        error "views: the bench template needs exactly one bias line, not [llength $matches]"
+        error "views: the $name bench template needs exactly one bias line, not [llength $matches]"
     }
     set lines [lreplace $lines [lindex $matches 0] [lindex $matches 0] $line]
     set title [lindex $lines 0]
     if {![string match "\\* *" $title]} {
-        error "views: the bench template's first line is not a title"
+        error "views: the $name bench template's first line is not a title"
     }
     lset lines 0 "$title, written by gradient-sizer from $source"
     return "[join $lines \n]\n"
 }
 
-# The same probe for a run outside sign-off: its own supply and the netlist beside it.
-proc gsizer::views::probe {bench netlist} {
+# The same bench for a run outside sign-off: the netlists beside it and its own parameters,
+# which sign-off otherwise sets.
+proc gsizer::views::probe {bench netlists {parameters {vdd=3.3}}} {
     set lines [split [string trimright $bench \n] \n]
-    set include [lsearch -all -regexp $lines {^\.include \S*sil_core\.spice$}]
-    if {[llength $include] != 1} {
-        error "views: the bench needs exactly one .include of sil_core.spice"
+    set last -1
+    foreach netlist $netlists {
+        set pattern "^\\.include \\S*[string map {. \\.} $netlist]\$"
+        set include [lsearch -all -regexp $lines $pattern]
+        if {[llength $include] != 1} {
+            error "views: the bench needs exactly one .include of $netlist"
+        }
+        set at [lindex $include 0]
+        lset lines $at ".include $netlist"
+        set last [expr {max($last, $at)}]
     }
-    set lines [lreplace $lines [lindex $include 0] [lindex $include 0] ".include $netlist" ".param vdd=3.3"]
+    set lines [linsert $lines [expr {$last + 1}] ".param $parameters"]
     return "[join $lines \n]\n"
 }
 
 proc gsizer::views::write {sizes_path out} {
-    set sizes [gsizer::sizes::read $sizes_path]
     variable library
-    set channel [open [file join $library templates openloop.sp] r]
-    set template [read $channel]
-    close $channel
+    set sizes [gsizer::sizes::read $sizes_path]
+    foreach name {openloop spectrum} {
+        set channel [open [file join $library templates $name.sp] r]
+        set template($name) [read $channel]
+        close $channel
+    }
 
-    set netlist [netlist $sizes $sizes_path]
-    set bench [bench $sizes $sizes_path $template]
-    gsizer::util::write_atomic [file join $out sil_core.spice] $netlist
-    gsizer::util::write_atomic [file join $out benches openloop.sp] $bench
-    gsizer::util::write_atomic [file join $out openloop.sp] [probe $bench sil_core.spice]
-    list [file join $out sil_core.spice] [file join $out benches openloop.sp] [file join $out openloop.sp]
+    set files [dict create \
+        sil_core.spice [netlist $sizes $sizes_path sil_core] \
+        sil_loop.spice [netlist $sizes $sizes_path sil_loop]]
+    foreach name {openloop spectrum} {
+        dict set files benches/$name.sp [bench $sizes $sizes_path $template($name) $name]
+    }
+    dict set files openloop.sp [probe [dict get $files benches/openloop.sp] sil_core.spice]
+    dict set files spectrum.sp [probe [dict get $files benches/spectrum.sp] {sil_core.spice sil_loop.spice} {vdd=3.3 vctrl=0.6}]
+
+    set written {}
+    dict for {name text} $files {
+        set path [file join $out {*}[file split $name]]
+        gsizer::util::write_atomic $path $text
+        lappend written $path
+    }
+    return $written
 }
 
 namespace eval gsizer::views {

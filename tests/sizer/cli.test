@@ -61,6 +61,9 @@ foreach {name pattern} {
     negative_swing         {gradient-sizer: target *: swing_mvppd must be positive, not -200}
     output_40ghz_from_5ma  {gradient-sizer: infeasible target: the branches need 11.0 mA, over the 5 mA limit}
     output_200ghz          {gradient-sizer: infeasible target: the load capacitor needs *, under half a unit*}
+    garbled_branch         {gradient-sizer: target *: branch_ma must be numeric, not 'two'}
+    bridge_past_follower   {gradient-sizer: infeasible target: the bridge takes 0.226 mA, over 0.225 mA *}
+    swing_past_output      {gradient-sizer: infeasible target: the output stage swings 314.0 mVppd fully switched, under the 315.0 mVppd aim}
 } {
     test cli-bad-$name "a bad target ($name) fails in one line and writes no sizes file" -body {
         lassign [size $name [file join $::cases targets $name.tcl]] code output
@@ -81,8 +84,9 @@ foreach {program pattern} {
     } -result {1 1 0}
 }
 
-# The core alone reaches a 20 GHz ring at 12 mA: a schematic run of this first cut's probe gave
-# a 180-degree point of 21.1 GHz and a 20.6 GHz ring. Its output path is not sized yet.
+# The core alone comes within 15% of a 20 GHz ring at 12 mA: a schematic run of this first cut's
+# probe gave a 180-degree point of 16.8 GHz and a 15.8 GHz ring. Its output path is not checked
+# at this band.
 test cli-fast-1 {a 40 GHz output at 12 mA sizes a core near 20 GHz} -body {
     lassign [size output_40ghz [file join $::cases targets output_40ghz.tcl]] code output
     set predicted [dict get [gsizer::sizes::read [sizes_for output_40ghz]] predicted]
@@ -94,7 +98,7 @@ test cli-window-1 {a first cut with a tail device outside its VCE window names i
     lassign [size tail [file join $::cases targets tail_outside_window.tcl]] code output
     set named [regexp -line {^window: pair tail device at 3\.135 V, -40 C, vctrl [0-9.]+ V leaves its window: } $output]
     list $code $named [dict get [gsizer::sizes::read [sizes_for tail]] predicted window_misses]
-} -result {0 1 10}
+} -result {0 1 2}
 
 # The default target is sized once; the tests below read that run.
 set default_run [size default [file join $::root targets sil_vco.tcl]]
@@ -109,18 +113,42 @@ test cli-default-1 {the default target sizes, printing each step, and names its 
         [string match {# sil_vco sizes, written by gradient-sizer from */targets/sil_vco.tcl at *commit*} $header]
 } -result {0 7 1}
 
-test cli-default-2 {the first cut of the default target is the drawn core} -body {
+test cli-default-2 {the first cut of the default target is the drawn core and loop} -body {
     set sizes [gsizer::sizes::read [sizes_for default]]
-    set channel [open [file join $::root cells sil_core.spice] r]
-    set committed [read $channel]
-    close $channel
-    expr {[gsizer::views::netlist $sizes sizes/sil_vco.tcl] eq $committed}
-} -result 1
+    lmap cell {sil_core sil_loop} {
+        set channel [open [file join $::root cells $cell.spice] r]
+        set committed [read $channel]
+        close $channel
+        expr {[gsizer::views::netlist $sizes sizes/sil_vco.tcl $cell] eq $committed}
+    }
+} -result {1 1}
+
+test cli-default-4 {every bench-fed tail node is listed from its lowest to its highest level, and printed} -body {
+    set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
+    set listed {}
+    foreach tail {pair follower bridge gain output} {
+        lassign [dict get $predicted tail_v_$tail] low high
+        lappend listed [expr {[gsizer::util::finite $low] && [gsizer::util::finite $high] && $low <= $high}]
+    }
+    lappend listed [regexp -line {^window: tail nodes at 3\.465 V from -40 to 85 C: pair .* output [0-9.]+ to [0-9.]+ V$} [lindex $default_run 1]]
+} -result {1 1 1 1 1 1}
 
 test cli-default-3 {Einj/E and the margin are reported as not available, never as numbers} -body {
     set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
-    list [dict get $predicted einj_ratio] [dict get $predicted lock_margin] [regexp -line {^lock: .*not available} [lindex $default_run 1]]
+    list [dict get $predicted einj_ratio] [dict get $predicted lock_margin] \
+        [regexp -line {^lock: Q [0-9.]+, Einj/E not predicted yet .*, margin not available} [lindex $default_run 1]]
 } -result {{not available} {not available} 1}
+
+test cli-default-5 {every bridge device takes bridge_units units} -body {
+    set devices [dict get [gsizer::sizes::read [sizes_for default]] device]
+    set bridge {}
+    dict for {name role} $gsizer::cli::roles {
+        if {[lindex $role 1] eq "bridge"} {
+            lappend bridge $name [dict get $devices $name units]
+        }
+    }
+    list $bridge $gsizer::firstcut::bridge_units
+} -result {{QB1 2 QB2 2 QB3 2 QB4 2} 2}
 
 # A second simulation of the same sizes: the probe that views writes, on the schematic at tt.
 proc probe_figures {} {

@@ -41,4 +41,38 @@ test core-summary-2 {rows just past either end of the window are listed} -body {
     lmap row [dict get [gsizer::core::window_summary $rows] failed] {dict get $row device}
 } -result {follower pair}
 
+test core-tails-1 {a tail node's range is its lowest and highest level, in either order} -body {
+    list [gsizer::core::tail_range {0.95 0.85 0.90}] [gsizer::core::tail_range {0.85 0.95 0.90}]
+} -result {{0.85 0.95} {0.85 0.95}}
+
+test core-tails-2 {a tail node without levels fails} -body {
+    catch {gsizer::core::tail_range {}}
+} -result 1
+
+test core-path-1 {diode-connected devices sit at their vbe, the gain and output devices between their collectors and tails} -body {
+    set path {bt 2.4 btail 0.9 bm 1.65 vbe_bridge 0.75 gain_tail 0.77 gain_collector 1.58
+        output_tail 0.71 output_collector 1.68}
+    dict map {device level} [gsizer::core::path_vce $path] {format %.2f $level}
+} -result {bridge 0.75 ladder 0.75 gain 0.81 output 0.97}
+
+test core-path-2 {a path point without its output stage fails} -body {
+    catch {gsizer::core::path_vce {bt 2.4 btail 0.9 bm 1.65 vbe_bridge 0.75 gain_tail 0.77 gain_collector 1.58}}
+} -result 1
+
+set hbt {gm 0.03 go 3e-6 gpi 6e-5 gmu 1e-12 gx 0.02 cbe 9e-15 cbex 0 cbc 4e-16 cbcx 0 cbep 9e-16 cbcp 1.2e-15
+    rbx 25.9 re 28.5 rcx 52.0}
+set counts {pair 4 cascode 1 follower 1 load 2 load_cap 2 base_res 4 base_cap 1 collector_res 2
+    collector_cap 4 emitter_cap 10}
+
+test core-elements-1 {the follower collector bypass sits across its resistor} -body {
+    set units [dict create r_unit 327.0 c_unit 24.6e-15 pair $hbt cascode $hbt follower $hbt]
+    set elements [gsizer::core::elements $counts $units]
+    list [expr {[list R fcp 0 [expr {2 * 327.0}]] in $elements}] [expr {[list C fcp 0 [expr {4 * 24.6e-15}]] in $elements}]
+} -result {1 1}
+
+test core-elements-2 {counts without the collector bypass fail} -body {
+    set units [dict create r_unit 327.0 c_unit 24.6e-15 pair $hbt cascode $hbt follower $hbt]
+    catch {gsizer::core::elements [dict remove $counts collector_cap] $units}
+} -result 1
+
 cleanupTests

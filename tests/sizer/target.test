@@ -85,6 +85,12 @@ test target-default-2 {the branches fit the supply current limit} -body {
     expr {$total <= [dict get $default current_limit_ma]}
 } -result 1
 
+test target-default-3 {the default branches leave 1.06 mA of the limit unused} -body {
+    set total 0.0
+    dict for {name current} [dict get $default branch_ma] { set total [expr {$total + $current}] }
+    list [dict get $default branch_ma] [format %.2f [expr {[dict get $default current_limit_ma] - $total}]]
+} -result {{core 4.5 bridge 0.14 gain 2.0 output 3.3 bias 1.0} 1.06}
+
 test target-missing-1 {a missing file fails} -body {
     catch {gsizer::target::load [file join $::cases nothere.tcl]} message
     string match "*no such file" $message
@@ -99,6 +105,7 @@ foreach {name pattern} {
     unbalanced      {*not a Tcl dict of key and value}
     falling_band    {*fout_ghz must rise, not 20 to 14}
     missing_branch  {*branch_ma must give core bridge gain output bias}
+    garbled_branch  {*branch_ma must be numeric, not 'two'}
     supply_order    {*vcc_v must be low, nominal and high in that order}
 } {
     test target-garbled-$name "a garbled target fails: $name" -body {

@@ -10,6 +10,15 @@ proc slurp {path} {
 set sizes_path sizes/sil_vco.tcl
 set sizes [gsizer::sizes::read [file join $::root $sizes_path]]
 set template [slurp [file join $::root lib gsizer templates openloop.sp]]
+set spectrum [slurp [file join $::root lib gsizer templates spectrum.sp]]
+
+proc with_device {sizes name entry} {
+    dict replace $sizes device [dict replace [dict get $sizes device] $name $entry]
+}
+
+proc without_device {sizes name} {
+    dict replace $sizes device [dict remove [dict get $sizes device] $name]
+}
 
 test views-netlist-1 {the committed core netlist is the one the sizes file gives} -body {
     expr {[gsizer::views::netlist $sizes $sizes_path] eq [slurp [file join $::root cells sil_core.spice]]}
@@ -31,17 +40,82 @@ test views-netlist-4 {a device missing from the sizes file fails} -body {
     set message
 } -result {views: test has no entry for device CV of sil_core}
 
-test views-netlist-5 {a device that sil_core has no place for fails} -body {
-    set broken [dict replace $sizes device [dict replace [dict get $sizes device] Q9 {cell npn13G2 units 1}]]
-    catch {gsizer::views::netlist $broken test} message
-    set message
-} -result {views: sil_core has no place for device Q9 of test}
+test views-netlist-5 {a device that no cell has a place for fails} -body {
+    set broken [with_device $sizes Q9 {cell npn13G2 units 1}]
+    list [catch {gsizer::views::netlist $broken test sil_core} one] $one \
+        [catch {gsizer::views::netlist $broken test sil_loop} two] $two
+} -result {1 {views: no cell has a place for device Q9 of test} 1 {views: no cell has a place for device Q9 of test}}
 
-test views-netlist-6 {more units than letters fails} -body {
-    set broken [dict replace $sizes device [dict replace [dict get $sizes device] CV {cell cap_cmim units 27}]]
-    catch {gsizer::views::netlist $broken test} message
+test views-netlist-6 {26 units keep one letter, 27 take two, and more than two letters fail} -body {
+    set names {}
+    foreach units {26 27} {
+        set netlist [gsizer::views::netlist [with_device $sizes CV [list cell cap_cmim units $units]] test]
+        set lines [regexp -all -line -inline {^XCV\S*} $netlist]
+        lappend names [llength $lines] [lindex $lines 0] [lindex $lines end]
+    }
+    lappend names [catch {gsizer::views::netlist [with_device $sizes CV {cell cap_cmim units 677}] test} message] $message
+} -result {26 XCVA XCVZ 27 XCVAA XCVBA 1 {views: device CV has 677 units, more than two letters each}}
+
+test views-loop-1 {the committed loop netlist is the one the sizes file gives} -body {
+    expr {[gsizer::views::netlist $sizes $sizes_path sil_loop] eq [slurp [file join $::root cells sil_loop.spice]]}
+} -result 1
+
+test views-loop-2 {the loop instantiates the core and holds every output path device once a unit} -body {
+    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop]
+    list [regexp -all -line {^\.subckt sil_loop vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn$} $netlist] \
+        [regexp -all -line {^Xcore vcc vss vcas tail inp inn ep en sil_core$} $netlist] \
+        [regexp -all -line {^\.subckt sil_core} $netlist] [regexp {\sm=} $netlist] \
+        [regexp -all -line {^XRT[A-Z] } $netlist] [regexp -all -line {^XCE[A-Z] gtailp gtailn cap_cmim } $netlist] \
+        [regexp -all -line {^XQO1[A-Z] outp gcp otail vss npn13G2 } $netlist]
+} -result {1 1 0 0 20 23 2}
+
+test views-loop-3 {every series node inside the loop is its own} -body {
+    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop]
+    set counts {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^XR\S+ (\S+) (\S+) vss rppd } $line - a b]} {
+            foreach node [list $a $b] { dict incr counts $node }
+        }
+    }
+    # a node inside a chain joins exactly two segments; the ladder's own nodes also end in a digit
+    set inner [dict filter $counts script {node count} {expr {[regexp {[0-9]$} $node] && $node ni {lt1 lt2 lb1 lb2}}}]
+    list [dict size $inner] [lsort -unique [dict values $inner]]
+} -result {132 2}
+
+test views-loop-4 {a series node that meets a pin or another chain fails} -body {
+    set description {ports {a b} fixed {} topology {R1 {a n1} R2 {a n}}}
+    set clash [dict create device {R1 {cell rppd units 1} R2 {cell rppd units 2}}]
+    set apart [dict create device {R1 {cell rppd units 1} R2 {cell rppd units 1}}]
+    list [catch {gsizer::views::series_nodes $clash $description test} message] $message \
+        [catch {gsizer::views::series_nodes $apart $description test}]
+} -result {1 {views: node n1 inside R2 of test is already a node of the cell} 0}
+
+test views-loop-5 {a sizes file without an output path device fails} -body {
+    list [catch {gsizer::views::netlist [without_device $sizes RT] test sil_loop} message] $message \
+        [catch {gsizer::views::netlist [without_device $sizes CE] test sil_core}]
+} -result {1 {views: test has no entry for device RT of sil_loop} 0}
+
+test views-loop-6 {an unknown cell fails} -body {
+    catch {gsizer::views::netlist $sizes test nocell} message
     set message
-} -result {views: device CV has 27 units, more than one letter each}
+} -result {views: no cell nocell}
+
+test views-loop-7 {the bridge is AC-coupled from ep and en, biased from bm, and works on xp and xn} -body {
+    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop]
+    list [regexp -all -line {^XCX1[A-Z] xp ep cap_cmim } $netlist] [regexp -all -line {^XCX2[A-Z] xn en cap_cmim } $netlist] \
+        [regexp -all -line -inline {^XRX1[AJ] \S+ \S+} $netlist] [regexp -all -line -inline {^XRX2[AJ] \S+ \S+} $netlist] \
+        [regexp -all -line {^XQB1[A-Z] bt bt xp vss npn13G2 } $netlist] [regexp -all -line {^XQB2[A-Z] bt bt xn vss npn13G2 } $netlist] \
+        [regexp -all -line {^XQB3[A-Z] xp xp btail vss npn13G2 } $netlist] [regexp -all -line {^XQB4[A-Z] xn xn btail vss npn13G2 } $netlist] \
+        [regexp -all -line {^XQB\S* .*\m(ep|en)\M} $netlist]
+} -result {16 16 {{XRX1A bm xp1} {XRX1J xp9 xp}} {{XRX2A bm xn1} {XRX2J xn9 xn}} 2 2 2 2 0}
+
+test views-loop-8 {an input bias chain whose inner node meets another chain's fails} -body {
+    set clash [with_device [with_device $sizes RX1 {cell rppd units 2 role x}] RX2 {cell rppd units 2 role x}]
+    set description [dict get $gsizer::views::cells sil_loop]
+    dict set description topology RX2 {bm xp}
+    list [catch {gsizer::views::series_nodes $clash $description sil_loop} message] $message \
+        [catch {gsizer::views::netlist $clash test sil_loop}]
+} -result {1 {views: node xp1 inside RX2 of sil_loop is already a node of the cell} 0}
 
 test views-bench-1 {the committed bench is the template with the sizes file's bias} -body {
     expr {[gsizer::views::bench $sizes $sizes_path $template] eq [slurp [file join $::root benches openloop.sp]]}
@@ -58,18 +132,51 @@ test views-bench-3 {a template without exactly one bias line fails} -body {
     list [catch {gsizer::views::bench $sizes test $none}] [catch {gsizer::views::bench $sizes test $two}]
 } -result {1 1}
 
+test views-bench-4 {the committed spectrum bench is the template with the sizes file's bias} -body {
+    expr {[gsizer::views::bench $sizes $sizes_path $spectrum spectrum] eq [slurp [file join $::root benches spectrum.sp]]}
+} -result 1
+
+test views-bench-5 {the spectrum bias line follows the sizes file, values as written} -body {
+    set bias [dict merge [dict get $sizes bias] {itail0 2.6m itail1 -0.2m ifollow0 0.85m ifollow1 0.2m ibridge 0.12m igain 2m ioutput 3.4m vcasdrop 0.65}]
+    set bench [gsizer::views::bench [dict replace $sizes bias $bias] test $spectrum spectrum]
+    list [lindex [regexp -all -line -inline {^\.param itail0.*$} $bench] 0] [lindex [split $bench \n] 0]
+} -result {{.param itail0=2.6m itail1=-0.2m ifollow0=0.85m ifollow1=0.2m ibridge=0.12m igain=2m ioutput=3.4m vcasdrop=0.65} {* sil_loop doubled-output spectrum, written by gradient-sizer from test}}
+
+test views-bench-6 {a spectrum template without exactly one bias line, or a sizes file without a bias value, fails} -body {
+    set none [regsub -line {^\.param itail0.*$} $spectrum {}]
+    set two [regsub -line {^(\.param itail0.*)$} $spectrum "\\1\n\\1"]
+    set bias [dict remove [dict get $sizes bias] ibridge]
+    list [catch {gsizer::views::bench $sizes test $none spectrum}] [catch {gsizer::views::bench $sizes test $two spectrum} message] \
+        $message [catch {gsizer::views::bench [dict replace $sizes bias $bias] test $spectrum spectrum}]
+} -result {1 1 {views: the spectrum bench template needs exactly one bias line, not 2} 1}
+
 test views-probe-1 {the users' probe sets its own supply and includes the netlist beside it} -body {
     set probe [gsizer::views::probe [gsizer::views::bench $sizes test $template] sil_core.spice]
     list [regexp -all -line {^\.include sil_core\.spice$} $probe] [regexp -all -line {^\.param vdd=3\.3$} $probe] \
         [regexp -all -line {^\.include .*cells} $probe]
 } -result {1 1 0}
 
-test views-write-1 {views writes the netlist and both benches, and fails on a missing sizes file} -body {
+test views-probe-2 {the spectrum probe includes both netlists beside it and sets vdd and vctrl after them} -body {
+    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $spectrum spectrum] {sil_core.spice sil_loop.spice} {vdd=3.3 vctrl=0.6}]
+    set lines [split $probe \n]
+    set at [lsearch -exact $lines {.include sil_loop.spice}]
+    list [regexp -all -line {^\.include sil_core\.spice$} $probe] $at [lindex $lines [expr {$at + 1}]] \
+        [regexp -all -line {^\.include .*cells} $probe]
+} -result {1 5 {.param vdd=3.3 vctrl=0.6} 0}
+
+test views-probe-3 {a bench without the include of a netlist fails} -body {
+    set bench [gsizer::views::bench $sizes test $spectrum spectrum]
+    set missing [regsub -line {^\.include \.\./cells/sil_loop\.spice$} $bench {}]
+    catch {gsizer::views::probe $missing {sil_core.spice sil_loop.spice}} message
+    set message
+} -result {views: the bench needs exactly one .include of sil_loop.spice}
+
+test views-write-1 {views writes the netlists, the benches and their probes, and fails on a missing sizes file} -body {
     set out [file join [temporaryDirectory] views_case]
     file delete -force $out
     set written [gsizer::views::write [file join $::root $sizes_path] $out]
     list [llength [lmap path $written {expr {[file isfile $path] ? $path : [continue]}}]] \
         [catch {gsizer::views::write [file join $::root nothere.tcl] $out}]
-} -result {3 1}
+} -result {6 1}
 
 cleanupTests

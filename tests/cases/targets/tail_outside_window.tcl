@@ -2,7 +2,7 @@
 fout_ghz         {17 24}
 swing_mvppd      200
 current_limit_ma 12
-branch_ma        {core 5.0 bridge 1.0 gain 1.5 output 3.5 bias 1.0}
+branch_ma        {core 5.0 bridge 0.1 gain 2.1 output 3.3 bias 1.0}
 vce_max_v        1.5
 vctrl_v          {0 1.2}
 vcc_v            {3.135 3.3 3.465}

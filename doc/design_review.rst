@@ -1,0 +1,172 @@
+Review table
+============
+
+Every finding of the design reviews is listed here with its severity, the case that fails, the fix and the test or run that covers it. Where that part is not built yet, the row names the step of the plan or the run that will cover it, and the finding stays open until then.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - R1
+     - high
+     - Fault builds ran ``make``, which re-ran the sizer and a nested sign-off. The sizer sized a halved bias resistor back under 12 mA, so nothing was caught, and each copy started sign-off again.
+     - ``make views`` builds the layout from committed sources only, with no simulation. Circuit faults patch the sizes file and are built with ``make views``.
+     - The faults check in CI, once the first ``[[fault]]`` entry exists (plan steps 3 to 5). State: open.
+   * - R2
+     - high
+     - CI time did not close on 2 cores. The per-run budgets summed to 124 to 364 CPU-min, 62 to 182 minutes on 2 cores against 60.
+     - A CPU-minute budget over every run of one CI, checked as each bench is added. CI builds from the committed sizes file and never refines.
+     - The wall time of ``.ci/run`` and of ``signoff run``, recorded in the design notes, section CI time. The open-loop bench takes 4 to 8 CPU-s a corner on the extracted core with KLU, against its budget of 30 s. State: partly answered.
+   * - R3
+     - high
+     - The sizer's lock refusal turned a stretch row into a gate. A predicted margin of 0.89 made the sizer exit before writing anything.
+     - Without ``-require-lock`` the sizer always writes its outputs. With it, the sizer refuses only after the sizes file is written.
+     - ``tests/sizer/lock.test`` holds the verdict at margins of 0.99 and 1.01 with and without the refusal, and ``cli-lock-1`` in ``tests/sizer/cli.test`` shows ``-require-lock`` refusing an unknown margin only after the sizes file is written. State: answered, and the margin itself waits for the bridge.
+   * - R4
+     - high
+     - An unlocked core could pass half_rate falsely. With the output at the follower collectors, a core unlocked at 7 GHz was read at its strongest line (7 GHz), and nothing was found at 3.5 GHz.
+     - The output is taken at the bridge outputs. The doubled tone is identified by an independent reference, never as the strongest line alone.
+     - Spectrum bench known-signal case with the line at f 6 dB above 2f, which must read +6 dBc (plan step 3). State: open.
+   * - R5
+     - high
+     - A non-oscillating run stopped the sizer, and a dead step could read 0 GHz, which would meet fout_low.
+     - A completed run that does not oscillate is a violated row, not an error. A dead step prints no frequency, so the run fails. The open-loop bench prints no ring figures for a ring that dies out or has not settled, and the sizer refuses a first cut with no predicted 180 degree point.
+     - ``tests/test_openloop.py`` (gains 4, 7 and 9). The refinement test (plan step 6) and the tuning bench test on a dead step (plan step 3) follow. State: partly answered.
+   * - R6
+     - high
+     - The bridge fault with Nx = 2 was too small to be caught. It adds about 18 mV against an 8 mV worst mismatch sample, about -21 dBc, inside the limit.
+     - The emitter count comes from a recorded schematic sweep, the smallest that misses the row by 3 dB. If none does, the miss is listed.
+     - The recorded schematic sweep of Nx 2 to 10 and the fault in CI (plan step 3). State: open.
+   * - R7
+     - medium
+     - The sizer's simulation count exceeded its budget. 8 iterations of 9 evaluations, each a full tuning and spectrum run, came to 290 to 800 CPU-min.
+     - Short schematic sizing decks of at most 10 CPU-s and at most 8 variables, 73 evaluations or about 12 CPU-min. CI runs only a two-iteration test.
+     - A timed ``make size`` run recorded in the design notes (plan step 6). State: open.
+   * - R8
+     - high
+     - One tuning ratio for every tail broke the follower tails' VCE window.
+     - Which tails tune is the designer's choice. The first cut checks every device's VCE window at both supply, temperature and vctrl ends and names each device that leaves it.
+     - ``cli-window-1`` in ``tests/sizer/cli.test`` sizes a target whose pair tail device falls under 0.4 V when cold and checks that it is named. ``core-summary-1`` and ``core-summary-2`` in ``tests/sizer/core.test`` pick the worst rows in either order and list rows just past either end. State: answered.
+   * - R9
+     - high
+     - VCE and lv stress were never seen at 3.465 V. A design at 1.45 V peak VCE at 3.3 V reaches about 1.6 V at 3.465 V, above the 1.4 V minimum BVCEO.
+     - The crossings add slow_hot and fast_cold at 3.465 V with the short tuning bench. A miss becomes a project row or is listed.
+     - The crossings study (plan step 9). State: open.
+   * - R10
+     - medium
+     - The open-loop probe could not break the loop in the flat block, whose only ports are vcc, vss, vctrl, outp and outn.
+     - ``sil_core`` brings the feedback out as ports (``inp``, ``inn``, ``ep``, ``en``), and the open-loop bench breaks the loop there. The ``sil_loop`` cell follows (plan step 3).
+     - The open-loop bench, a ``[[bench]]`` of ``signoff run`` on the extracted ``sil_core`` at every corner. State: partly answered.
+   * - R11
+     - medium
+     - A solid Metal1 shield breaks the slit rule. A plate over 30 um in both directions fails Slt.c.M1 in the kit's deck, and a 90% coverage rule left no room for slits.
+     - The shield is drawn as tiles or a slotted plate, and the shield check asks for Metal1 on vss over 80% of the shield region (the core outline less the device cells).
+     - Shield check tests and DRC in sign-off (plan step 5). State: open.
+   * - R12
+     - high
+     - ``[[rebuilt]]`` had no separate built copy, because the sizer rewrote ``cells/`` in place during CI.
+     - ``make views`` writes ``build/views/sil_core.spice`` and ``build/views/benches/openloop.sp`` from ``sizes/sil_vco.tcl`` with no simulation.
+     - Two ``[[rebuilt]]`` entries in ``signoff run`` hold ``cells/sil_core.spice`` and ``benches/openloop.sp`` equal to the built copies. State: answered.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Neither part they concern exists yet, so nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - S1
+     - high
+     - A tuning curve that turns over (13.5 GHz at 0 V, 20.5 GHz at 0.9 V, 18.5 GHz at 1.2 V) passes fout_low, fout_high and tuning_gap, yet turns a PLL's feedback positive above 0.9 V.
+     - Frequency rises with vctrl over the whole control range. The tuning bench prints its smallest signed step (``min_step_ghz``), and a project row holds it above zero at every corner.
+     - ``tests/test_plan_cases.py::test_tune_sense``, a listed miss until the tuning bench and the row exist. State: not built yet.
+   * - S2
+     - high
+     - The crossings leave out slow_hot at 3.135 V and never measure swing off 3.3 V, where a design that just meets 20 GHz and 200 mVppd at 3.3 V can miss both.
+     - The crossings add slow_hot and fast_cold at 3.135 V, and each crossing runs the spectrum bench at vctrl 0, 0.6 and 1.2 V as well as the tuning bench.
+     - The crossings study, listed as ``unbuilt:study:crossings`` with this rule in its reason. State: not built yet.
+
+Review of the output path
+-------------------------
+
+These come from the design review of the plan, section Review of the output path, whose cases were worked by hand from the kit's model card. The output path is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - O1
+     - high
+     - The follower VCE already misses the row, and more core swing makes it worse. With the bridge attached, the followers peak at 1.49 to 1.54 V at tt on the schematic. VBE is 0.05 to 0.06 V higher at fast_cold (about 1.60 V), and 600 mVppd at the emitters takes another 55 mV.
+     - The follower collector stops adding its swing to the peak (a MIM across its resistor, or a common-base device), aiming at 1.40 V at tt on the schematic. The 430 mVppd slew cap of a 1 mA follower on 148 fF is noted.
+     - The schematic study of sil_loop in the design notes (section Output path), and the tuning bench's vce_peak_v once it exists. The first cut's VCE list in the sizes file. State: open.
+   * - O2
+     - high
+     - The last stage's switching estimate ignored the emitter resistance. re is 28.5 ohm at Nx = 1 (27% more at wcs). At 3.5 mA and 150 mVppd in, the output is 113 mVppd at tt and 99 at slow_hot, and a 1.5 mA gain stage at 20 GHz gives only 3.5 to 6.5.
+     - The last stage is sized at slow_hot with about four emitters a side. The gain stage is sized from a gain-bandwidth check at 20 to 22 GHz with the extracted load, and the bridge tone is raised too.
+     - The spectrum bench's swing_mvppd at slow_hot on the schematic of sil_loop in sign-off (CI), and on the extracted sil_loop with the next layout issue.
+   * - O3
+     - medium
+     - The plan flagged the wrong node for tail VCE. The follower emitters sit near 1.77 V, not 2.50 V. The output stage's emitters sit near vcc - VBE (2.5 to 2.64 V at 3.465 V), so a tail with 0.3 V degeneration sees 2.2 to 2.3 V.
+     - The 2.50 V figure is corrected. Output-path tails get about 1.1 V of degeneration or a cascode, stay untuned and take a fixed reference, not the converter's. The first cut lists each tail's worst-case peak VCE.
+     - The sizes file records each bench-fed tail's voltage at 3.465 V (the first cut's tail list).
+   * - O4
+     - low
+     - The swing reading took the tone, while the row is peak-to-peak. A limited output at 2.5 mA, Nx = 4 and 400 mVppd drive reads 203 mVppd as a tone but is 166 mVppd peak-to-peak.
+     - The swing is the smaller of twice the doubled tone's amplitude and the smallest peak-to-peak over the window's doubled-rate cycles.
+     - ``tests/test_spectrum.py``, with a known doubled sine and a known square wave through the bench's measurement lines.
+
+Found while building the sizer
+------------------------------
+
+These came out of the sizer's first cut and the open-loop runs of the core (the design notes, section The sizer, and the lock study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - T1
+     - high
+     - The core alone breaks the vce_peak row at its followers: 1.524 V at tt on the schematic and 1.512 V at slow_hot after extraction, in the free-running ring with bench tails.
+     - None yet. It is review finding O1 of the output path, whose fix (a MIM across the follower's collector resistor, or a common-base device) comes with that issue.
+     - ``vce_follower_peak`` of the open-loop bench, printed by CI at every corner. The sizer's window check names the followers.
+   * - T2
+     - medium
+     - The first cut tunes the followers over the square of the band's ratio, 0.70 to 1.43 mA, but its model moves the 180 degree point only from 10.20 to 11.07 GHz over that range.
+     - None yet. The tuning design is left to the bias issue, with the converter.
+     - The sizer's printed 180 degree points at the vctrl ends.
+   * - T3
+     - medium
+     - The predicted ring swing is a third low (254 against 385 mVppd at tt), so the window check reads the follower's peak VCE about 0.05 V low.
+     - None yet. The describing function of the tanh pair alone does not capture the amplitude.
+     - ``cli-compare-1`` in ``tests/sizer/cli.test``, which holds the swing within 40% and the peak within 0.1 V of the simulated probe.
+   * - T4
+     - medium
+     - The first cut misses other targets' frequencies: 9.9 GHz for an 8.5 GHz core and 10.4 GHz for a 12 GHz core.
+     - None yet. The refinement step of the plan moves the sizes to the target from the predicted figures.
+     - The lock study, section Results.

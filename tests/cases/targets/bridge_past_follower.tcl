@@ -1,0 +1,10 @@
+# Test target: a bridge of 0.226 mA, just past a quarter of the 0.9 mA follower
+fout_ghz         {14 20}
+swing_mvppd      200
+current_limit_ma 12
+branch_ma        {core 4.5 bridge 0.226 gain 2.1 output 3.3 bias 1.0}
+vce_max_v        1.5
+vctrl_v          {0 1.2}
+vcc_v            {3.135 3.3 3.465}
+temp_c           {-40 27 85}
+area_um2         30000

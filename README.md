@@ -2,7 +2,7 @@
 
 gradient sizer sizes an inductorless SiGe VCO on IHP SG13G2 from a target, and this repository holds the block it produces. The block is a single-stage ring (a cascode pair with rppd loads and emitter followers) whose four-diode bridge doubler pulls the core into self-injection lock at twice its free-running rate, so a core running at 7 to 10 GHz gives a doubled output of 14 to 20 GHz. The sizer is a Tcl program that sets the npn13G2 bias currents, the rppd loads, the tail mirrors and their sg13_lv bias, and the bridge ladder, checks Adler's lock condition, writes ngspice netlists and benches, and tiles drawn Magic leaf cells into the layout.
 
-The design and its numbers are in `docs/design.md`, the comparison of predicted and simulated open-loop figures in `docs/lock-study.md`, and the findings of the design review with what answers each in `docs/review.md`.
+The design and its numbers are in `doc/design.md`, the comparison of predicted and simulated open-loop figures in `doc/lock-study.md`, and the findings of the design reviews with their severity and what covers each in `doc/design_review.rst`.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # Lock study
 
-The core locks to the bridge's doubled tone when Adler's condition Einj/E > 2Q holds, with Q = (w0/2)|dphi/dw| taken from the open loop at its 180 degree point. The sizer predicts Q and the 180 degree frequency from its own small-signal model (docs/design.md, "The sizer"), and the open-loop bench measures them in ngspice. Einj/E needs the bridge, which is not built yet, so this study compares only Q, the 180 degree frequency and the loop gain. The sizer reports Einj/E and the margin as not available.
+The core locks to the bridge's doubled tone when Adler's condition Einj/E > 2Q holds, with Q = (w0/2)|dphi/dw| taken from the open loop at its 180 degree point. The sizer predicts Q and the 180 degree frequency from its own small-signal model (the design notes, section The sizer), and the open-loop bench measures them in ngspice. Einj/E needs the bridge, which is not built yet, so this study compares only Q, the 180 degree frequency and the loop gain. The sizer reports Einj/E and the margin as not available.
 
 ## Runs
 
@@ -30,4 +30,4 @@ The predicted ring swing is low: 254, 263 and 355 mVppd against 385, 392 and 419
 
 ## Not done
 
-Einj/E and the margin are not measured or predicted, because the bridge does not exist. The closed loop with the bridge, and whether it locks, wait for it too. The sizer predicts at tt and its target's nominal temperature only, so the sign-off's slow_hot and fast_cold figures (docs/design.md, "Simulated core") have no prediction beside them. The two other targets are not drawn, so they have no extracted figures.
+Einj/E and the margin are not measured or predicted, because the bridge does not exist. The closed loop with the bridge, and whether it locks, wait for it too. The sizer predicts at tt and its target's nominal temperature only, so the sign-off's slow_hot and fast_cold figures (the design notes, section Simulated core) have no prediction beside them. The two other targets are not drawn, so they have no extracted figures.
