@@ -1,4 +1,4 @@
-# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit 1bfe310 with uncommitted changes
+# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit 75cde5d
 
 unit {
     npn13G2  {Nx 1 le 0.9u we 0.07u}
