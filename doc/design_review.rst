@@ -34,7 +34,7 @@ Review of the plan
      - high
      - An unlocked core could pass half_rate falsely. With the output at the follower collectors, a core unlocked at 7 GHz was read at its strongest line (7 GHz), and nothing was found at 3.5 GHz.
      - The output is taken at the bridge outputs. The doubled tone is identified by an independent reference, never as the strongest line alone.
-     - Spectrum bench known-signal case with the line at f 6 dB above 2f, which must read +6 dBc (plan step 3). State: open.
+     - ``tests/test_spectrum.py``: a line at f 6 dB above the line at 2f reads +6.03 dBc and the reverse -6.01 dBc, with the doubled line found from the core's own zero crossings. State: answered.
    * - R5
      - high
      - A non-oscillating run stopped the sizer, and a dead step could read 0 GHz, which would meet fout_low.
@@ -119,22 +119,22 @@ These come from the design review of the plan, section Review of the output path
      - high
      - The follower VCE already misses the row, and more core swing makes it worse. With the bridge attached, the followers peak at 1.49 to 1.54 V at tt on the schematic. VBE is 0.05 to 0.06 V higher at fast_cold (about 1.60 V), and 600 mVppd at the emitters takes another 55 mV.
      - The follower collector stops adding its swing to the peak (a MIM across its resistor, or a common-base device), aiming at 1.40 V at tt on the schematic. The 430 mVppd slew cap of a 1 mA follower on 148 fF is noted.
-     - The schematic study of sil_loop in the design notes (section Output path), and the tuning bench's vce_peak_v once it exists. The first cut's VCE list in the sizes file. State: open.
+     - Fixed by a collector bypass (CC, four MIM units a side) across the follower's two-segment collector resistor. ``vce_follower_peak`` of the open-loop bench reads 1.305 to 1.309 V on the extracted core at every corner (``make signoff``, printed by CI), and ``make study-output`` reads the highest VCE of all 30 HBTs of ``sil_loop`` as 1.346 V at tt and 1.350 V at fast_cold. The tuning bench's vce_peak_v over the control range follows with that bench. State: answered on the schematic and the extracted core.
    * - O2
      - high
      - The last stage's switching estimate ignored the emitter resistance. re is 28.5 ohm at Nx = 1 (27% more at wcs). At 3.5 mA and 150 mVppd in, the output is 113 mVppd at tt and 99 at slow_hot, and a 1.5 mA gain stage at 20 GHz gives only 3.5 to 6.5.
      - The last stage is sized at slow_hot with about four emitters a side. The gain stage is sized from a gain-bandwidth check at 20 to 22 GHz with the extracted load, and the bridge tone is raised too.
-     - The spectrum bench's swing_mvppd at slow_hot on the schematic of sil_loop in sign-off (CI), and on the extracted sil_loop with the next layout issue.
+     - The output stage has two units a side and the gain stage takes the bridge tone to about 240 mVppd. The spectrum bench's swing_mvppd in ``make signoff`` (CI) reads 239.1 mVppd at slow_hot and vctrl 1.2 V on the schematic of ``sil_loop``, the lowest of the nine points. The extracted ``sil_loop`` follows with its layout. State: answered on the schematic.
    * - O3
      - medium
      - The plan flagged the wrong node for tail VCE. The follower emitters sit near 1.77 V, not 2.50 V. The output stage's emitters sit near vcc - VBE (2.5 to 2.64 V at 3.465 V), so a tail with 0.3 V degeneration sees 2.2 to 2.3 V.
      - The 2.50 V figure is corrected. Output-path tails get about 1.1 V of degeneration or a cascode, stay untuned and take a fixed reference, not the converter's. The first cut lists each tail's worst-case peak VCE.
-     - The sizes file records each bench-fed tail's voltage at 3.465 V (the first cut's tail list).
+     - The output stage's bases sit at the gain stage's collectors, so its tail node is near 1 V. The sizes file lists each bench-fed tail's node at 3.465 V over both temperature and vctrl ends (``tail_v_*``), and ``make study-output`` reads them at 3.465 V at slow_hot and fast_cold within 0.03 V of that list (the design notes, section Tails at the top of the supply). The tails' degeneration comes with the bias issue. State: answered for the node voltages.
    * - O4
      - low
      - The swing reading took the tone, while the row is peak-to-peak. A limited output at 2.5 mA, Nx = 4 and 400 mVppd drive reads 203 mVppd as a tone but is 166 mVppd peak-to-peak.
      - The swing is the smaller of twice the doubled tone's amplitude and the smallest peak-to-peak over the window's doubled-rate cycles.
-     - ``tests/test_spectrum.py``, with a known doubled sine and a known square wave through the bench's measurement lines.
+     - ``tests/test_spectrum.py``: a known doubled sine of 100 mV reads 199.7 mVppd and a known square wave of 200 mVppd reads 200.4, where its tone alone reads 252.6. State: answered.
 
 Found while building the sizer
 ------------------------------
@@ -170,3 +170,54 @@ These came out of the sizer's first cut and the open-loop runs of the core (the 
      - The first cut misses other targets' frequencies: 9.9 GHz for an 8.5 GHz core and 10.4 GHz for a 12 GHz core.
      - None yet. The refinement step of the plan moves the sizes to the target from the predicted figures.
      - The lock study, section Results.
+
+Found while designing the output path
+-------------------------------------
+
+These came out of the schematic runs of ``sil_loop`` (the design notes, sections The output path and Output path on the schematic). The scratch decks behind them are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - U1
+     - high
+     - A gain stage with one tail had a DC gain of about 50, so a few mV of mismatch offset saturated the DC-coupled output stage. In the first 40-sample run, 20 of 40 transients failed at the first time step ("timestep too small").
+     - Two tails, with RE (6 segments) and CE (23 units) between the gain stage's emitters. The DC gain is 1.6, and CE restores the gain at the doubled rate.
+     - The 40 mismatch samples of half_rate_mc in ``make signoff`` (CI), which all run. State: answered.
+   * - U2
+     - high
+     - The bridge on the follower emitters passed the core's own offset to the rectifier. 1 mV at the pair's input read -29.8 dBc of half-rate tone, and the first 40-sample run read -5.2 dBc worst, with 14 samples over the -20 dBc limit.
+     - The bridge inputs are coupled through CX (16 units) and biased from the ladder's midpoint through RX, so each input centres itself on the bridge's threshold. 1 mV at the pair's input then reads -67.0 dBc.
+     - half_rate_mc/schematic in ``make signoff`` (CI), -21.2 dBc worst. State: answered for the core's offset.
+   * - U3
+     - high
+     - The schematic meets half_rate_mc by only 1.2 dB (-21.2 dBc worst of 40 samples, seven above -25 dBc). The remaining leak comes from the follower's and the bridge diodes' area mismatch (10% a unit npn13G2, one sigma, in the kit's model), which acts through their capacitance as well as their VBE, so larger bridge diodes read worse.
+     - None yet. Larger followers cost swing (222 mVppd at slow_hot with two units a side). The layout issue judges the extracted row and must find the margin, for example in a bridge whose capacitance matters less.
+     - half_rate_mc/schematic in CI, and sil_vco:spec:half_rate_mc on the pending list until the extracted row holds. State: open.
+   * - U4
+     - medium
+     - The ladder's two arms straight across the bridge's outputs conduct near the core's zero crossings, where the bridge output peaks, and took about a fifth of the doubled tone (159 against 197 mVppd at slow_hot).
+     - Each arm has 16 segments at both ends, and its midpoint biases the bridge inputs and the gain stage.
+     - The trade study in the design notes (``make study-output``). State: answered.
+   * - U5
+     - medium
+     - Sign-off writes its ``.param`` lines ahead of the deck's own, and ngspice keeps the last definition, so a bench that defines vctrl itself ignores the vctrl points of the rows.
+     - The spectrum bench leaves vctrl to sign-off, and its standalone probe adds it.
+     - The pair tail currents printed by the bench at vctrl 0 and 1.2 V in CI's runs. ``test_bench_tails_follow_vctrl`` in ``tests/test_spectrum.py``. State: answered.
+   * - U6
+     - low
+     - The open-loop bench counted 20 periods from 1 ns, which fit in its 4 ns only down to 7 GHz. The re-sized extracted core runs at 6.6 GHz at slow_hot, and the bench printed an empty frequency there before commit 75cde5d.
+     - The bench counts 14 periods, which fit down to 5 GHz.
+     - ``fcore_ghz`` of the open-loop bench at slow_hot, printed by CI. State: answered.
+   * - U7
+     - medium
+     - The sizer's window check finds the pair's tail device under 0.4 V at 3.135 V and -40 C (0.31 to 0.40 V), because the larger pair tail and the lower vcas (2.5 V) put the pair's emitters lower.
+     - None yet. The bias issue gives the pair's tail its degeneration and may raise vcas.
+     - The window lines of ``make size`` and ``window_misses`` in the sizes file. State: open.
+

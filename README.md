@@ -12,11 +12,12 @@ The design and its numbers are in `doc/design.md`, the comparison of predicted a
     make signoff  # signoff run signoff/sil_vco.toml
     make test     # the project's own tests, ending with a line "N passed, N failed"
     make study    # the lock study's runs: three targets, predicted against simulated
+    make study-output  # the output path's trade study on the schematic, from the committed views
 
-`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes `build/views/sil_core.spice`, the sign-off bench `build/views/benches/openloop.sp`, and `build/views/openloop.sp`, a probe that runs alone in ngspice. The committed `cells/sil_core.spice` and `benches/openloop.sp` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes.
+`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes the netlists `build/views/sil_core.spice` (the core) and `build/views/sil_loop.spice` (the core with the bridge, ladder and output path), the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes of both benches that run alone in ngspice (`build/views/openloop.sp`, `build/views/spectrum.sp`). The committed copies in `cells/` and `benches/` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes.
 
 ## Tools
 
-The flow needs ngspice, Magic, KLayout, netgen, tclsh 8.6 with tcllib, python3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`, which CI prints.
+The flow needs ngspice, Magic, KLayout, netgen, tclsh 8.6 with tcllib, python3 with pytest and docutils, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`, which CI prints.
 
 The specification is `signoff/sil_vco.limits.toml`, a locked copy that the project never edits.

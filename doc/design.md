@@ -2,7 +2,7 @@
 
 ## The core
 
-The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) drives rppd loads, and emitter followers (Q5, Q6) feed the signal back to the pair's bases. The loop inverts at DC and oscillates where the poles add another 180 degrees. The cell `sil_core` holds the pair, the cascode, the loads, the followers with their collector resistors and the cascode bias bypass. The tail current, the follower tails and the bridge come later, so their nodes are ports, and the feedback connection is brought out as two pairs of ports (`ep`, `en` at the follower emitters and `inp`, `inn` at the pair's bases) so that a bench can close or open the loop.
+The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) drives rppd loads, and emitter followers (Q5, Q6) feed the signal back to the pair's bases. The loop inverts at DC and oscillates where the poles add another 180 degrees. The cell `sil_core` holds the pair, the cascode, the loads, the followers with their collector resistors and bypass capacitors, and the cascode bias bypass. The tails are still fed by the benches, so their nodes are ports, and the feedback connection is brought out as two pairs of ports (`ep`, `en` at the follower emitters and `inp`, `inn` at the pair's bases) so that a bench can close or open the loop.
 
 | Port | Description |
 |---|---|
@@ -15,79 +15,219 @@ The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) driv
 
 Every resistor is built from one unit rppd segment (w = 1 um, l = 1 um) and every capacitor from one unit MIM (4 um by 4 um), so that the layout tiles from drawn unit cells. From the kit's typical model parameters, a segment is 260 ohm per square over one square plus 35 ohm at each head, about 328 ohm, and a MIM unit is 1.5 fF/um2 over 16 um2 plus 0.04 fF/um along its 16 um edge, 24.6 fF. Each transistor is a unit npn13G2 with one emitter.
 
+## The output path
+
+The cell `sil_loop` holds the core (as an instance of `sil_core`), the four-diode bridge, the ladder, a gain stage at the doubled rate and the output stage. Its ports are those of `sil_core` plus the output path's tails and outputs.
+
+| Port | Description |
+|---|---|
+| vcc, vss, vcas, tail, inp, inn, ep, en | as in `sil_core` |
+| btail | bottom node of the bridge, fed by the bridge's tail |
+| gtailp, gtailn | the gain stage's emitters, each fed by its own tail |
+| otail | common emitter of the output stage |
+| outp, outn | doubled outputs, open collectors with on-chip rppd loads |
+
+**Bridge.** Each follower emitter is coupled through a MIM (CX1, CX2, 16 units) to a bridge input (xp, xn), which is biased from the ladder's midpoint through an rppd (RX1, RX2, 10 segments). The top diodes (QB1, QB2) join at bt, one VBE above the lower input, and the bottom diodes (QB3, QB4) at btail, one VBE below the higher input, so bt and btail carry the full-wave rectified core in antiphase. Each diode is two unit devices, diode-connected. RT (20 segments) feeds bt from vcc and the bridge's tail takes 0.14 mA out of btail. We couple the inputs because each input then centres itself on the bridge's own threshold, so the core's offset (its pair's VBE mismatch and its load mismatch) never reaches the rectifier. With the bridge tied straight to the follower emitters, a 1 mV offset at the pair's input read -30 dBc of half-rate tone at the output, and with the coupling it reads -67 dBc (section Mismatch below).
+
+**Ladder.** Two arms of two diode-connected unit devices run from bt to btail, each with 16 segments at both ends. Their midpoint bm sits at the bridge's common mode, which is the core's, and biases both the bridge inputs and the gain stage's bases. The end resistors keep the arms from shunting the bridge's doubled tone. Arms tied straight across bt and btail conduct near the core's zero crossings, where the bridge output peaks, and took about a fifth of the tone in a scratch run (159 against 197 mVppd at slow_hot).
+
+**Gain stage.** bt and btail reach the bases of a unit pair (QG1, QG2) through CG1 and CG2 (24 units each), and the bases are biased from bm through RB1 and RB2 (10 segments each). The loads are 5 segments. Each emitter has its own tail of 1 mA, with RE (6 segments) and CE (23 units) between the emitters. The chain from here to the outputs is DC-coupled, and with a single tail the stage's DC gain of about 50 took a few mV of mismatch offset to the output stage and saturated it. Half of a first 40-sample run then failed at the first time step ("timestep too small"). With RE the DC gain is 1.6, and CE restores the gain at the doubled rate, where the stage runs at about 6.
+
+**Output stage.** Two unit devices a side (QO1, QO2) at 3.3 mA, DC-coupled to the gain stage's collectors, with three segments (985 ohm) from each collector to vcc. Each side drives 50 ohm through the bench's DC block. The gain stage's loads put the output stage's emitters, and so its tail, near 0.7 V, which leaves the output devices about 1 V of VCE and keeps the output tail's node low (see Tails at the top of the supply).
+
 ## First cut
 
-The sizes come from hand equations, which the sizer (`bin/gradient-sizer size`, rules in `lib/gsizer/firstcut.tcl`) evaluates from the target. They are written for a free-running core at the top of its band, half the target's highest output frequency (10 GHz for 14 to 20 GHz), because the bridge will pull it down. The default target gives exactly the drawn core.
+The sizes come from hand equations, which the sizer (`bin/gradient-sizer size`, rules in `lib/gsizer/firstcut.tcl`) evaluates from the target. They are written for a free-running core at the top of its band, half the target's highest output frequency (10 GHz for 14 to 20 GHz), because the bridge pulls it down. The default target gives exactly the drawn core and the output path above, and each constant of the rules is a named variable at the top of the rules file.
 
-**Currents.** The target splits its current into branches (core 4.0 mA, bridge and ladder 1.0 mA, gain stage 1.5 mA, output stage 3.5 mA, mirror references 1.0 mA), and a target whose branches need more than its current limit is refused. The pair's tail takes half the core branch (2 mA) and each follower a quarter (1 mA).
+**Currents.** The target splits its current into branches: core 4.5 mA, bridge 0.14 mA, gain stage 2.0 mA, output stage 3.3 mA and mirror references 1.0 mA (10.94 mA of the 12 mA limit). A target whose branches need more than its current limit is refused. Until the converter exists, vctrl moves current from the pair's tail into the followers by a linear law. Each follower takes a fifth of the core branch at vctrl 0 (0.9 mA) and gains a ninth of that per volt (0.1 mA/V), and the pair gives up the same, starting from what is left of the branch at the top of the control range, rounded down to 0.1 mA:
 
-**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at 0.5 mA per emitter when one side takes the whole tail, four unit devices a side, to keep the drop across the emitter and base resistances small against VT, which would otherwise eat into the loop gain. The lower current density also slows the devices, which we want here. The cascode and the follower get one unit for every 2.5 mA they carry, so one each.
+    itail = 2.5 mA - 0.1 mA/V * vctrl,   ifollow = 0.9 mA + 0.1 mA/V * vctrl (each)
+
+The core then draws 4.30 to 4.42 mA, and core, bridge and output path together 9.74 to 9.86 mA. The law tunes the core by only 3% (section Output path on the schematic), so the tuning itself is left to the bias issue.
+
+**Pair size.** An npn13G2 peaks near 350 GHz fT at about 2.5 mA per emitter. We run the pair at a quarter of that, 0.625 mA per emitter when one side takes the whole tail, which gives four unit devices a side. This keeps the drop across the emitter and base resistances small against VT, which would otherwise eat into the loop gain, and the lower current density slows the devices, which we want here. The cascode and the follower get one unit for every 2.5 mA they carry, so one each.
 
 **Load.** Three equal poles need a loop gain of more than 8 (18 dB), and we ask three times that of the pair alone. The low-frequency gain of the pair is
 
     A0 = (Itail / 2) * RL / VT
 
-so the load is the smallest whole number of segments with A0 of at least 24. With two unit segments, RL = 657 ohm and A0 = 1 mA * 657 ohm / 25.9 mV = 25.4, or 28 dB, before the losses in the devices. Fully switched, the load node swings by Itail * RL = 1.31 V.
+so the load is the smallest whole number of segments with A0 of at least 24. With two unit segments, RL = 657 ohm and A0 = 1.22 mA * 657 ohm / 25.9 mV = 31, or 30 dB, before the losses in the devices.
 
-**Poles.** An unslowed core has its 180 degree point between 100 and 200 GHz, so MIM capacitance sets the poles. The load pole is placed at half the top core frequency, the follower base pole at two thirds of it with one MIM unit, and the follower emitter pole at four times it. Each count is rounded to the nearest whole unit, and a pole that would take less than half a unit is refused, because the drawn units cannot set it.
+**Poles.** An unslowed core has its 180 degree point between 100 and 200 GHz, so MIM capacitance sets the poles. The load pole and the follower base pole are placed at half the top core frequency, the base pole with one MIM unit, and the follower emitter pole at 2.5 times it. Each count is rounded to the nearest whole unit, and a pole that would take less than half a unit is refused, because the drawn units cannot set it. The rules take the currents at the middle of the control range.
 
 | Node | Elements | Pole |
 |---|---|---|
-| load (lp, ln) | RL = 657 ohm, CL = 2 units = 49.3 fF to vcc | 1 / (2 pi RL CL) = 4.92 GHz |
-| follower base (gp, gn) | RF = 3 units = 985 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 6.56 GHz |
-| follower emitter (ep, en) | CB = 6 units = 148 fF to vss, driven by the follower | gm / (2 pi CB) = 41.6 GHz at 1 mA |
+| load (lp, ln) | RL = 657 ohm, CL = 2 units = 49.3 fF to vcc | 1 / (2 pi RL CL) = 4.91 GHz |
+| follower base (gp, gn) | RF = 4 units = 1313 ohm from the load, CF = 1 unit = 24.6 fF to vss | 1 / (2 pi RF CF) = 4.93 GHz |
+| follower emitter (ep, en) | CB = 10 units = 246 fF to vss, driven by the follower | gm / (2 pi CB) = 24 GHz at 0.96 mA |
 
-These three poles alone reach 180 degrees at 22.6 GHz, with Q = 0.45. The simulated core (below) crosses at 10.4 GHz. The difference is the follower's output impedance. Driven from RF, the follower looks inductive above a few GHz, with L = (RF + rb) / (2 pi fT). For fT between 150 and 350 GHz this is 0.45 to 1.0 nH, which resonates with CB between 13 and 20 GHz and adds the missing phase. The sizer's small-signal model (below) carries the whole hybrid-pi of each device, so it includes this.
+These three poles alone would reach 180 degrees well above the band. As before, the follower's output impedance, inductive above a few GHz when driven from RF, adds the missing phase, and the sizer's small-signal model carries it. The bridge then pulls the core down by its load on the follower emitters.
 
-**Follower collector resistor.** Without it the follower's VCE is vcc - V(ep) = 3.3 V - 1.77 V = 1.53 V at rest, over the 1.5 V limit before any swing. The first cut takes enough whole segments to bring it to 1.25 V or below. One unit segment (328 ohm) drops 0.33 V at 1 mA and brings it to 1.20 V. The reference paper puts 50 ohm resistors there to drive its outputs ("A high speed SiGe VCO based on self injection locking scheme", section 2). We take our outputs at the bridge, so the resistor serves the VCE window instead.
+**Follower collector.** Without a collector resistor the follower's VCE is vcc - V(ep) = 1.67 V at rest, over the 1.5 V limit before any swing. The first cut takes enough whole segments to bring it to 1.25 V or below, which is two (657 ohm at 0.96 mA, 1.02 V at rest). A collector resistor alone then swings with the emitter capacitor's current and adds that swing to the peak, which is how the core reached 1.52 V (review finding O1). So the collector is bypassed to vcc by CC, sized for a reactance of at most RC / 2.5 at the lowest core frequency (7 GHz), which takes four units (98 fF). The followers now peak at 1.31 V in the extracted core at every corner, and 1.35 V in `sil_loop` at tt and fast_cold.
 
-**Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas is set to split the room between the pair and the cascode evenly and rounded to 0.1 V. That gives 2.7 V (0.87 V and 0.82 V), which the bench takes as vdd - 0.6 V until the bias network exists. The bypass is sized so that its reactance at the lowest core frequency (7 GHz) is at most a fifth of the load, which takes eight unit MIMs (197 fF) to vss.
+**Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas is set to split the room between the pair and the cascode evenly and rounded to 0.1 V. That gives 2.5 V, which the benches take as vdd - 0.80 V until the bias network exists. The bypass is sized so that its reactance at the lowest core frequency is at most a fifth of the load, which takes eight unit MIMs (197 fF) to vss.
 
-**Tuning and tails.** Until the converter exists, the first cut assumes that the followers tune, over the square of the band's ratio (0.70 to 1.43 mA for 14 to 20 GHz), on the idea that the frequency goes with the square root of the follower current. The sizer's own model does not bear this out. It puts the 180 degree point at 10.20 GHz at 0.70 mA and 11.07 GHz at 1.43 mA, so the followers alone will not tune the band, and the tuning design is left to the bias issue. The tails are still bench-fed, so the first cut gives each tail device the degeneration drop that keeps its peak VCE 0.1 V under the limit, with at least 0.2 V. That is 0.20 V for the pair's tail and 0.70 V for the follower tails, whose emitters reach about 2.06 V at 3.465 V and 85 C.
+**Output path.** The rules run from the output back to the bridge.
+
+| Part | Rule | Default target |
+|---|---|---|
+| Output stage current | the output branch | 3.3 mA |
+| Output units a side | one per mA at half the stage's current, rounded up | 2 |
+| Output load RO | the most segments that drop at most 1.65 V at half the current | 3 (985 ohm) |
+| Output swing check | 2 I (RO parallel 50 ohm) fully switched, at least 1.5 times the target's swing | 314 against 300 mVppd |
+| Gain stage current | the gain branch, half in each emitter's tail | 2.0 mA |
+| Gain stage load RG | puts the output stage's emitters at 0.7 V: (vcc - 0.7 V - VBE) / (Igain / 2), rounded | 5 (1.64 kohm) |
+| Degeneration RE | DC gain RG / (RE / 2) at most 1.7, rounded up | 6 (1.97 kohm) |
+| Bypass CE | reactance at the lowest output frequency (14 GHz) at most 0.8 re of the gain device | 23 units (566 fF) |
+| Bridge current | the bridge branch, at most a quarter of the follower's current | 0.14 mA |
+| Bridge feed RT | holds bt one diode VBE (at a quarter of the bridge current) above the follower emitters | 20 (6.6 kohm) |
+| Ladder ends RA | at least 7 diode resistances (VT at a quarter of the bridge current, 739 ohm), rounded up | 16 (5.3 kohm) |
+| Bias RB, RX | 4.4 diode resistances, rounded | 10 (3.3 kohm) |
+| Gain coupling CG | at least 5.6 times the gain device's input capacitance with its Miller gain (101 fF) | 24 units |
+| Bridge coupling CX | reactance at the lowest core frequency at most 57 ohm | 16 units (394 fF) |
+| Bridge diodes | two units each, from the mismatch runs (section Mismatch) | 2 |
+
+The sizer also lists each bench-fed tail's node at 3.465 V over both temperature ends and both vctrl ends, for the bias issue (section Tails at the top of the supply).
 
 ## The sizer
 
-`bin/gradient-sizer size` reads the target, applies the first cut, characterises the unit devices in ngspice, predicts the open loop, checks every device's VCE window and writes `sizes/sil_vco.tcl`. `bin/gradient-sizer views` writes `build/views/sil_core.spice`, the sign-off bench `build/views/benches/openloop.sp` and a probe for standalone runs `build/views/openloop.sp` from the sizes file, with no simulation. The committed `cells/sil_core.spice` and `benches/openloop.sp` are held equal to them by `[[rebuilt]]`. The sizes file has one entry a device, each with its unit cell and count, and the bench bias as SPICE text, so the views are copied from it and never rounded.
+`bin/gradient-sizer size` reads the target, applies the first cut, characterises the unit devices in ngspice, predicts the core's open loop, checks every device's VCE window, lists the tail nodes and writes `sizes/sil_vco.tcl`. `bin/gradient-sizer views` writes from the sizes file, with no simulation, the netlists `build/views/sil_core.spice` and `build/views/sil_loop.spice`, the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes for standalone runs (`build/views/openloop.sp`, `build/views/spectrum.sp`). The committed netlists in `cells/` and benches in `benches/` are held equal to them by `[[rebuilt]]`. The sizes file has one entry a device, each with its unit cell and count, and the bench bias as SPICE text, so the views are copied from it and never rounded.
 
 The unit devices are characterised in one ngspice run a temperature (`build/runs/size/kit`), at each device's own current. For the npn13G2 it reads the VBIC operating point (gm, gpi, gmu, gx, go, cbe, cbc, cbcx, cbep, cbcp and VBE), and adds the extrinsic rbx, re and rcx and the overlap capacitances cbeo and cbco from the kit's model card, which the operating point leaves out. Note that ngspice's VBIC go is dIc/dVbc, so the output conductance is minus go. The rppd and MIM units are measured at each temperature. On one unit device at 0.25 mA and VCE 0.9 V, the y-parameters of this hybrid-pi at 10 GHz came within 0.5% of ngspice's ac analysis for y12 and y22, within 0.1% in the magnitude of y21 with 0.5 degrees less phase, and 7% low in the susceptance of y11. That comparison was a scratch run and is not committed.
 
-The model is the differential half circuit, with the tail, vcas and vcc at ac ground, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. Einj/E and the lock margin are reported as not available until the bridge exists. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown.
+The model is the core's differential half circuit, with the tail, vcas and vcc at ac ground, the follower collector's bypass in parallel with its resistor, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The bridge's load is left out. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. The default target has two misses, both the pair's tail device at 3.135 V and -40 C (0.31 to 0.40 V), which the bias issue answers with the tail's degeneration. The output path's devices are checked at DC only, because the model has no amplitude for the doubled-rate chain. Einj/E and the lock margin are reported as not available, because the sizer has no model of the bridge's injection. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown.
 
-The default target, from `make size` at commit 1918cd4, against the sizer's probe on the schematic at tt (`make study` at commit fe9252c, which sizes the same target again):
+The default target, from `make size` at commit 75cde5d, against the sizer's open-loop probe on the schematic at tt (`make views` at the same commit, then the probe as below):
 
 | Figure | Predicted | Simulated |
 |---|---|---|
-| Open-loop gain at 100 MHz | 25.09 dB | 25.08 dB |
-| 180 degree frequency | 10.67 GHz | 10.36 GHz |
-| Loop gain there | 6.41 dB | 6.71 dB |
-| Q | 0.713 | 0.726 |
-| Ring swing at the follower emitters | 254 mVppd | 385 mVppd |
-| VCE of pair, cascode, follower (DC) | 0.871, 0.824, 1.203 V | 0.870, 0.825, 1.202 V |
-| Follower peak VCE in the ring | 1.470 V | 1.524 V |
+| Open-loop gain at 100 MHz | 26.33 dB | 26.32 dB |
+| 180 degree frequency | 9.39 GHz | 9.03 GHz |
+| Loop gain there | 6.00 dB | 6.43 dB |
+| Q | 0.640 | 0.656 |
+| Ring swing at the follower emitters | 239 mVppd | 370 mVppd |
+| VCE of pair, cascode, follower (DC) | 0.808, 0.892, 1.045 V | 0.809, 0.892, 1.044 V |
+| Follower peak VCE in the ring | 1.264 V | 1.349 V |
 
-The ring swing is read a third low. The simulated ring is close to a sine (2.2% distortion in ngspice's `fourier`, 379 mVppd of fundamental), so the gap is in the amplitude itself, which the tanh pair alone does not capture. The follower's peak VCE is read low with it. The window check names the followers at -40 C and vctrl 0 V, at 1.60 V, and the simulated ring already peaks at 1.524 V at tt. This is review finding O1: the follower's collector resistor swings 0.69 Vpp with the emitter capacitor's current and adds it to the peak.
+The 180 degree frequency reads 4% high, as it did for the first core (3%), and the ring swing a third low, because the describing function of the tanh pair alone does not capture the amplitude (review finding T3). The follower's peak VCE is read 0.085 V low with it.
 
 ## Simulated core
 
-The open-loop bench `benches/openloop.sp` breaks the loop at the pair's bases and closes it at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and the ring figures are printed only when the swing of the last 2 ns is within 2% of the nanosecond before. The tail currents (2 mA and 1 mA) and vcas (vdd - 0.6 V) are ideal bench sources. The bench runs with KLU, which cut the transient on the extracted core from 31 s to 6 s with the same figures to three digits. `signoff run` runs it at every corner on the extracted netlist, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
+The open-loop bench `benches/openloop.sp` breaks the loop at the pair's bases and closes it at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and the ring figures are printed only when the swing of the last 2 ns is within 2% of the nanosecond before. The frequency is counted over 14 periods from 1 ns, which fit in the run down to 5 GHz. The bench counted 20 periods before commit 75cde5d, which fit only down to 7 GHz, and printed an empty frequency for the re-sized extracted core at slow_hot (6.6 GHz). The tail currents (2.44 mA and 0.96 mA at vctrl 0.6 V) and vcas (vdd - 0.80 V) are ideal bench sources. `signoff run` runs it at every corner on the extracted netlist, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
 
     make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
-From `bash .ci/run` on a clean clone at commit fe9252c (extracted, parasitics "rc", 115 fF of wiring over the cell) and `make study` at the same commit (schematic, tt):
+From `make signoff` at commit 75cde5d (extracted, parasitics "rc", 144 fF of wiring over the cell) and the probe at the same commit (schematic, tt):
 
 | Figure | tt schematic | tt extracted | slow_hot extracted | fast_cold extracted |
 |---|---|---|---|---|
-| Open-loop gain at 100 MHz | 25.08 dB | 25.19 dB | 24.15 dB | 26.77 dB |
-| 180 degree frequency | 10.36 GHz | 9.69 GHz | 7.91 GHz | 12.28 GHz |
-| Loop gain there | 6.71 dB | 5.29 dB | 4.62 dB | 6.19 dB |
-| Q | 0.726 | 0.665 | 0.677 | 0.644 |
-| Free-running frequency | 10.02 GHz | 9.44 GHz | 7.70 GHz | 11.98 GHz |
-| Swing at the follower emitters | 385 mVppd | 316 mVppd | 345 mVppd | 278 mVppd |
-| Follower peak VCE | 1.524 V | 1.500 V | 1.512 V | 1.495 V |
+| Open-loop gain at 100 MHz | 26.32 dB | 26.43 dB | 25.39 dB | 28.00 dB |
+| 180 degree frequency | 9.03 GHz | 8.59 GHz | 6.98 GHz | 11.03 GHz |
+| Loop gain there | 6.43 dB | 4.45 dB | 3.81 dB | 5.18 dB |
+| Q | 0.656 | 0.566 | 0.582 | 0.542 |
+| Free-running frequency | 8.26 GHz | 8.08 GHz | 6.61 GHz | 10.31 GHz |
+| Swing at the follower emitters | 370 mVppd | 293 mVppd | 316 mVppd | 258 mVppd |
+| Follower peak VCE | 1.349 V | 1.305 V | 1.309 V | 1.301 V |
 
 The deck's readings of the 180 degree frequency, the loop gain there, Q, the ring frequency and the ring swing are held against hand figures on a stand-in core of a tanh limiter and three buffered RC poles, with equal and unequal poles in both orders (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3% and the swing within 5% of the hand figures, the swing being the limiter's describing-function amplitude. A ring whose loop gain is too low prints no ring figures.
 
-The bridge will load the follower emitters and pull the core down, as it did in the reference design (from 13 GHz to about 10 GHz, section 2 of the paper), so the core alone sits at the top of its range. The sizer re-sizes it once the bridge exists.
+In `sil_loop` the bridge loads the follower emitters and pulls the core down further, to 8.8 to 9.1 GHz at tt on the schematic, as it did in the reference design (from 13 GHz to about 10 GHz, "A high speed SiGe VCO based on self injection locking scheme", section 2).
+
+## Output path on the schematic
+
+Every figure in this section is one of `sil_loop` with bench tails, on the schematic. The spectrum bench runs in `make signoff` at every corner and at vctrl 0, 0.6 and 1.2 V, from commit 75cde5d:
+
+| Corner | vctrl | Doubled output | Swing | Half-rate tone | Core swing |
+|---|---|---|---|---|---|
+| tt | 0 V | 17.69 GHz | 298.8 mVppd | -118.8 dBc | 276 mVppd |
+| tt | 0.6 V | 17.98 GHz | 297.5 mVppd | -122.9 dBc | 276 mVppd |
+| tt | 1.2 V | 18.25 GHz | 294.7 mVppd | -119.4 dBc | 274 mVppd |
+| slow_hot | 0 V | 14.61 GHz | 249.7 mVppd | -118.7 dBc | 284 mVppd |
+| slow_hot | 0.6 V | 14.83 GHz | 245.8 mVppd | -119.0 dBc | 282 mVppd |
+| slow_hot | 1.2 V | 15.03 GHz | 239.1 mVppd | -121.7 dBc | 277 mVppd |
+| fast_cold | 0 V | 22.25 GHz | 314.2 mVppd | -117.2 dBc | 255 mVppd |
+| fast_cold | 0.6 V | 22.67 GHz | 314.1 mVppd | -109.9 dBc | 257 mVppd |
+| fast_cold | 1.2 V | 23.05 GHz | 313.9 mVppd | -91.7 dBc | 256 mVppd |
+
+The margins that this step set for the schematic, so that the rows still hold after extraction, are all met:
+
+| Margin | Aim | Reached | From |
+|---|---|---|---|
+| Swing at tt, every vctrl point | at least 260 mVppd (aim 300) | 294.7 mVppd | table above |
+| Swing at slow_hot, every vctrl point | at least 220 mVppd | 239.1 mVppd | table above |
+| Half-rate tone at tt, no mismatch | at most -30 dBc | -118.8 dBc | table above |
+| Core, bridge and output path together | at most 10 mA | 9.86 mA at vctrl 1.2 V | the bench tails' law |
+| Peak VCE of every HBT at tt | at most 1.40 V | 1.346 V (Q6, vctrl 0) | `make study-output` |
+| Peak VCE of every HBT at fast_cold | at most 1.48 V | 1.350 V (Q5, vctrl 0) | `make study-output` |
+| Doubled output at the nominal point (tt, 0.6 V) | 14 to 20 GHz | 17.98 GHz | table above |
+
+The supply current is the sum of the bench's sinks, because every DC path in the cell ends in a tail. The peak VCE comes from `make study-output` (below), which adds a maximum of v(c) - v(e) over the measured window for each of the 30 HBTs to a copy of the bench. It read 1.346 V at tt and vctrl 0, against 1.346 V for the same circuit in a scratch run of our own deck. The followers peak highest at vctrl 0 at every corner (1.344 V at slow_hot), even with their collectors bypassed, and the cascode is highest at fast_cold and vctrl 1.2 V (1.310 V). Note that fast_cold runs the doubled output at 22 to 23 GHz, and slow_hot at 14.6 to 15.0 GHz. Bench tails tune the core by only 3%, so the tuning range, and with it the fout rows, wait for the converter.
+
+**Output stage at slow_hot (O2).** The swing is lowest at slow_hot and vctrl 1.2 V (239.1 mVppd), where the core runs fastest within that corner and the gain stage gives least at the doubled rate. The output stage switches 3.3 mA into 985 ohm parallel with 50 ohm a side, 314 mVppd if fully switched. It reaches 314 mVppd at fast_cold, and 95% of that figure at tt and 76% at slow_hot.
+
+**Tails at the top of the supply (O3).** Each tail device will sit under its node. The sizer lists the nodes at 3.465 V over -40 to 85 C and both vctrl ends, and `make study-output` reads them at 3.465 V, vctrl 0.6 V:
+
+| Tail | Sizer, 3.465 V | slow_hot, 3.465 V | fast_cold, 3.465 V |
+|---|---|---|---|
+| pair (tail) | 0.84 to 1.08 V | 0.97 V | 0.94 V |
+| each follower (ep, en) | 1.72 to 1.86 V | 1.76 V | 1.81 V |
+| bridge (btail) | 0.91 to 1.18 V | 1.02 V | 0.96 V |
+| gain stage (gtailp, gtailn) | 0.79 to 1.02 V | 0.85 V | 0.87 V |
+| output stage (otail) | 0.90 to 1.01 V | 0.87 V | 1.04 V |
+
+The simulated nodes fall within 0.03 V of the sizer's ranges. The output stage's tail sits near 1 V, not at vcc - VBE as the plan first had it, because the gain stage's loads set its bases, so its tail needs far less than the 1.1 V of degeneration the plan allowed. The follower tails, whose nodes reach 1.86 V, need the most. Every tail will be fed from a fixed or tuned mirror by the bias issue, which chooses each one's degeneration from this table.
+
+### Mismatch
+
+`signoff sim signoff/sil_vco.toml spectrum --corner tt --schematic --at vctrl=0.6 --samples 40` at commit 75cde5d, the same 40 samples that `make signoff` judges for half_rate_mc, gives a worst half-rate tone of -21.2 dBc (sample 25). The next are -21.5 and -21.7 dBc, the median is -31.2 dBc, and 7 of the 40 samples read above -25 dBc. The swing stays between 275 and 303 mVppd and the doubled output between 17.54 and 18.13 GHz. The row holds on the schematic, but by only 1.2 dB, and the layout's own asymmetry will take some of that.
+
+The kit's mismatch model gives every unit npn13G2 a 10% spread in area (one sigma), and every unit rppd about 2% in resistance. In scratch runs of our own decks, not committed, each change was tried by itself at tt, vctrl 0.6 V:
+
+| Change | Bridge on the follower emitters | Bridge coupled through CX |
+|---|---|---|
+| 1 mV at one side of the pair's input | -29.8 dBc | -67.0 dBc |
+| 1% on one load | -31.7 dBc | -48.4 dBc |
+| 1 mV at one bridge diode | -35.3 dBc | -52.7 dBc |
+| One follower's area at its own one sigma (10%) | | -37.3 dBc |
+| One bridge diode's area at its own one sigma (7%, two units) | | -34.6 dBc |
+
+The first 40-sample run, with the bridge on the follower emitters, read -5.2 dBc worst and 14 samples over the limit. The coupling removes the core's offset, and what is left comes from the follower's and the bridge's areas, which change their capacitances as well as their VBE. Four units a diode read worse in a scratch 40-sample run (-17.9 dBc) than two, and worse per sigma too (-32.3 dBc for one diode at its own 5%), so the diodes' capacitance, which grows with the units, matters more than their VBE. More margin needs larger followers, which cost swing (two units a side took the slow_hot swing to 222 mVppd in a scratch run), or a bridge whose capacitance matters less. That is left for the layout issue, where the extracted row is judged (review finding U3).
+
+### Trade study
+
+`make study-output` at commit 75cde5d runs the standalone spectrum probe on copies of the committed views, changing one bench current or the cell at a time, at tt and slow_hot. The half-rate column is the worst of 8 mismatch seeds at tt (seeds 1 to 8, the same as sign-off's first 8 samples).
+
+| Change | Core swing, tt / slow_hot | Swing, tt / slow_hot | Half-rate, worst of 8 |
+|---|---|---|---|
+| Bridge 0.07 mA | 313 / 327 mVppd | 263 / 187 mVppd | -17.2 dBc |
+| Bridge 0.14 mA (design) | 276 / 282 mVppd | 297 / 246 mVppd | -21.7 dBc |
+| Bridge 0.28 mA | 204 / 184 mVppd | 245 / 149 mVppd | -21.9 dBc |
+| Pair tail 2.0 mA | 202 / 188 mVppd | 221 / 139 mVppd | |
+| Pair tail 2.5 mA (design) | 276 / 282 mVppd | 297 / 246 mVppd | |
+| Pair tail 3.0 mA | 324 / 333 mVppd | 312 / 286 mVppd | |
+| No gain stage | 275 / 280 mVppd | 70 / 55 mVppd | |
+
+Less bridge current leaves the core more swing, but the bridge's own tone falls faster and the half-rate tone rises. More bridge current clamps the core's swing, so the design sits between. The pair's tail is the core-swing lever. 3.0 mA would add 40 mVppd at slow_hot but costs 0.5 mA, which the budget of 10 mA does not hold with the gain stage, and raises the followers' peak VCE with the larger swing. Without the gain stage the bridge's doubled tone of about 50 mVppd drives the output stage directly and gives 70 mVppd, so the gain stage is what carries the swing row. The bridge current was changed without RT, so the top feed and the tail differ by the change, and the difference flows through the ladder.
+
+## Spectrum bench
+
+`benches/spectrum.sp` closes the loop of `sil_loop` at its feedback ports, feeds its tails from ideal bench sinks and loads each output with 50 ohm behind a 100 pF DC block. vctrl maps to the tails by the law of section First cut, stated in the deck:
+
+    pair tail = itail0 + itail1 * vctrl,   each follower = ifollow0 + ifollow1 * vctrl
+    bridge, gain stage (igain / 2 each emitter) and output stage fixed
+
+Sign-off supplies vctrl as a parameter. It writes its own `.param` lines ahead of the deck's, and ngspice keeps the last definition, so the deck must not define vctrl itself. The standalone probe adds `.param vdd=3.3 vctrl=0.6`.
+
+The deck runs `op` and then a transient of 8 ns at a 1 ps step, without `uic`, which solves the same symmetric operating point again at time zero. ngspice-45 cannot seed a transient from an earlier `op` in one deck (`wric` writes `.ic` lines that are read only when a circuit is parsed, and `snsave`/`snload` need the circuit file), so this is the stored point the bench starts from. A 12 fC kick into ep starts the ring. From 3 ns on, the rising zero crossings of the core's own differential voltage v(ep) - v(en) give the core frequency, and the bench measures only with at least 8 whole periods and 20 mVpp on the core. It prints nothing else otherwise, so sign-off finds the figures missing and fails the run. outp - outn at the 50 ohm nodes is resampled to 4096 points over exactly the whole periods and put through ngspice's `fft` with a Hann window. The line at the core frequency and at twice it are each the largest bin within one bin of the period count and of twice it, so the doubled tone is found from the core's crossings and never as the strongest line. The bench prints:
+
+| Figure | Reading |
+|---|---|
+| fout_ghz | twice the core frequency |
+| half_rate_dbc | line at the core frequency against the line at twice it, printed only when the doubled line is at least 1 mV |
+| swing_mvppd | the smaller of twice the doubled line's amplitude and the smallest peak-to-peak over the window's doubled-rate cycles (half core periods, 64 points each) |
+| fcore_ghz, core_mvppd | the core's frequency and its peak-to-peak from 3 ns |
+
+`tests/test_spectrum.py` runs the deck on a stand-in `sil_loop` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. One run on the schematic of `sil_loop` takes about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min), against the plan's budget of 20 s.
 
 ## Rules for parts still to come
 
@@ -97,7 +237,7 @@ The bridge will load the follower emitters and pull the core down, as it did in 
 
 ## Layout
 
-The layout of `sil_core` is 92.7 um by 23.0 um (2136 um2), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in a row above (the follower emitter and load capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. A ptap1 under each transistor ties the substrate to vss.
+The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 144 fF of extracted wiring), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and 29 fF of wiring, most of it on ep and en, whose route to the emitter capacitors now runs about 23 um over the vcc bus. `sil_loop` is not drawn yet.
 
 Every wire and via array that carries DC is sized for the kit's maximum current densities (SG13G2 process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via) at tuning currents of up to 1.5 mA a side in the pair and 1.5 mA a follower, with at least 20% to spare. The rppd unit is the exception. At 1 um wide it is rated for 1.2 mA (section 2.8), which the loads and collector resistors meet at the 1 mA design point but not at 1.5 mA, so a tuning range that runs a side above 1.2 mA needs two segments in parallel or a wider unit. The contact bars inside the kit's device cells carry the full branch current and are left as the PCells draw them.
 
@@ -105,4 +245,4 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-One run of `.ci/run` on a clean clone at commit fe9252c, with an empty HOME and held to two cores with `taskset -c 0,1`, took 119 s, of which `signoff run` took 17 s (drc 8 s, the open-loop bench at three corners 16 s, running beside drc). The same run on all 8 cores at commit 0de1460 took 115 s, with 9 s in `signoff run`. Both ran beside a `make study` on other cores. The tests take most of the rest, about 90 s, of which the sizer's command-line tests take about 55 s, because they run four full first cuts of about 14 s each. One run of the open-loop bench takes 4 to 8 CPU-s a corner on the extracted core, against the plan's budget of 30 s.
+One run of `.ci/run` on a clean clone at commit 699e239 (the sizes file of 75cde5d with its header rewritten), with an empty HOME on all 8 cores, took 194 s, of which `signoff run` took 87 s. The spectrum bench's 49 runs (nine points and 40 mismatch samples, about 9 CPU-s each, 7 CPU-min in all) take most of that, beside drc, lvs, pex and the open-loop bench. The tests take about 95 s, of which the sizer's command-line tests take about 55 s, because they run four full first cuts of about 17 s each. On two cores the spectrum runs alone would take about 4 minutes. Earlier, at commit fe9252c held to two cores with `taskset -c 0,1`, the run took 119 s with 17 s in `signoff run`, before the spectrum bench existed.

@@ -30,4 +30,4 @@ The predicted ring swing is low: 254, 263 and 355 mVppd against 385, 392 and 419
 
 ## Not done
 
-Einj/E and the margin are not measured or predicted, because the bridge does not exist. The closed loop with the bridge, and whether it locks, wait for it too. The sizer predicts at tt and its target's nominal temperature only, so the sign-off's slow_hot and fast_cold figures (the design notes, section Simulated core) have no prediction beside them. The two other targets are not drawn, so they have no extracted figures.
+These figures are those of the first core, at commit fe9252c. The core was re-sized at commit 75cde5d for the output path (the design notes, section First cut), and its predicted against simulated open loop at the default target is in the design notes, section The sizer. The study has not been run again for the other two targets. Einj/E and the margin are not measured or predicted. The bridge now exists in `sil_loop`, but the open-loop probe still runs on `sil_core`, and the sizer has no model of the bridge's injection. Whether the core locks waits for the probe on `sil_loop`. The sizer predicts at tt and its target's nominal temperature only, so the sign-off's slow_hot and fast_cold figures (the design notes, section Simulated core) have no prediction beside them. The two other targets are not drawn, so they have no extracted figures.
