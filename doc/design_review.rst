@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification. Neither part t
 Review of the output path
 -------------------------
 
-These come from the design review of the plan, section Review of the output path, whose cases were worked by hand from the kit's model card. The output path is not built yet.
+These come from the design review of the plan, section Review of the output path, whose failing cases are hand calculations from the kit's model card. The output path now exists on the schematic as ``sil_loop``, and the last column says what covers each finding there.
 
 .. list-table::
    :header-rows: 1
