@@ -187,7 +187,7 @@ These came out of the schematic runs of ``sil_loop`` (the design notes, sections
      - Covered by
    * - U1
      - high
-     - A gain stage with one tail had a DC gain of about 50, so a few mV of mismatch offset saturated the DC-coupled output stage. In the first 40-sample run, 20 of 40 transients failed at the first time step ("timestep too small").
+     - A gain stage with one tail had a DC gain of about 60 (gm RG with 1.05 mA through 1.64 kohm), so a few mV of mismatch offset saturated the DC-coupled output stage. In the first 40-sample run, 20 of 40 transients failed at the first time step ("timestep too small").
      - Two tails, with RE (6 segments) and CE (23 units) between the gain stage's emitters. The DC gain is 1.6, and CE restores the gain at the doubled rate.
      - The 40 mismatch samples of half_rate_mc in ``make signoff`` (CI), which all run. State: answered.
    * - U2

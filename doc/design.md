@@ -31,7 +31,7 @@ The cell `sil_loop` holds the core (as an instance of `sil_core`), the four-diod
 
 **Ladder.** Two arms of two diode-connected unit devices run from bt to btail, each with 16 segments at both ends. Their midpoint bm sits at the bridge's common mode, which is the core's, and biases both the bridge inputs and the gain stage's bases. The end resistors keep the arms from shunting the bridge's doubled tone. Arms tied straight across bt and btail conduct near the core's zero crossings, where the bridge output peaks, and took about a fifth of the tone in a scratch run (159 against 197 mVppd at slow_hot).
 
-**Gain stage.** bt and btail reach the bases of a unit pair (QG1, QG2) through CG1 and CG2 (24 units each), and the bases are biased from bm through RB1 and RB2 (10 segments each). The loads are 5 segments. Each emitter has its own tail of 1 mA, with RE (6 segments) and CE (23 units) between the emitters. The chain from here to the outputs is DC-coupled, and with a single tail the stage's DC gain of about 50 took a few mV of mismatch offset to the output stage and saturated it. Half of a first 40-sample run then failed at the first time step ("timestep too small"). With RE the DC gain is 1.6, and CE restores the gain at the doubled rate, where the stage runs at about 6.
+**Gain stage.** bt and btail reach the bases of a unit pair (QG1, QG2) through CG1 and CG2 (24 units each), and the bases are biased from bm through RB1 and RB2 (10 segments each). The loads are 5 segments. Each emitter has its own tail of 1 mA, with RE (6 segments) and CE (23 units) between the emitters. The chain from here to the outputs is DC-coupled, and with a single tail the stage's DC gain of about 60 (gm RG with 1.05 mA through 1.64 kohm) took a few mV of mismatch offset to the output stage and saturated it. Half of a first 40-sample run then failed at the first time step ("timestep too small"). With RE the DC gain is 1.6, and CE restores the gain at the doubled rate, where the stage runs at about 6.
 
 **Output stage.** Two unit devices a side (QO1, QO2) at 3.3 mA, DC-coupled to the gain stage's collectors, with three segments (985 ohm) from each collector to vcc. Each side drives 50 ohm through the bench's DC block. The gain stage's loads put the output stage's emitters, and so its tail, near 0.7 V, which leaves the output devices about 1 V of VCE and keeps the output tail's node low (see Tails at the top of the supply).
 
