@@ -106,10 +106,17 @@ if oscillating
   settype time time
   setscale time
   let out = interpolate({$ringplot}.out)
-  fft out
+  let core = interpolate({$ringplot}.core)
+  fft out core
   let periods = {$ringplot}.periods
   let line_core = vecmax(mag(out[periods-1,periods+1]))
   let line_out = vecmax(mag(out[2*periods-1,2*periods+1]))
+
+  * A core locked to its own doubled tone would run with its strongest line at the doubled rate.
+  let core_line_f = vecmax(mag(core[periods-1,periods+1]))
+  let core_line_2f = vecmax(mag(core[2*periods-1,2*periods+1]))
+  let core_2f_dbc = db(core_line_2f/core_line_f)
+  echo "core_2f_dbc = $&core_2f_dbc"
 
   * swing, the smaller of the doubled tone and the smallest cycle
   let tone_mvppd = 2e3*line_out

@@ -175,3 +175,16 @@ def test_bad_cell_fails(tmp_path, text):
     code, log, figures = run(tmp_path, cell=cell)
     assert code != 0 or re.search(r"(?i)\berror\b", log), log[-2000:]
     assert_not_measured(figures)
+
+
+@pytest.mark.parametrize("second,expected", [(0.05, -12.04), (0.08, -7.96)])
+def test_core_second_line(tmp_path, second, expected):
+    # The core's own doubled-rate line, read against its fundamental; a core locked to its doubled tone would read above 0.
+    figures = spectrum(tmp_path, vcore=0.2, core_second=second, tone_out=0.1)
+    assert figures["core_2f_dbc"] == pytest.approx(expected, abs=0.1)
+    assert figures["fcore_ghz"] == pytest.approx(9, rel=0.005)
+
+
+def test_core_without_second_line(tmp_path):
+    figures = spectrum(tmp_path, tone_out=0.1)
+    assert figures["core_2f_dbc"] < -60

@@ -256,8 +256,23 @@ proc gsizer::cli::size {arguments} {
     }
 
     # lock
-    set lock [gsizer::lock::verdict [dict get $figures q] "" [dict get $parsed require-lock]]
-    gsizer::util::say "lock: Q [format %.3f [dict get $figures q]], Einj/E not predicted yet (the sizer has no model of the bridge's injection), margin [dict get $lock verdict]"
+    # E is the f0 line of ep - en, twice the describing function's amplitude at one emitter
+    # (half of swing_core_mvppd), taken at the nominal temperature. A ring whose loop gain at
+    # 180 degrees is under 1 has no amplitude, so its Einj/E is left unknown.
+    set core_amplitude [expr {2.0 * [dict get $figures emitter_amplitude]}]
+    if {$core_amplitude > 0.0} {
+        set einj [gsizer::lock::injection $core_amplitude $nominal]
+    } else {
+        set einj ""
+    }
+    set lock [gsizer::lock::verdict [dict get $figures q] $einj [dict get $parsed require-lock]]
+    if {$einj eq ""} {
+        gsizer::util::say [format "lock: Q %.3f, Einj/E not available (the ring has no amplitude), margin not available" \
+            [dict get $figures q]]
+    } else {
+        gsizer::util::say [format "lock: Q %.3f, Einj/E %.3f, margin %.3f, %s" \
+            [dict get $figures q] $einj [dict get $lock margin] [dict get $lock verdict]]
+    }
 
     # sizes
     set bias [dict create \
@@ -288,8 +303,14 @@ proc gsizer::cli::size {arguments} {
     dict for {tail range} $tails {
         dict set predicted tail_v_$tail [lmap level $range {format %.2f $level}]
     }
-    dict set predicted einj_ratio "not available"
-    dict set predicted lock_margin "not available"
+    if {$einj eq ""} {
+        dict set predicted einj_ratio "not available"
+        dict set predicted lock_margin "not available"
+    } else {
+        dict set predicted einj_ratio [format %.3f $einj]
+        dict set predicted lock_margin [format %.3f [dict get $lock margin]]
+    }
+    dict set predicted lock_verdict [dict get $lock verdict]
     set sizes [dict create \
         unit {npn13G2 {Nx 1 le 0.9u we 0.07u} rppd {w 1u l 1u} cap_cmim {w 4u l 4u}} \
         bias $bias device {} predicted $predicted]
@@ -302,7 +323,10 @@ proc gsizer::cli::size {arguments} {
     gsizer::util::say "sizes: wrote $sizes_path"
 
     if {[dict get $lock refuse]} {
-        error "lock margin [dict get $lock verdict], refused by -require-lock"
+        if {[dict get $lock margin] eq ""} {
+            error "lock margin not available, refused by -require-lock"
+        }
+        error [format "lock margin %.3f is under 1, refused by -require-lock" [dict get $lock margin]]
     }
 }
 

@@ -34,6 +34,19 @@ proc gsizer::sizes::read {path} {
         if {![dict exists $body unit $cell]} {
             error "sizes $path: device $name is of cell $cell, which the unit section lacks"
         }
+        if {[dict exists $entry unit]} {
+            if {[catch {dict size [dict get $entry unit]}]} {
+                error "sizes $path: device $name has a garbled unit override"
+            }
+            dict for {key value} [dict get $entry unit] {
+                if {![dict exists $body unit $cell $key]} {
+                    error "sizes $path: device $name overrides $key, which unit $cell lacks"
+                }
+                if {$key eq "Nx" && (![string is integer -strict $value] || $value < 1)} {
+                    error "sizes $path: device $name has Nx $value, not a whole number of at least 1"
+                }
+            }
+        }
     }
     return $body
 }

@@ -1,10 +1,10 @@
 * Stand-in for sil_loop: known tones on the core and output ports, with the ports of the real cell
-.param fcore=9g vcore=0.2 tone_core=0 tone_out=0.1 sharpness=1 depth=0 lag=0 shift=0 tzero=3.02n
+.param fcore=9g vcore=0.2 core_second=0 tone_core=0 tone_out=0.1 sharpness=1 depth=0 lag=0 shift=0 tzero=3.02n
 .subckt sil_loop vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn
 
-* core, rising through zero at tzero
-Bep ep vss V = 2 + vcore*sin(2*pi*fcore*(time-tzero))
-Ben en vss V = 2 - vcore*sin(2*pi*fcore*(time-tzero))
+* core, rising through zero at tzero, with a line of 2*core_second at 2*fcore in ep - en
+Bep ep vss V = 2 + vcore*sin(2*pi*fcore*(time-tzero)) + core_second*sin(4*pi*fcore*(time-tzero))
+Ben en vss V = 2 - vcore*sin(2*pi*fcore*(time-tzero)) - core_second*sin(4*pi*fcore*(time-tzero))
 
 * Outputs: a line of tone_core at fcore and one of tone_out at 2*fcore + shift, in outp - outn.
 * A sharpness above 1 clips the doubled line into a trapezoid of the same peak, and depth

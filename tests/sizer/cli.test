@@ -133,11 +133,19 @@ test cli-default-4 {every bench-fed tail node is listed from its lowest to its h
     lappend listed [regexp -line {^window: tail nodes at 3\.465 V from -40 to 85 C: pair .* output [0-9.]+ to [0-9.]+ V$} [lindex $default_run 1]]
 } -result {1 1 1 1 1 1}
 
-test cli-default-3 {Einj/E and the margin are reported as not available, never as numbers} -body {
+# E is half the predicted ring swing, at 27 C. The default target's Einj/E near 0.35 is far
+# under 2Q, so it does not lock.
+test cli-default-3 {Einj/E, the margin and the verdict are written and printed, from the ring swing and Q} -body {
     set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
-    list [dict get $predicted einj_ratio] [dict get $predicted lock_margin] \
-        [regexp -line {^lock: Q [0-9.]+, Einj/E not predicted yet .*, margin not available} [lindex $default_run 1]]
-} -result {{not available} {not available} 1}
+    set einj [dict get $predicted einj_ratio]
+    set margin [dict get $predicted lock_margin]
+    set expected [gsizer::lock::injection [expr {[dict get $predicted swing_core_mvppd] / 2.0 * 1e-3}] 27]
+    list [regexp {^[0-9]+\.[0-9]{3}$} $einj] [regexp {^[0-9]+\.[0-9]{3}$} $margin] \
+        [expr {abs($einj - $expected) < 0.003}] \
+        [expr {abs($margin - $einj / (2.0 * [dict get $predicted q])) < 0.002}] \
+        [dict get $predicted lock_verdict] \
+        [regexp -line "^lock: Q [dict get $predicted q], Einj/E $einj, margin $margin, does not lock\$" [lindex $default_run 1]]
+} -result {1 1 1 1 {does not lock} 1}
 
 test cli-default-5 {every bridge device takes bridge_units units} -body {
     set devices [dict get [gsizer::sizes::read [sizes_for default]] device]
@@ -200,10 +208,11 @@ test cli-compare-1 {predicted figures of the default target against its simulate
     return $misses
 } -result {}
 
-test cli-lock-1 {-require-lock refuses an unknown margin, after writing its outputs} -body {
+test cli-lock-1 {-require-lock refuses a margin under 1, after writing its outputs} -body {
     lassign [size required [file join $::root targets sil_vco.tcl] -require-lock] code output
-    list $code [string match {gradient-sizer: lock margin not available*refused by -require-lock} [last_line $output]] \
-        [file exists [sizes_for required]]
+    set margin [dict get [gsizer::sizes::read [sizes_for required]] predicted lock_margin]
+    list $code [expr {$margin < 1.0}] \
+        [expr {[last_line $output] eq "gradient-sizer: lock margin $margin is under 1, refused by -require-lock"}]
 } -result {1 1 1}
 
 cleanupTests

@@ -42,6 +42,10 @@ foreach {name text pattern} {
     zero      "unit {rppd {}} bias {} predicted {} device {R {cell rppd units 0}}"    {*device R has 0 units*}
     fraction  "unit {rppd {}} bias {} predicted {} device {R {cell rppd units 1.5}}"  {*device R has 1.5 units*}
     nocell    "unit {rppd {}} bias {} predicted {} device {R {cell rhigh units 1}}"   {*cell rhigh, which the unit section lacks}
+    nokey     "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Ny 2}}}"  {*device Q overrides Ny, which unit npn13G2 lacks}
+    nxzero    "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx 0}}}"  {*device Q has Nx 0*}
+    nxtext    "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx two}}}" {*device Q has Nx two*}
+    override  "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx}}}"    {*device Q has a garbled unit override}
 } {
     test sizes-garbled-$name "a garbled sizes file fails: $name" -body {
         catch {gsizer::sizes::read [written $text]} message
