@@ -15,7 +15,7 @@ LEAVES = $(wildcard layout/leaf/*.mag)
 NETLISTS = build/views/sil_core.spice build/views/sil_loop.spice build/views/benches/openloop.sp \
     build/views/benches/spectrum.sp build/views/openloop.sp build/views/spectrum.sp
 
-.PHONY: all size views signoff test study study-output clean
+.PHONY: all size views signoff test study study-output study-bridge clean
 
 all: size
 	$(MAKE) views
@@ -62,6 +62,10 @@ study:
 # output path on the schematic: bridge current, core tail and gain stage, from the committed views
 study-output: views
 	benches/study/output_trade.sh build/views build/study/output
+
+# one bridge diode's emitter count against the half_rate row, on the schematic
+study-bridge:
+	benches/study/bridge_sweep.sh $(SIZES) build/study/bridge
 
 clean:
 	rm -rf build
