@@ -1,51 +1,73 @@
-* sil_core open-loop probe and free-running check, written by gradient-sizer from sizes/sil_vco.tcl
+* sil_loop open-loop probe and lock condition, written by gradient-sizer from sizes/sil_vco.tcl
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/sil_core.spice
+.include ../cells/sil_loop.spice
 
-.param itail=2.44m ifollow=0.96m vcasdrop=0.80
+.param itail=2.44m ifollow=0.96m ibridge=0.14m igain=2m ioutput=3.3m vcasdrop=0.80
 
-* loop broken at the pair bases, closed at DC through the inductors
 Vcc vcc 0 {vdd}
 Vcas vcas 0 {vdd-vcasdrop}
-X1 vcc 0 vcas tail1 inp inn ep en sil_core
+
+* loop broken at the pair bases, closed at DC through the inductors
+* The drive is a unit ac source for the probe and, from the control script, a sine of the ring's
+* own amplitude at f180 for the driven transient. The inductors and coupling capacitors are kept
+* to 1 mH and 1 uF, because 1 F at a 1 ps step nearly triples the driven transient's Newton iterations.
+X1 vcc 0 vcas tail1 inp inn ep en btail1 gtail1p gtail1n otail1 out1p out1n sil_loop
 Itail1 tail1 0 {itail}
 Ifollow1p ep 0 {ifollow}
 Ifollow1n en 0 {ifollow}
-Lp ep inp 1
-Ln en inn 1
-Cp drivep inp 1
-Cn driven inn 1
-Vdrivep drivep 0 dc 0 ac 0.5
-Vdriven driven 0 dc 0 ac -0.5
+Ibridge1 btail1 0 {ibridge}
+Igain1p gtail1p 0 {igain/2}
+Igain1n gtail1n 0 {igain/2}
+Ioutput1 otail1 0 {ioutput}
+Cblock1p out1p load1p 100p
+Cblock1n out1n load1n 100p
+Rload1p load1p 0 50
+Rload1n load1n 0 50
+Lp ep inp 1m
+Ln en inn 1m
+Cp drivep inp 1u
+Cn driven inn 1u
+Vdrivep drivep 0 dc 0 ac 0.5 sin(0 0 1g)
+Vdriven driven 0 dc 0 ac -0.5 sin(0 0 1g)
 
-* replica stage loads the follower emitters as the closed loop does
+* replica pair input loads the follower emitters as the closed loop does
 X2 vcc 0 vcas tail2 ep en ep2 en2 sil_core
 Itail2 tail2 0 {itail}
 Ifollow2p ep2 0 {ifollow}
 Ifollow2n en2 0 {ifollow}
 
-* closed ring for the free-running frequency
-X3 vcc 0 vcas tail3 ep3 en3 ep3 en3 sil_core
+* closed ring for the free-running frequency and amplitude
+X3 vcc 0 vcas tail3 ep3 en3 ep3 en3 btail3 gtail3p gtail3n otail3 out3p out3n sil_loop
 Itail3 tail3 0 {itail}
 Ifollow3p ep3 0 {ifollow}
 Ifollow3n en3 0 {ifollow}
+Ibridge3 btail3 0 {ibridge}
+Igain3p gtail3p 0 {igain/2}
+Igain3n gtail3n 0 {igain/2}
+Ioutput3 otail3 0 {ioutput}
+Cblock3p out3p load3p 100p
+Cblock3n out3n load3n 100p
+Rload3p load3p 0 50
+Rload3n load3n 0 50
 
 * The ring starts from its symmetric operating point, kicked by 12 fC into one load node.
-* An asymmetric .ic would leave the two halves at different self-heating temperatures.
-Ikick 0 x3.lp pulse(0 0.3m 10p 10p 10p 30p 1)
+* An asymmetric .ic would leave twin devices at different self-heating temperatures.
+Ikick 0 x3.xcore.lp pulse(0 0.3m 10p 10p 10p 30p 1)
 
 .control
 set num_threads=1
 option klu
+save ep en inp inn tail1 x1.xcore.cp x1.xcore.lp x1.xcore.fcp x1.bt btail1 ep3 en3 x3.bt btail3 x3.xcore.fcp
 
 * operating point
 op
-let vce_pair = v(x1.cp)-v(tail1)
-let vce_cascode = v(x1.lp)-v(x1.cp)
-let vce_follower = v(x1.fcp)-v(ep)
-echo "v_load = $&v(x1.lp)"
+let vce_pair = v(x1.xcore.cp)-v(tail1)
+let vce_cascode = v(x1.xcore.lp)-v(x1.xcore.cp)
+let vce_follower = v(x1.xcore.fcp)-v(ep)
+echo "v_load = $&v(x1.xcore.lp)"
 echo "v_follower_emitter = $&v(ep)"
 echo "v_tail = $&v(tail1)"
 echo "vce_pair = $&vce_pair"
@@ -54,18 +76,21 @@ echo "vce_follower = $&vce_follower"
 
 * open loop
 ac dec 200 100meg 200g
+set acplot = $curplot
 let loop = (v(ep)-v(en))/(v(inp)-v(inn))
 
-* the loop inverts at DC, so the lag is read from minus the loop
+* The loop inverts at DC, so the lag is read from minus the loop. Without a crossing below 200 GHz
+* the measures fail and the lines below that use them void the run.
 let lag = 180/pi*cph(-loop)
 let slope = deriv(lag)
+let crossed = vecmin(lag) lt -180
 meas ac gain_db find vdb(loop) at=100meg
-if vecmin(lag) lt -180
-  meas ac f180 when lag=-180 cross=1
-  meas ac gain180_db find vdb(loop) when lag=-180 cross=1
-  meas ac slope180 find slope when lag=-180 cross=1
-  let f180_ghz = f180/1e9
-  let q = abs(slope180)*pi/180*f180/2
+meas ac f180 when lag=-180 cross=1
+meas ac gain180_db find vdb(loop) when lag=-180 cross=1
+meas ac slope180 find slope when lag=-180 cross=1
+let f180_ghz = f180/1e9
+let q = abs(slope180)*pi/180*f180/2
+if crossed
   echo "f180_ghz = $&f180_ghz"
   echo "q = $&q"
 else
@@ -73,29 +98,107 @@ else
 end
 
 * closed ring
-tran 1p 4n 0 1p
-let ring = v(ep3)-v(en3)
-meas tran settle_max max ring from=1n to=2n
-meas tran settle_min min ring from=1n to=2n
-meas tran ring_max max ring from=2n to=4n
-meas tran ring_min min ring from=2n to=4n
-let settle = settle_max-settle_min
-let swing = ring_max-ring_min
+* Figures need a ring whose swing from 2 to 3 ns is within 2% of the nanosecond before and that
+* crosses zero rising at least 5 times from 1 ns. Any other ring, and a doubled line under 1 mV in
+* the driven transient, end in an undefined vector, an ngspice error that voids the run.
+if crossed
+  tran 2p 3n 0 2p
+  set ringplot = $curplot
+  let ring = v(ep3)-v(en3)
+  let ring_injection = v(x3.bt)-v(btail3)
+  meas tran settle_max max ring from=1n to=2n
+  meas tran settle_min min ring from=1n to=2n
+  meas tran ring_max max ring from=2n to=3n
+  meas tran ring_min min ring from=2n to=3n
+  let settle = settle_max-settle_min
+  let swing = ring_max-ring_min
 
-* A ring whose last 2 ns swing more than 2% away from the nanosecond before has died out or
-* not settled, and gets no figures. The 14 periods counted from 1 ns fit in the run down to 5 GHz.
-if abs(swing-settle) lt 0.02*settle
-  meas tran first when ring=0 rise=1 td=1n
-  meas tran last when ring=0 rise=15 td=1n
-  let fcore_ghz = 14/(last-first)/1e9
-  let swing_core_mvppd = swing*1e3
-  let follower_vce = v(x3.fcp)-v(ep3)
-  meas tran follower_vce_max max follower_vce from=2n to=4n
-  echo "fcore_ghz = $&fcore_ghz"
-  echo "swing_core_mvppd = $&swing_core_mvppd"
-  echo "vce_follower_peak = $&follower_vce_max"
-else
-  echo "no ring figures: $&settle V pp from 1 to 2 ns, $&swing V pp from 2 to 4 ns"
+  * rising zero crossings from 1 ns
+  * A sample pair without a crossing gets 1 added to its divisor, to avoid dividing by zero, and 1 s
+  * added to its time, so it is never taken as the first crossing.
+  let samples = length(time)
+  let before = ring[0,samples-2]
+  let after = ring[1,samples-1]
+  let start = time[0,samples-2]
+  let step = time[1,samples-1]-start
+  let rising = (start ge 1n)*(before le 0)*(after gt 0)
+  let crossing = start-step*before/(abs(after-before)+1-rising)
+  let crossings = floor(mean(rising)*length(rising)+0.5)
+  let first = vecmin(crossing+1-rising)
+  let last = vecmax(rising*crossing)
+  let steady = (abs(swing-settle) lt 0.02*settle)*(crossings ge 5)
+  if steady
+    let periods = crossings-1
+    let span = last-first
+    let fcore = periods/span
+    let fcore_ghz = fcore/1e9
+    let swing_core_mvppd = swing*1e3
+    let follower_vce = v(x3.xcore.fcp)-v(ep3)
+    meas tran follower_vce_max max follower_vce from=2n to=3n
+    echo "fcore_ghz = $&fcore_ghz"
+    echo "swing_core_mvppd = $&swing_core_mvppd"
+    echo "vce_follower_peak = $&follower_vce_max"
+
+    * lines of the ring over its whole periods, 64 points a period
+    setplot new
+    let periods = {$ringplot}.periods
+    let time = {$ringplot}.first+vector(64*periods)*{$ringplot}.span/(64*periods)
+    settype time time
+    setscale time
+    let core = interpolate({$ringplot}.ring)
+    let injection = interpolate({$ringplot}.ring_injection)
+    let phase = 2*pi*{$ringplot}.fcore*time
+    let e_ring = 2*sqrt(mean(core*cos(phase))^2+mean(core*sin(phase))^2)
+    let einj_ring = 2*sqrt(mean(injection*cos(2*phase))^2+mean(injection*sin(2*phase))^2)
+    let einj_ratio_ring = einj_ring/e_ring
+    echo "einj_ratio_ring = $&einj_ratio_ring"
+    echo "ring lines: $&e_ring V at f0 on ep - en, $&einj_ring V at 2f0 on bt - btail"
+
+    * broken loop driven at f180 with the ring's own amplitude, ring stopped
+    * The drive settles within 1 ns, and its lines are read from 1 ns over whole periods of f180.
+    * A 2 ps step moves the ratios by under 1% from those at 1 ps and takes 40% less time.
+    let drive = e_ring/2
+    let drive_n = -drive
+    let f0 = {$acplot}.f180
+    alter @vdrivep[sin] = [ 0 $&drive $&f0 ]
+    alter @vdriven[sin] = [ 0 $&drive_n $&f0 ]
+    alter @itail3[dc] = 0
+    tran 2p 2n 0 2p
+    set drivenplot = $curplot
+    let core = v(ep)-v(en)
+    let common = v(ep)+v(en)
+    let injection = v(x1.bt)-v(btail1)
+
+    setplot new
+    let f0 = {$acplot}.f180
+    let periods = floor(f0*1n)
+    let time = 1n+vector(64*periods)/(64*f0)
+    settype time time
+    setscale time
+    let core = interpolate({$drivenplot}.core)
+    let common = interpolate({$drivenplot}.common)
+    let injection = interpolate({$drivenplot}.injection)
+    let phase = 2*pi*f0*time
+    let e = 2*sqrt(mean(core*cos(phase))^2+mean(core*sin(phase))^2)
+    let einj = 2*sqrt(mean(injection*cos(2*phase))^2+mean(injection*sin(2*phase))^2)
+    let common_2f = 2*sqrt(mean(common*cos(2*phase))^2+mean(common*sin(2*phase))^2)
+    echo "driven lines: $&e V at f0 on ep - en, $&einj V at 2f0 on bt - btail, $&common_2f V at 2f0 on ep + en"
+
+    if einj ge 1m
+      let einj_ratio = einj/e
+      let lock_margin = einj_ratio/(2*{$acplot}.q)
+      let cm_2f_ratio = common_2f/e
+      echo "einj_ratio = $&einj_ratio"
+      echo "lock_margin = $&lock_margin"
+      echo "cm_2f_ratio = $&cm_2f_ratio"
+    else
+      echo "no doubled tone: $&einj V at 2f0 on bt - btail"
+      let einj_ratio = no_doubled_tone
+    end
+  else
+    echo "no ring figures: $&settle V pp from 1 to 2 ns, $&swing V pp from 2 to 3 ns, $&crossings rising crossings"
+    let fcore_ghz = ring_not_steady
+  end
 end
 .endc
 .end

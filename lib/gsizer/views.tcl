@@ -97,7 +97,7 @@ namespace eval gsizer::views {
 
     # bench bias lines, each rewritten from the sizes file
     variable benches {
-        openloop {itail ifollow vcasdrop}
+        openloop {itail ifollow ibridge igain ioutput vcasdrop}
         spectrum {itail0 itail1 ifollow0 ifollow1 ibridge igain ioutput vcasdrop}
     }
 
@@ -188,12 +188,17 @@ proc gsizer::views::suffix {name units index} {
 }
 
 # One line a unit cell: transistors and capacitors in parallel, resistor segments in series.
+# A device's own unit entry (Nx of one bridge diode, say) overrides the unit section's.
 proc gsizer::views::instances {sizes name pins} {
     set entry [dict get $sizes device $name]
     set cell [dict get $entry cell]
     set units [dict get $entry units]
+    set unit [dict get $sizes unit $cell]
+    if {[dict exists $entry unit]} {
+        set unit [dict merge $unit [dict get $entry unit]]
+    }
     set parameters {}
-    dict for {key value} [dict get $sizes unit $cell] {
+    dict for {key value} $unit {
         lappend parameters $key=$value
     }
 
@@ -277,7 +282,7 @@ proc gsizer::views::write {sizes_path out} {
     foreach name {openloop spectrum} {
         dict set files benches/$name.sp [bench $sizes $sizes_path $template($name) $name]
     }
-    dict set files openloop.sp [probe [dict get $files benches/openloop.sp] sil_core.spice]
+    dict set files openloop.sp [probe [dict get $files benches/openloop.sp] {sil_core.spice sil_loop.spice}]
     dict set files spectrum.sp [probe [dict get $files benches/spectrum.sp] {sil_core.spice sil_loop.spice} {vdd=3.3 vctrl=0.6}]
 
     set written {}

@@ -197,6 +197,7 @@ test cli-compare-1 {predicted figures of the default target against its simulate
         vce_follower_v      vce_follower      0.03  absolute
         vce_follower_peak_v vce_follower_peak 0.1   absolute
         swing_core_mvppd    swing_core_mvppd  0.4   relative
+        einj_ratio          einj_ratio        0.25  relative
     } {
         set expected [dict get $simulated $simulated_name]
         set value [dict get $predicted $figure]

@@ -117,20 +117,30 @@ test views-loop-8 {an input bias chain whose inner node meets another chain's fa
         [catch {gsizer::views::netlist $clash test sil_loop}]
 } -result {1 {views: node xp1 inside RX2 of sil_loop is already a node of the cell} 0}
 
+test views-loop-9 {a device's own Nx overrides the unit's on each of its units and on no other device} -body {
+    set wide [dict replace $sizes device [dict replace [dict get $sizes device] QB1 \
+        [dict replace [dict get $sizes device QB1] unit {Nx 3}]]]
+    set text [gsizer::views::netlist $wide test sil_loop]
+    list [regexp -all -line {^XQB1[AB] bt bt xp vss npn13G2 Nx=3 le=0.9u we=0.07u$} $text] \
+        [regexp -all -line {^XQB[234][AB] .* Nx=1 } $text]
+} -result {2 6}
+
 test views-bench-1 {the committed bench is the template with the sizes file's bias} -body {
     expr {[gsizer::views::bench $sizes $sizes_path $template] eq [slurp [file join $::root benches openloop.sp]]}
 } -result 1
 
-test views-bench-2 {the bias line follows the sizes file} -body {
-    set other [dict replace $sizes bias {itail 2.5m ifollow 0.8m vcasdrop 0.55}]
+test views-bench-2 {the bias line follows the sizes file, with the tails of sil_loop} -body {
+    set other [dict replace $sizes bias {itail 2.5m ifollow 0.8m ibridge 0.12m igain 1.8m ioutput 3.4m vcasdrop 0.55}]
     regexp -line -inline {^\.param itail.*$} [gsizer::views::bench $other test $template]
-} -result {{.param itail=2.5m ifollow=0.8m vcasdrop=0.55}}
+} -result {{.param itail=2.5m ifollow=0.8m ibridge=0.12m igain=1.8m ioutput=3.4m vcasdrop=0.55}}
 
-test views-bench-3 {a template without exactly one bias line fails} -body {
+test views-bench-3 {a template without exactly one bias line, or a sizes file without a bridge current, fails} -body {
     set none [regsub -line {^\.param itail.*$} $template {}]
     set two [regsub -line {^(\.param itail.*)$} $template "\\1\n\\1"]
-    list [catch {gsizer::views::bench $sizes test $none}] [catch {gsizer::views::bench $sizes test $two}]
-} -result {1 1}
+    set bias [dict remove [dict get $sizes bias] ibridge]
+    list [catch {gsizer::views::bench $sizes test $none}] [catch {gsizer::views::bench $sizes test $two}] \
+        [catch {gsizer::views::bench [dict replace $sizes bias $bias] test $template}]
+} -result {1 1 1}
 
 test views-bench-4 {the committed spectrum bench is the template with the sizes file's bias} -body {
     expr {[gsizer::views::bench $sizes $sizes_path $spectrum spectrum] eq [slurp [file join $::root benches spectrum.sp]]}
@@ -150,11 +160,11 @@ test views-bench-6 {a spectrum template without exactly one bias line, or a size
         $message [catch {gsizer::views::bench [dict replace $sizes bias $bias] test $spectrum spectrum}]
 } -result {1 1 {views: the spectrum bench template needs exactly one bias line, not 2} 1}
 
-test views-probe-1 {the users' probe sets its own supply and includes the netlist beside it} -body {
-    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $template] sil_core.spice]
-    list [regexp -all -line {^\.include sil_core\.spice$} $probe] [regexp -all -line {^\.param vdd=3\.3$} $probe] \
-        [regexp -all -line {^\.include .*cells} $probe]
-} -result {1 1 0}
+test views-probe-1 {the users' open-loop probe sets its own supply and includes both netlists beside it} -body {
+    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $template] {sil_core.spice sil_loop.spice}]
+    list [regexp -all -line {^\.include sil_core\.spice$} $probe] [regexp -all -line {^\.include sil_loop\.spice$} $probe] \
+        [regexp -all -line {^\.param vdd=3\.3$} $probe] [regexp -all -line {^\.include .*cells} $probe]
+} -result {1 1 1 0}
 
 test views-probe-2 {the spectrum probe includes both netlists beside it and sets vdd and vctrl after them} -body {
     set probe [gsizer::views::probe [gsizer::views::bench $sizes test $spectrum spectrum] {sil_core.spice sil_loop.spice} {vdd=3.3 vctrl=0.6}]
