@@ -24,7 +24,7 @@ all: size
 size:
 	$(SIZER) size -target $(TARGET) -sizes $(SIZES)
 
-views: $(NETLISTS) $(CELLS:%=build/views/%.gds)
+views: $(NETLISTS) $(CELLS:%=build/views/%.gds) build/views/sil_loop.gds
 
 $(NETLISTS) &: $(SIZES) $(LIBRARY) $(SIZER)
 	$(SIZER) views -sizes $(SIZES) -out build/views
@@ -40,6 +40,14 @@ build/views/%.gds: layout/leaf/%.mag $(LEAVES) build/devices/stamp layout/assemb
 	CELL=$* MAG=layout/leaf DEVICES=build/devices GDS=$@ \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/assemble.tcl </dev/null >build/views/$*.magic.log 2>&1 \
 	    || { cat build/views/$*.magic.log; rm -f $@; exit 1; }
+	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
+
+# sil_loop is tiled from the sizes file around the core's leaf cells.
+build/views/sil_loop.gds: $(SIZES) $(LEAVES) build/devices/stamp layout/tile.tcl layout/add_extblock.py
+	mkdir -p build/views
+	SIZES=$(SIZES) MAG=layout/leaf DEVICES=build/devices GDS=$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl </dev/null >build/views/sil_loop.magic.log 2>&1 \
+	    || { grep '^tile:' build/views/sil_loop.magic.log; rm -f $@; exit 1; }
 	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 signoff:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "layout" / "devices.py"
-UNITS = ["npn13g2_1", "rppd_unit", "cmim_unit", "ptap1_unit"]
+UNITS = ["npn13g2_1", "npn13g2_2", "npn13g2_3", "npn13g2_4", "rppd_unit", "cmim_unit", "ptap1_unit"]
 
 
 def kit_environment():

@@ -1,0 +1,44 @@
+magic
+tech ihp-sg13g2
+timestamp 1797997053
+<< checkpaint >>
+rect -1050 -1135 1150 1679
+<< metal1 >>
+rect -50 669 150 679
+rect -50 594 -40 669
+rect 140 594 150 669
+rect -50 557 150 594
+rect -50 335 150 431
+rect -50 113 150 209
+rect -50 -50 150 -13
+rect -50 -125 -40 -50
+rect 140 -125 150 -50
+rect -50 -135 150 -125
+<< via1 >>
+rect -40 594 140 669
+rect -40 -125 140 -50
+<< metal2 >>
+rect -46 669 146 675
+rect -46 594 -40 669
+rect 140 594 146 669
+rect -46 588 146 594
+rect -46 -50 146 -44
+rect -46 -125 -40 -50
+rect 140 -125 146 -50
+rect -46 -131 146 -125
+use rppd_unit  seg_0
+timestamp 1626597265
+transform 1 0 0 0 1 0
+box 0 -43 100 143
+use rppd_unit  seg_1
+timestamp 1626597265
+transform 1 0 0 0 1 222
+box 0 -43 100 143
+use rppd_unit  seg_2
+timestamp 1626597265
+transform 1 0 0 0 1 444
+box 0 -43 100 143
+<< labels >>
+rlabel metal2 -46 -131 146 -44 0 a
+rlabel metal2 -46 588 146 675 0 b
+<< end >>

@@ -1,0 +1,51 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "layout" / "tile.tcl"
+CASES = ROOT / "tests" / "cases" / "layout"
+RCFILE = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def tile(tmp_path, sizes, leaves=ROOT / "layout" / "leaf"):
+    gds = tmp_path / "sil_loop.gds"
+    # Names only: every case here must stop before a device GDS is read.
+    (tmp_path / "devices").mkdir(exist_ok=True)
+    (tmp_path / "devices" / "npn13g2_1.gds").write_bytes(b"")
+    environment = dict(os.environ, SIZES=str(sizes), MAG=str(leaves), DEVICES=str(tmp_path / "devices"), GDS=str(gds))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(RCFILE), str(SCRIPT)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return result, gds
+
+
+def assert_refused(result, gds, words):
+    assert result.returncode != 0
+    lines = [line for line in result.stderr.splitlines() if line.startswith("tile: ")]
+    assert len(lines) == 1 and words in lines[0], result.stderr
+    assert not gds.exists()
+
+
+def test_tile_missing_sizes_file(tmp_path):
+    result, gds = tile(tmp_path, tmp_path / "none.tcl")
+    assert_refused(result, gds, f"no sizes file {tmp_path / 'none.tcl'}")
+
+
+def test_tile_missing_device_entry(tmp_path):
+    result, gds = tile(tmp_path, CASES / "sizes_no_qb3.tcl")
+    assert_refused(result, gds, "has no entry for device QB3")
+
+
+def test_tile_unsupported_nx(tmp_path):
+    result, gds = tile(tmp_path, CASES / "sizes_nx5.tcl")
+    assert_refused(result, gds, "device QB1: no leaf diode_5 or device npn13g2_5 for Nx 5")
+
+
+def test_tile_missing_leaf_cell(tmp_path):
+    # The leaves without the 16-unit capacitor array, which CX1 needs.
+    leaves = tmp_path / "leaf"
+    shutil.copytree(ROOT / "layout" / "leaf", leaves)
+    (leaves / "cap_16.mag").unlink()
+    result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco.tcl", leaves)
+    assert_refused(result, gds, f"no leaf cell {leaves / 'cap_16.mag'}")
