@@ -98,22 +98,23 @@ else
 end
 
 * closed ring
-* Figures need a ring whose swing from 2 to 3 ns is within 2% of the nanosecond before and that
-* crosses zero rising at least 5 times from 1 ns. Any other ring, and a doubled line under 1 mV in
+* Figures need a ring whose swing from 3 to 4 ns is within 2% of the nanosecond before and that
+* crosses zero rising at least 5 times from 2 ns. The extracted loop at slow_hot still grows by 5%
+* from 1 to 3 ns. Any other ring, and a doubled line under 1 mV in
 * the driven transient, end in an undefined vector, an ngspice error that voids the run.
 if crossed
-  tran 2p 3n 0 2p
+  tran 2p 4n 0 2p
   set ringplot = $curplot
   let ring = v(ep3)-v(en3)
   let ring_injection = v(x3.bt)-v(btail3)
-  meas tran settle_max max ring from=1n to=2n
-  meas tran settle_min min ring from=1n to=2n
-  meas tran ring_max max ring from=2n to=3n
-  meas tran ring_min min ring from=2n to=3n
+  meas tran settle_max max ring from=2n to=3n
+  meas tran settle_min min ring from=2n to=3n
+  meas tran ring_max max ring from=3n to=4n
+  meas tran ring_min min ring from=3n to=4n
   let settle = settle_max-settle_min
   let swing = ring_max-ring_min
 
-  * rising zero crossings from 1 ns
+  * rising zero crossings from 2 ns
   * A sample pair without a crossing gets 1 added to its divisor, to avoid dividing by zero, and 1 s
   * added to its time, so it is never taken as the first crossing.
   let samples = length(time)
@@ -121,7 +122,7 @@ if crossed
   let after = ring[1,samples-1]
   let start = time[0,samples-2]
   let step = time[1,samples-1]-start
-  let rising = (start ge 1n)*(before le 0)*(after gt 0)
+  let rising = (start ge 2n)*(before le 0)*(after gt 0)
   let crossing = start-step*before/(abs(after-before)+1-rising)
   let crossings = floor(mean(rising)*length(rising)+0.5)
   let first = vecmin(crossing+1-rising)
@@ -134,7 +135,7 @@ if crossed
     let fcore_ghz = fcore/1e9
     let swing_core_mvppd = swing*1e3
     let follower_vce = v(x3.xcore.fcp)-v(ep3)
-    meas tran follower_vce_max max follower_vce from=2n to=3n
+    meas tran follower_vce_max max follower_vce from=3n to=4n
     echo "fcore_ghz = $&fcore_ghz"
     echo "swing_core_mvppd = $&swing_core_mvppd"
     echo "vce_follower_peak = $&follower_vce_max"
@@ -196,7 +197,7 @@ if crossed
       let einj_ratio = no_doubled_tone
     end
   else
-    echo "no ring figures: $&settle V pp from 1 to 2 ns, $&swing V pp from 2 to 3 ns, $&crossings rising crossings"
+    echo "no ring figures: $&settle V pp from 2 to 3 ns, $&swing V pp from 3 to 4 ns, $&crossings rising crossings"
     let fcore_ghz = ring_not_steady
   end
 end

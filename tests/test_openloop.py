@@ -141,10 +141,10 @@ def test_no_crossing_is_void(tmp_path):
     assert not {"f180_ghz", "q", "fcore_ghz"} & figures.keys()
 
 
-@pytest.mark.parametrize("gain", [4, 7, 9])
+@pytest.mark.parametrize("gain", [4, 7, 8.5])
 def test_unsteady_ring_is_void(tmp_path, gain):
     # Three equal poles need a loop gain above 8, so the rings of 4 and 7 die out after the kick,
-    # and the ring of 9 still grows by more than 2% between the two windows.
+    # and the ring of 8.5 still grows by more than 2% between the two windows.
     figures = void(tmp_path, gain=gain)
     assert figures["f180_ghz"] == pytest.approx(math.sqrt(3) * 5, rel=0.01), "the deck did not run"
     assert figures["gain180_db"] == pytest.approx(20 * math.log10(gain / 8), abs=0.1)
