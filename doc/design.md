@@ -95,7 +95,9 @@ The sizer also lists each bench-fed tail's node at 3.465 V over both temperature
 
 The unit devices are characterised in one ngspice run a temperature (`build/runs/size/kit`), at each device's own current. For the npn13G2 it reads the VBIC operating point (gm, gpi, gmu, gx, go, cbe, cbc, cbcx, cbep, cbcp and VBE), and adds the extrinsic rbx, re and rcx and the overlap capacitances cbeo and cbco from the kit's model card, which the operating point leaves out. Note that ngspice's VBIC go is dIc/dVbc, so the output conductance is minus go. The rppd and MIM units are measured at each temperature. On one unit device at 0.25 mA and VCE 0.9 V, the y-parameters of this hybrid-pi at 10 GHz came within 0.5% of ngspice's ac analysis for y12 and y22, within 0.1% in the magnitude of y21 with 0.5 degrees less phase, and 7% low in the susceptance of y11. That comparison was a scratch run and is not committed.
 
-The model is the core's differential half circuit, with the tail, vcas and vcc at ac ground, the follower collector's bypass in parallel with its resistor, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The bridge's load is left out. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. The default target has two misses, both the pair's tail device at 3.135 V and -40 C (0.31 to 0.40 V), which the bias issue answers with the tail's degeneration. The output path's devices are checked at DC only, because the model has no amplitude for the doubled-rate chain. Einj/E and the lock margin are reported as not available, because the sizer has no model of the bridge's injection. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown.
+The model is the core's differential half circuit, with the tail, vcas and vcc at ac ground, the follower collector's bypass in parallel with its resistor, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The bridge's load is left out. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. The default target has two misses, both the pair's tail device at 3.135 V and -40 C (0.31 to 0.40 V), which the bias issue answers with the tail's degeneration. The output path's devices are checked at DC only, because the model has no amplitude for the doubled-rate chain. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown (a ring with no predicted amplitude).
+
+Einj/E comes from a translinear model of the bridge. E is the f0 line of ep - en, which is half of the predicted swing_core_mvppd, and each bridge input swings e = E/2 with the coupling capacitors taken as shorts at f0. With the bridge's top and bottom currents held constant, each pair of diodes shares its current by the translinear principle, so v(bt) - v(btail) = const - 2 VT ln(2 cosh(e cos(theta)/VT)). Einj is the 2f line of that waveform, summed over 512 points of one period, with VT at the target's nominal temperature (27 C). The ratio grows as e/(4 VT) for a small drive and approaches 4/(3 pi) = 0.424 for a large one, so with Q near 0.64 the margin Einj/E / (2Q) stays below 0.34 at any amplitude. The model leaves out the coupling capacitors' divider, the diodes' capacitance and the bridge's loads (the feed resistor, the ladder and the gain stage's coupling). `tests/sizer/lock.test` holds it to hand calculations at four drives: e/(4 VT) at e = VT/20, the series of ln cosh at e = VT (0.2165), a Simpson sum over a quarter period at e = 2 VT, and 4/(3 pi) - pi VT^2/(6 e^2) = 0.4231 at e = 20 VT. The sizes file carries the result as einj_ratio, lock_margin and lock_verdict.
 
 The default target, from `make size` at commit 75cde5d, against the sizer's open-loop probe on the schematic at tt (`make views` at the same commit, then the probe as below):
 
@@ -228,6 +230,23 @@ The deck runs `op` and then a transient of 8 ns at a 1 ps step, without `uic`, w
 | fcore_ghz, core_mvppd | the core's frequency and its peak-to-peak from 3 ns |
 
 `tests/test_spectrum.py` runs the deck on a stand-in `sil_loop` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. One run on the schematic of `sil_loop` takes about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min), against the plan's budget of 20 s.
+
+## Bridge fault
+
+The bridge_emitter_size fault gives one bridge diode (QB1, top p side) a different emitter count from its three twins. Its patch (`tests/faults/bridge_emitter_size.patch`) sets `unit {Nx 2}` on QB1's entry in the sizes file and carries the matching two lines of `cells/sil_loop.spice`, as a re-sized commit would. Its build is `make views`, which tiles the two-emitter diodes into the layout (`layout/tile.tcl` reads each bridge device's Nx), so LVS still matches and sign-off judges the half_rate row on the copy's extraction.
+
+The count comes from `make study-bridge` at commit 28df172, which runs the spectrum bench on the schematic at every corner and vctrl point with QB1 at each emitter count. The worst of the nine points for each count:
+
+| QB1 emitters a unit | Worst half_rate | At |
+|---|---|---|
+| 1 (as drawn) | -91.7 dBc | fast_cold, vctrl 1.2 V |
+| 2 | -12.5 dBc | slow_hot, vctrl 1.2 V |
+| 3 | -7.1 dBc | slow_hot, vctrl 1.2 V |
+| 4 | -3.9 dBc | slow_hot, vctrl 1.2 V |
+| 6 | +0.2 dBc | slow_hot, vctrl 1.2 V |
+| 10 | +4.9 dBc | slow_hot, vctrl 1.2 V |
+
+Two emitters already miss the -20 dBc limit by 7.5 dB (by 5.2 to 5.5 dB at tt and 1.7 to 1.9 dB at fast_cold), so Nx 2 is the smallest count that misses the row by 3 dB. The AC-coupled bridge inputs centre each input on its own threshold, but they cannot undo a diode whose capacitance and current share differ from its twin's. The plan's review estimated about -21 dBc for Nx 2 by hand (finding R6). The sweep on this bridge reads 7.5 dB worse than the limit, so no larger count is needed.
 
 ## Rules for parts still to come
 
