@@ -221,3 +221,48 @@ These came out of the schematic runs of ``sil_loop`` (the design notes, sections
      - None yet. The bias issue gives the pair's tail its degeneration and may raise vcas.
      - The window lines of ``make size`` and ``window_misses`` in the sizes file. State: open.
 
+
+Found while drawing sil_loop and measuring the lock
+---------------------------------------------------
+
+These came out of the first layout of ``sil_loop``, its extraction in ``make signoff``, and the open-loop bench on ``sil_loop`` (the design notes, sections Layout and Bridge fault, and the lock study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - L1
+     - high
+     - The first tiling of ``sil_loop`` ran every net on its own vertical Metal4 track in a channel at the axis, with bt's track beside xp's and btail's beside xn's. After extraction (``make signoff`` at commit fa7f49c, parasitics "rc") the spectrum bench read a half-rate tone of -13.7 dBc with no mismatch at all and 61.5 mVppd of swing at tt and vctrl 0.6 V (schematic: -122.9 dBc and 281.9 mVppd), and -9.6 dBc in the worst of 40 samples. The core's fundamental coupled unequally into the bridge's outputs (btail to xn 5.1 fF against btail to xp 3.1 fF), and the long tracks loaded bt and btail with about 50 fF each, so the bridge kept 37% of its doubled tone and the gain stage half its gain.
+     - L1_FIX
+     - The half_rate, half_rate_mc and swing rows on the extracted ``sil_loop`` in ``make signoff`` (CI). State: L1_STATE
+   * - L2
+     - high
+     - A diode bridge cannot meet Adler's condition in this core. The ideal translinear bridge tops out at Einj/E = 4/(3 pi) = 0.424, while 2Q is 1.25 to 1.31. The open-loop bench reads margins of 0.13 to 0.16 on the schematic at the three corners (commit 3316f16), and the spectrum bench's ``core_2f_dbc`` shows the core running at its own rate. The reference design's bridge devices amplify, ours do not.
+     - None in this work. The doubled output comes from rectification alone, which the plan's risks section allows, and every binding row holds or fails on symmetry and matching, not on lock. A bridge with gain, or a path that injects the doubled tone into the pair's tail, changes the architecture and needs its own review first.
+     - ``openloop.lock_margin`` (the stretch row lock_condition) and ``core_2f_dbc``, printed by CI at every corner. The lock study. State: open.
+   * - L3
+     - medium
+     - The sizer's models leave out the bridge. Its translinear Einj/E is 0.345 against 0.182 simulated at tt on the schematic (0.344 at the bench's own drive amplitude, so the amplitude is not the cause), and its loop gain at 180 degrees is 6.00 dB against 3.52 dB once the open-loop probe runs on ``sil_loop``.
+     - None yet. The half circuit needs the bridge's input impedance on the follower emitter, and the bridge model needs the loads on bt and btail.
+     - ``cli-compare-1`` in ``tests/sizer/cli.test``, which fails and is listed as ``misses:tests:cli-compare-1`` in ``signoff/pending``. The lock study. State: open.
+   * - L4
+     - high
+     - The output loads RO1 and RO2 carry 1.65 mA each through unit rppd segments 1 um wide, which the kit rates for 1.2 mA (SG13G2 process specification, section 2.8), and the first layout's vias at the ends of the RO strings were rated about 1.6 mA against the 2.0 mA that 20% of margin asks.
+     - None yet. Each RO needs two strings in parallel or a 2 um wide unit (the sizes file's per-device unit entry can carry w and l), with a leaf cell to match. Sign-off does not check current density, so nothing automated covers it.
+     - Nothing yet. State: open.
+   * - L5
+     - medium
+     - Only the default target can be extracted. The core's half cell and the tiler's resistor and capacitor leaves are drawn for the default counts, so ``tile.tcl`` stops at the first leaf it lacks for the sizes of the two other targets (``cap_19`` for ``targets/sil_vco_12g.tcl`` and ``cap_13`` for ``targets/sil_vco_24g.tcl``, run by hand on the sizes of ``make study`` at commit 3316f16).
+     - None yet. The leaf generator ``layout/leaves.tcl`` can draw other counts, and the core's half cell would have to be tiled too.
+     - The tiler's failure on a missing leaf cell, held by ``tests/layout/test_layout_tile.py``. The lock study has schematic figures only for those targets. State: open.
+   * - L6
+     - low
+     - The open-loop bench's ring ran 3 ns and needed its swing from 2 to 3 ns within 2% of the nanosecond before. The extracted loop at slow_hot grew by 4.7% there, so the run was void (``make signoff`` at commit fa7f49c).
+     - The ring runs 4 ns and is judged from 2 ns (commit 43f1201).
+     - The open-loop figures at slow_hot, printed by CI. State: answered.

@@ -1,6 +1,6 @@
 # gradient sizer
 
-gradient sizer sizes an inductorless SiGe VCO on IHP SG13G2 from a target, and this repository holds the block it produces. The block is a single-stage ring (a cascode pair with rppd loads and emitter followers) whose four-diode bridge doubler pulls the core into self-injection lock at twice its free-running rate, so a core running at 7 to 10 GHz gives a doubled output of 14 to 20 GHz. The sizer is a Tcl program that sets the npn13G2 bias currents, the rppd loads, the tail mirrors and their sg13_lv bias, and the bridge ladder, checks Adler's lock condition, writes ngspice netlists and benches, and tiles drawn Magic leaf cells into the layout.
+gradient sizer sizes an inductorless SiGe VCO on IHP SG13G2 from a target, and this repository holds the block it produces. The block is a single-stage ring (a cascode pair with rppd loads and emitter followers) whose four-diode bridge doubler rectifies the core's two phases, so a core running at 7 to 10 GHz gives a doubled output of 14 to 20 GHz. The design aims for the core to lock to its own doubled tone (self-injection lock), but the present diode bridge falls far short of Adler's condition (`doc/lock-study.md`), so the doubled output comes from rectification alone. The sizer is a Tcl program that sets the npn13G2 bias currents, the rppd loads, the tail mirrors and their sg13_lv bias, and the bridge ladder, checks Adler's lock condition, writes ngspice netlists and benches, and tiles drawn Magic leaf cells into the layout.
 
 The design and its numbers are in `doc/design.md`, the comparison of predicted and simulated open-loop figures in `doc/lock-study.md`, and the findings of the design reviews with their severity and what covers each in `doc/design_review.rst`.
 
@@ -13,8 +13,9 @@ The design and its numbers are in `doc/design.md`, the comparison of predicted a
     make test     # the project's own tests, ending with a line "N passed, N failed"
     make study    # the lock study's runs: three targets, predicted against simulated
     make study-output  # the output path's trade study on the schematic, from the committed views
+    make study-bridge  # one bridge diode's emitter count against the half_rate row, on the schematic
 
-`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes the netlists `build/views/sil_core.spice` (the core) and `build/views/sil_loop.spice` (the core with the bridge, ladder and output path), the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes of both benches that run alone in ngspice (`build/views/openloop.sp`, `build/views/spectrum.sp`). The committed copies in `cells/` and `benches/` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes.
+`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes the netlists `build/views/sil_core.spice` (the core) and `build/views/sil_loop.spice` (the core with the bridge, ladder and output path), the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes of both benches that run alone in ngspice (`build/views/openloop.sp`, `build/views/spectrum.sp`). `make views` also writes the layouts `build/views/sil_core.gds` (Magic's GDS of the drawn core) and `build/views/sil_loop.gds`, which `layout/tile.tcl` tiles from the leaf cells in `layout/leaf/` with the counts of the sizes file. The committed copies in `cells/` and `benches/` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes.
 
 ## Tools
 

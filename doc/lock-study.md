@@ -1,33 +1,50 @@
 # Lock study
 
-The core locks to the bridge's doubled tone when Adler's condition Einj/E > 2Q holds, with Q = (w0/2)|dphi/dw| taken from the open loop at its 180 degree point. The sizer predicts Q and the 180 degree frequency from its own small-signal model (the design notes, section The sizer), and the open-loop bench measures them in ngspice. Einj/E needs the bridge, which is not built yet, so this study compares only Q, the 180 degree frequency and the loop gain. The sizer reports Einj/E and the margin as not available.
+The core locks to the bridge's doubled tone when Adler's condition Einj/E > 2Q holds, with Q = (w0/2)|dphi/dw| taken from the open loop at its 180 degree point. Here E is the f0 line of the core's differential output v(ep) - v(en), where the bridge joins the core through its coupling capacitors, and Einj is the 2f0 line of the bridge's differential output v(bt) - v(btail). The sizer predicts both from its own models, and the open-loop bench measures both in ngspice on `sil_loop`. This study sets them side by side at the default target and at two others.
+
+## How the figures are made
+
+**Predicted.** Q and the 180 degree frequency come from the sizer's small-signal half circuit of the core (the design notes, section The sizer), which leaves out the bridge's load on the follower emitters. Einj/E comes from its translinear model of the bridge, driven by the predicted ring amplitude. With constant top and bottom currents the bridge output is v(bt) - v(btail) = const - 2 VT ln(2 cosh(e cos(theta)/VT)), with e = E/2 on each input. The model leaves out the coupling capacitors, the diodes' capacitance and every load on bt and btail, and it can never exceed 4/(3 pi) = 0.424.
+
+**Simulated.** `benches/openloop.sp` breaks the loop of `sil_loop` at the pair's bases, with a replica pair input on the follower emitters, and reads Q and f180 from an ac analysis. A closed `sil_loop` ring in the same deck runs 4 ns from its symmetric operating point and gives the core's own amplitude and frequency. The broken loop is then driven at f180 with a differential sine of the ring's own f0 line, and E and Einj are read from 1 ns over whole periods by correlation with the known frequency. The bench prints `einj_ratio`, `lock_margin` = einj_ratio / (2 q), `cm_2f_ratio` (the 2f0 line of v(ep) + v(en) over E, which is how much of the doubled tone actually reaches the core), and `einj_ratio_ring`, the same reading on the closed ring at its own frequency. The deck fails, and prints no figure, when the open loop has no 180 degree crossing below 200 GHz, when the ring does not settle, or when the doubled line is under 1 mV.
+
+**Second simulation.** `benches/study/bridge_alone.sp` holds the core still and drives ep and en with ideal sines of known amplitude through 1 uF. At tt on the schematic (commit c496885), at the bench's own drive (0.1181 V at 9.790 GHz) it reads Einj/E = 0.1849 against the bench's 0.1818, and at the ring's line (0.1367 V at 8.995 GHz) 0.1970 against 0.1943. The bench and the second simulation agree within 1.7%.
+
+**Tests.** `tests/sizer/lock.test` holds the translinear model to hand calculations at four drives, and `tests/test_openloop.py` holds the bench's readings on a stand-in loop whose bridge is k |v(ep) - v(en)| (a 2f line of 4k/(3 pi) times the drive) within 2%, with margins of 0.97 and 1.03 on the right side of 1.
 
 ## Runs
 
-Three targets were sized and simulated by `make study` at commit fe9252c. It runs `bin/gradient-sizer size` on each target (sizes in `build/study/NAME/sizes.tcl`), writes its views, and runs the probe `build/study/NAME/openloop.sp` in ngspice on the schematic at tt, 27 C and 3.3 V. The extracted figures are those of `bash .ci/run` on a clean clone at the same commit, read from the sign-off's own open-loop runs at tt. Only the default target is drawn, so only it has extracted figures.
+The schematic figures of the three targets come from `make study` at commit 3316f16, which sizes each target (`bin/gradient-sizer size`), writes its views and runs the open-loop probe at tt, 27 C and 3.3 V. The slow_hot and fast_cold schematic figures of the default target come from `signoff sim` of the open-loop bench with `--schematic` at the same commit. The extracted figures are those of EXTRACTED_RUN. Only the default target is drawn, so only it has extracted figures.
 
-| Target | Output band | Core branch | First cut |
-|---|---|---|---|
-| `targets/sil_vco.tcl` (default) | 14 to 20 GHz | 4.0 mA | the drawn core |
-| `targets/sil_vco_12g.tcl` | 12 to 17 GHz | 4.0 mA | 7 MIM units at each follower emitter and 9 at vcas, the rest as drawn |
-| `targets/sil_vco_24g.tcl` | 17 to 24 GHz | 5.0 mA | 2.5 mA tail, five pair units a side, two-unit follower base and collector resistors, 7 emitter MIM units, vcas 2.5 V |
+| Target | Output band | Core branch |
+|---|---|---|
+| `targets/sil_vco.tcl` (default) | 14 to 20 GHz | 4.0 mA |
+| `targets/sil_vco_12g.tcl` | 12 to 17 GHz | 4.0 mA |
+| `targets/sil_vco_24g.tcl` | 17 to 24 GHz | 5.0 mA |
 
-## Results
+## Results at tt
 
-| Target | Top core frequency | f180 predicted | f180 schematic | f180 extracted | Q predicted | Q schematic | Q extracted | Loop gain at 180, predicted | schematic | extracted |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sil_vco | 10.0 GHz | 10.67 GHz | 10.36 GHz | 9.69 GHz | 0.713 | 0.726 | 0.665 | 6.41 dB | 6.71 dB | 5.29 dB |
-| sil_vco_12g | 8.5 GHz | 10.16 GHz | 9.88 GHz | | 0.712 | 0.724 | | 6.66 dB | 6.95 dB | |
-| sil_vco_24g | 12.0 GHz | 10.69 GHz | 10.38 GHz | | 0.705 | 0.712 | | 8.96 dB | 9.23 dB | |
+| Target | Q predicted | Q schematic | Q extracted | f180 predicted | f180 schematic | f180 extracted | Einj/E predicted | Einj/E schematic | Einj/E extracted | Margin predicted | Margin schematic | Margin extracted |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sil_vco | 0.640 | 0.644 | EXT_Q | 9.39 GHz | 9.79 GHz | EXT_F | 0.345 | 0.182 | EXT_E | 0.270 | 0.141 | EXT_M |
+| sil_vco_12g | 0.640 | 0.655 | | 8.53 GHz | 8.70 GHz | | 0.345 | 0.166 | | 0.270 | 0.127 | |
+| sil_vco_24g | 0.632 | 0.643 | | 10.55 GHz | 10.79 GHz | | 0.360 | 0.157 | | 0.285 | 0.122 | |
+| Reference design | about 1 | | | | | | about 3 | | | about 1.5 | | |
 
-Against the schematic, the prediction is 2.9 to 3.0% high in frequency, 1.0 to 1.8% low in Q and 0.27 to 0.30 dB low in loop gain at every target, and the low-frequency gain agrees within 0.05 dB (25.09 against 25.08 dB, 27.03 against 27.02 dB). The offset is the same at all three, so it comes from the model and not from the targets. The extracted core crosses 6.5% lower with an 8% lower Q, because the sizer's model has no wiring and the extraction adds 115 fF over the cell. Against the extracted core the prediction is therefore 10% high in frequency and 7% high in Q.
+The reference design's figures are those it reports ("A high speed SiGe VCO based on self injection locking scheme", section 2): a Q close to one from the phase slope, and a doubler output of nearly three times the oscillator's amplitude.
 
-The first cut misses the two other targets' frequencies while the prediction tracks the simulation. The 12 GHz target wants a core at 8.5 GHz and gets 9.9 GHz, and the 24 GHz target wants 12 GHz and gets 10.4 GHz, because the pole rules move the capacitors by whole units and the follower's inductive output sets much of the phase. The refinement step of the plan will move the sizes to the target from the predicted figures.
+At the other corners on the schematic, the default target reads Q 0.655, f180 7.94 GHz, Einj/E 0.167 and a margin of 0.127 at slow_hot, and Q 0.627, f180 12.58 GHz, Einj/E 0.200 and a margin of 0.160 at fast_cold. EXTRACTED_CORNERS
 
-Q stays between 0.70 and 0.73 over all three targets, so at the schematic's Q the bridge must deliver Einj/E above about 1.45 for a lock, and above 1.33 at the extracted Q. The reference design reports Q near 1 and Einj/E near 3 ("A high speed SiGe VCO based on self injection locking scheme", sections 2 and 3).
+## What the figures say
 
-The predicted ring swing is low: 254, 263 and 355 mVppd against 385, 392 and 419 mVppd simulated. The follower's peak VCE in the ring is predicted at 1.470, 1.500 and 1.752 V against 1.524, 1.538 and 1.732 V simulated.
+Q is predicted within 2.5% at all three targets, even though the half circuit leaves out the bridge. The simulated 180 degree point lies 2.0 to 4.3% above the prediction and the loop gain there 1.7 to 2.5 dB below it (3.52 against 6.00 dB at the default target), because the bridge loads the follower emitters and the sizer does not see it (review finding L3).
+
+Einj/E is predicted about twice too high (0.345 against 0.182). The translinear model evaluated at the amplitude the bench actually drives (0.118 V) still gives 0.344, so the gap is not the amplitude but what the model leaves out: the feed resistor, the two ladder arms across bt and btail, the gain stage's coupling capacitors and the diodes' own capacitance, which together take about half of the bridge's doubled tone.
+
+No target comes near a lock. The measured margin is 0.12 to 0.16 on the schematic, and even the ideal bridge cannot pass 0.424 / (2 x 0.64) = 0.33, because a diode bridge has no gain. The reference design reached an Einj/E near 3 because its bridge devices also work as differential pairs and amplify the core's signal (section 2). Only 0.12 of the core's amplitude comes back as a common-mode doubled tone at the follower emitters (cm_2f_ratio), which is the only path the bridge has into our core.
+
+The closed loop confirms it. The spectrum bench prints `core_2f_dbc`, the doubled-rate line of the core's own differential voltage against its fundamental. A core locked to its doubled tone would read above 0 dB there. CORE_2F_SENTENCE So the core runs at its own rate, the bridge doubles it by rectification alone, and the half-rate rows rest on symmetry and matching, as the plan's risks foresaw.
 
 ## Not done
 
-These figures are those of the first core, at commit fe9252c. The core was re-sized at commit 75cde5d for the output path (the design notes, section First cut), and its predicted against simulated open loop at the default target is in the design notes, section The sizer. The study has not been run again for the other two targets. Einj/E and the margin are not measured or predicted. The bridge now exists in `sil_loop`, but the open-loop probe still runs on `sil_core`, and the sizer has no model of the bridge's injection. Whether the core locks waits for the probe on `sil_loop`. The sizer predicts at tt and its target's nominal temperature only, so the sign-off's slow_hot and fast_cold figures (the design notes, section Simulated core) have no prediction beside them. The two other targets are not drawn, so they have no extracted figures.
+The sizer predicts at tt and the target's nominal temperature only, so the slow_hot and fast_cold figures have no prediction beside them. The two other targets are not drawn, because the tiler's leaf cells and the core's half cell hold the default target's counts, so they have no extracted figures. Nothing here tries to make the core lock. A bridge with gain, or a path that feeds the doubled tone into the pair's tail, would change the architecture and needs its own review first (review finding L2).
