@@ -65,21 +65,22 @@ proc diode {n} {
     save $::out/diode_$n
 }
 
-proc npn {} {
-    load npn_unit
+# unit npn; the gain stage's keeps its collector rail short, over its own track only
+proc npn {name {c1 -3.35} {c2 3.35} {b2 3.35}} {
+    load $name
     place npn13g2_1 device 0 0
     place ptap1_unit tie 1.5 -4.14
     R m1 -0.5 1.2 0.5 2.95
     V via1 -0.3 2.1 0.3 2.8
-    R m2 -3.35 1.85 3.35 3.05
+    R m2 $c1 1.85 $c2 3.05
     R m1 -0.5 -2.9 0.5 -1.1
     V via1 -0.3 -2.75 0.3 -2.05
-    R m2 -3.35 -2.9 3.35 -1.9
+    R m2 -3.35 -2.9 $b2 -1.9
     R m2 -3.35 -0.8 3.35 0.8
-    pinlabel c m2 -3.35 1.85 3.35 3.05
-    pinlabel b m2 -3.35 -2.9 3.35 -1.9
+    pinlabel c m2 $c1 1.85 $c2 3.05
+    pinlabel b m2 -3.35 -2.9 $b2 -1.9
     pinlabel e m2 -3.35 -0.8 3.35 0.8
-    save $::out/npn_unit
+    save $::out/$name
 }
 
 # resistor string: n unit segments, cols per row, serpentine upward
@@ -134,9 +135,11 @@ proc endpin {label x y side wide} {
     pinlabel $label m2 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
 }
 
-# MIM array: n units in rows of cols, plates joined; top pins are TopMetal1 tabs
-# dropped to Metal4 above (t) or below (b) a column, bottom pins Metal4 strips in column gaps
-proc caps {name n cols tabs gaps} {
+# MIM array: n units in rows of cols, plates joined. Top pins are TopMetal1 tabs dropped to Metal4
+# above (t) or below (b) a column, bottom pins Metal5 tabs below a column (B) or Metal4 strips in
+# column gaps, and side pins more strips on the bottom plate (gap -1 is the left edge). Strips run
+# from height from to the top row.
+proc caps {name n cols tabs gaps {sides {}} {from 0}} {
     load $name
     set rows [expr {($n + $cols - 1) / $cols}]
     for {set i 0} {$i < $n} {incr i} {
@@ -148,14 +151,22 @@ proc caps {name n cols tabs gaps} {
     set yr [expr {5.8*($rows-1)}]
     R m5 -0.6 -0.6 [expr {$xr+4.6}] [expr {$yr+4.6}]
     R m6 0.11 0.11 [expr {$xr+3.89}] [expr {$yr+3.89}]
-    set k 0
     foreach {side c} $tabs {
-        set x1 [expr {5.8*$c+1.0}]; set x2 [expr {5.8*$c+3.0}]
+        if {$side eq "B"} {
+            set x1 [expr {5.8*$c+1.0}]; set x2 [expr {5.8*$c+3.5}]
+            set ya -3.2; set yb -1.2
+            R m5 $x1 $ya $x2 -0.6
+            S 4 5 [expr {$x1+0.3}] [expr {$ya+0.3}] [expr {$x2-0.3}] [expr {$yb-0.3}]
+            R m4 $x1 $ya $x2 $yb
+            pinlabel bottom m4 $x1 $ya $x2 $yb
+            continue
+        }
+        set x1 [expr {5.8*$c+0.5}]; set x2 [expr {5.8*$c+3.0}]
         if {$side eq "t"} {
-            set ya [expr {$yr+5.2}]; set yb [expr {$yr+6.7}]
+            set ya [expr {$yr+5.2}]; set yb [expr {$yr+7.2}]
             R m6 $x1 [expr {$yr+3.5}] $x2 $yb
         } else {
-            set ya -2.7; set yb -1.2
+            set ya -3.2; set yb -1.2
             R m6 $x1 $ya $x2 0.5
         }
         R m5 $x1 $ya $x2 $yb
@@ -163,23 +174,29 @@ proc caps {name n cols tabs gaps} {
         R m4 $x1 $ya $x2 $yb
         pinlabel top m4 $x1 $ya $x2 $yb
     }
-    foreach c $gaps {
-        set x1 [expr {5.8*$c+4.5}]; set x2 [expr {5.8*$c+5.3}]
-        V via4 $x1 0 $x2 [expr {$yr+4.0}]
-        pinlabel bottom m4 [expr {$x1-0.06}] -0.06 [expr {$x2+0.06}] [expr {$yr+4.06}]
+    foreach label {bottom side} list [list $gaps $sides] {
+        foreach c $list {
+            set x1 [expr {5.8*$c+4.5}]; set x2 [expr {5.8*$c+5.3}]
+            V via4 $x1 $from $x2 [expr {$yr+4.0}]
+            pinlabel $label m4 [expr {$x1-0.06}] [expr {$from-0.06}] [expr {$x2+0.06}] [expr {$yr+4.06}]
+        }
     }
     save $::out/$name
 }
 
 foreach n {1 2 3 4} { diode $n }
-npn
+npn npn_unit
+npn npn_gain -1.6 0.5 0.5
 res res_3 3 1 1
 res res_5 5 1 1
-res res_6 6 3
+res res_6 6 6
 res res_10 10 5
+res res_10_column 10 1 1
 res res_16 16 9
-res res_20 20 11
-caps cap_16 16 8 {t 7} {1}
-caps cap_24 24 6 {b 5} {0}
-caps cap_23 23 6 {t 5} {4}
+res res_20 20 5
+caps cap_16 16 8 {t 6 t 7} {1}
+# The gain stage's couplings reach their bottom plate at the inner edge beside the gain pair, and at
+# the outer edge for the base bias, both over the upper rows only to keep the strips short.
+caps cap_24 24 6 {b 5} {5} {-1} 12.0
+caps cap_23 23 6 {b 2 B 3} {}
 quit -noprompt

@@ -114,15 +114,17 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make [expr {[lsearch $order $name] + 1}]
 }
 
-# placement: flipped cells are mirrored about their own origin
+# placement: flip 1 mirrors a cell about its own vertical axis, 2 turns it by 180 degrees and 3
+# mirrors it about its horizontal axis
 set pins {}
 set placed 0
 proc place {leafname name x y flip nets} {
     global pins placed
-    if {$flip} {
-        getcell $leafname h child 0 0 parent [um $x] [um $y]
-    } else {
+    set orient [lindex {{} h 180 v} $flip]
+    if {$orient eq ""} {
         getcell $leafname child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $leafname $orient child 0 0 parent [um $x] [um $y]
     }
     identify $name
     incr placed
@@ -133,12 +135,17 @@ proc place {leafname name x y flip nets} {
                 continue
             }
             lassign $shape layer x1 y1 x2 y2
-            if {$flip} {
+            if {$flip == 1 || $flip == 2} {
                 lassign [list [expr {$x - $x2}] [expr {$x - $x1}]] x1 x2
             } else {
                 lassign [list [expr {$x + $x1}] [expr {$x + $x2}]] x1 x2
             }
-            lappend pins [list $net $layer $x1 [expr {$y + $y1}] $x2 [expr {$y + $y2}] $name]
+            if {$flip >= 2} {
+                lassign [list [expr {$y - $y2}] [expr {$y - $y1}]] y1 y2
+            } else {
+                lassign [list [expr {$y + $y1}] [expr {$y + $y2}]] y1 y2
+            }
+            lappend pins [list $net $layer $x1 $y1 $x2 $y2 $name]
             set found 1
         }
         if {!$found} {
@@ -147,15 +154,20 @@ proc place {leafname name x y flip nets} {
     }
 }
 
-# vertical Metal4 tracks at the axis, one a net and side
+# vertical Metal4 tracks, one a net and side
+# The halves mirror exactly and vcc runs on the axis. btail has a track a side past the bridge, so
+# that it sees xp and xn alike, and above the bridge bt runs left of vcc and btail (btail/u) right
+# of it at the same distance, so that whatever vcc carries reaches both alike. A net's tracks are
+# named net/suffix.
 set tracks {
-    vcc {0 3.0} bt {-2.8 1.0} btail {2.8 1.0}
-    xp {-4.4 1.0} xn {4.4 1.0} gip {-6.0 1.0} gin {6.0 1.0}
-    gtailp {-7.7 1.2} gtailn {7.7 1.2} gcp {-9.4 1.0} gcn {9.4 1.0}
-    outp {-11.0 1.0} outn {11.0 1.0} bm {-12.6 1.0} bm/n {12.6 1.0}
+    vcc {0 3.0} bt {-2.9 0.9} btail {-4.3 0.9} btail/n {4.3 0.9} btail/u {2.9 0.9}
+    xp {-5.9 1.2} xn {5.9 1.2} bm {-14.0 1.0} bm/n {14.0 1.0}
     lt1 {-16.2 1.0} lt2 {16.2 1.0} lb1 {-17.8 1.0} lb2 {17.8 1.0}
+    gip {-8.46 0.9} gin {8.46 0.9} gtailp {-2.9 1.6} gtailn {2.9 1.6}
+    gip/o {-43.26 0.9} gin/o {43.26 0.9}
+    gcp {-5.5 1.0} gcn {5.5 1.0} outp {-22.0 1.2} outn {22.0 1.2}
 }
-set wide {vcc 1.2 outp 1.2 outn 1.2 gcp 1.2 gcn 1.2 gtailp 1.2 gtailn 1.2}
+set wide {vcc 1.2 outp 1.2 outn 1.2 gcp 1.2 gcn 1.2 gtailp 1.6 gtailn 1.6 xp 1.2 xn 1.2}
 
 # unit devices and leaves
 set needed {CX1 CX2 RX1 RX2 QB1 QB2 QB3 QB4 RT RA1 QL1 QL2 RA2 RA3 QL3 QL4 RA4
@@ -177,6 +189,9 @@ foreach name {QG1 QG2 QO1 QO2} {
 foreach {name unit} {CX1 cap CX2 cap CG1 cap CG2 cap CE cap RX1 res RX2 res RT res RA1 res RA2 res RA3 res
         RA4 res RB1 res RB2 res RE res RG1 res RG2 res RO1 res RO2 res} {
     set leafname(${name}) ${unit}_[units $name]
+    if {$name in {RB1 RB2}} {
+        append leafname($name) _column
+    }
     holds $name $leafname($name) [dict get {cap cmim_unit res rppd_unit} $unit]
 }
 foreach {p n} {RX1 RX2 RA1 RA3 RA2 RA4 RB1 RB2 RG1 RG2 RO1 RO2 CX1 CX2 CG1 CG2 QB1 QB2 QB3 QB4 QL1 QL3 QL2 QL4} {
@@ -212,15 +227,16 @@ place $leafname(CX1) coupling_p -45.4 19.14 0 {bottom ep top xp}
 place $leafname(CX2) coupling_n 45.4 19.14 1 {bottom en top xn}
 foreach side {-1 1} {
     set x [expr {34.7 * $side}]
-    V via3 [expr {$x-0.3}] 3.2 [expr {$x+0.3}] 4.4
-    R m4 [expr {$x-0.46}] 3.0 [expr {$x+0.46}] 19.6
+    V via3 [expr {$x-0.8}] 3.2 [expr {$x+0.8}] 4.4
+    R m4 [expr {$x-0.9}] 3.0 [expr {$x+0.9}] 19.6
 }
 
 # bridge: top row QB1 QB2 (bt, xp/xn), bottom row QB3 QB4 (xp/xn, btail)
+# QB2's collectors reach bt through the cb rails joined on the axis, so only QB1's go to the track.
 set yb 35.81
 set yt [expr {$yb + 8.6}]
 set outer 0
-foreach {name row flip nets} [list QB1 $yt 0 {cb bt e xp} QB3 $yb 0 {cb xp e btail} QB2 $yt 1 {cb bt e xn} QB4 $yb 1 {cb xn e btail}] {
+foreach {name row flip nets} [list QB1 $yt 0 {cb bt e xp} QB3 $yb 0 {cb xp e btail} QB2 $yt 1 {cb - e xn} QB4 $yb 1 {cb xn e btail/n}] {
     set n [nx $name]
     set width [expr {6.7 + 1.85 * ($n - 1)}]
     for {set i 0} {$i < [units $name]} {incr i} {
@@ -235,7 +251,7 @@ foreach {name row flip nets} [list QB1 $yt 0 {cb bt e xp} QB3 $yb 0 {cb xp e bta
 R m2 -0.5 [expr {$yt+1.95}] 0.5 [expr {$yt+2.95}]
 R m2 -0.5 [expr {$yb-0.6}] 0.5 [expr {$yb+0.6}]
 
-# ladder diodes beside the bridge
+# ladder diodes beside the bridge, the bias resistors to xp and xn beyond them
 set nl [nx QL1]
 set lwidth [expr {6.7 + 1.85 * ($nl - 1)}]
 set x [expr {$outer + 1.2 + $lwidth - 3.35}]
@@ -245,63 +261,76 @@ for {set i 0} {$i < [units QL1]} {incr i} {
     place diode_$nl ql3_$i [expr {$x + $lwidth * $i}] $yt 1 {cb lt2 e bm/n}
     place diode_$nl ql4_$i [expr {$x + $lwidth * $i}] $yb 1 {cb bm/n e lb2}
 }
+set x [expr {$outer + 1.2 + $lwidth * [units QL1] + 1.5}]
+place $leafname(RX1) bias_p [expr {-$x}] [expr {$yb + 1.95}] 1 {a bm b xp}
+place $leafname(RX2) bias_n $x [expr {$yb + 1.95}] 0 {a bm/n b xn}
 
-# bm joins across the axis
-set y [expr {$yt + 4.3}]
-R m3 -13.1 $y 13.1 [expr {$y + 0.9}]
-V via3 -13.0 [expr {$y+0.15}] -12.2 [expr {$y+0.75}]
-V via3 12.2 [expr {$y+0.15}] 13.0 [expr {$y+0.75}]
-set pinsjoin [list [list bm m3 -13.1 $y -12.1 [expr {$y+0.9}] join] [list bm/n m3 12.1 $y 13.1 [expr {$y+0.9}] join]]
+# bm joins across the axis under the bridge, away from bt
+set y [expr {$yb - 2.6}]
+R m3 -14.5 $y 14.5 [expr {$y + 0.9}]
+V via3 -14.4 [expr {$y+0.15}] -13.6 [expr {$y+0.75}]
+V via3 13.6 [expr {$y+0.15}] 14.4 [expr {$y+0.75}]
+set pinsjoin [list [list bm m3 -14.5 $y -13.5 [expr {$y+0.9}] join] [list bm/n m3 13.5 $y 14.5 [expr {$y+0.9}] join]]
 
-# resistor strings, the inner one of a row raised so that no two stubs share a height
-set y [expr {$yt + 7.0}]
-place $leafname(RA1) ladder_top_p -45.8 $y 0 {a bt b lt1}
-place $leafname(RA3) ladder_top_n 45.8 $y 1 {a bt b lt2}
-place $leafname(RX1) bias_p -27.8 [expr {$y + 1.2}] 0 {a bm b xp}
-place $leafname(RX2) bias_n 27.8 [expr {$y + 1.2}] 1 {a bm/n b xn}
-set y [expr {$y + 7.3}]
-place $leafname(RA2) ladder_bottom_p -45.8 $y 0 {a btail b lb1}
-place $leafname(RA4) ladder_bottom_n 45.8 $y 1 {a btail b lb2}
-place $leafname(RB1) base_p -27.8 [expr {$y + 1.2}] 0 {a bm b gip}
-place $leafname(RB2) base_n 27.8 [expr {$y + 1.2}] 1 {a bm/n b gin}
-set y [expr {$y + 7.3}]
-place $leafname(RT) feed -45.8 $y 0 {a vcc b bt}
-place $leafname(RG1) load_p -23.0 [expr {$y + 1.2}] 0 {a vcc b gcp}
-place $leafname(RG2) load_n 23.0 [expr {$y + 1.2}] 1 {a vcc b gcn}
-place $leafname(RO1) output_load_p -20.0 [expr {$y + 2.4}] 0 {a vcc b outp}
-place $leafname(RO2) output_load_n 20.0 [expr {$y + 2.4}] 1 {a vcc b outn}
-
-# gain stage coupling, emitter bypass
-set y [expr {$y + 16.0}]
-place $leafname(CG1) coupling_gain_p -45.7 $y 0 {top bt bottom gip}
-place $leafname(CG2) coupling_gain_n 45.7 $y 1 {top btail bottom gin}
-set y [expr {$y + 24.6}]
-place $leafname(CE) bypass -45.7 $y 0 {top gtailp bottom gtailn}
-place $leafname(RE) degeneration 45.8 [expr {$y + 2.0}] 1 {a gtailp b gtailn}
-
-# gain and output stages
-set y [expr {$y + 25.0}]
-for {set i 0} {$i < [units QG1]} {incr i} {
-    place npn_unit gain_p_$i [expr {-7.0 - 6.7 * $i}] $y 0 {c gcp b gip e gtailp}
-    place npn_unit gain_n_$i [expr {7.0 + 6.7 * $i}] $y 1 {c gcn b gin e gtailn}
+# btail steps in to btail/u over the bridge, and the left track runs as far for the mirror
+set y [expr {$yt + 3.5}]
+R m3 2.45 [expr {$y - 0.4}] 4.75 [expr {$y + 0.4}]
+V via3 2.6 [expr {$y-0.28}] 3.2 [expr {$y+0.28}]
+V via3 4.0 [expr {$y-0.28}] 4.6 [expr {$y+0.28}]
+foreach net {btail btail/n btail/u} {
+    lappend pinsjoin [list $net m3 0 [expr {$y - 0.4}] 0 [expr {$y + 0.4}] join]
 }
-set y [expr {$y + 8.6}]
+set jog [list btail 2.45 [expr {$y - 0.4}] 4.75 [expr {$y + 0.4}]]
+
+# ladder resistors over the bridge with RT between them, no f-rate net above this
+set y [expr {$yt + 7.0}]
+place $leafname(RA1) ladder_top_p -9.5 $y 1 {a bt b lt1}
+place $leafname(RA3) ladder_top_n 9.5 $y 0 {a bt b lt2}
+place $leafname(RT) feed -4.5 [expr {$y + 2.465}] 0 {a vcc b bt}
+set y [expr {$y + 7.0}]
+place $leafname(RA2) ladder_bottom_p -9.5 $y 1 {a btail/u b lb1}
+place $leafname(RA4) ladder_bottom_n 9.5 $y 0 {a btail/u b lb2}
+
+# gain stage coupling with its bottom plates at the inner edges and the gain stage between them
+set ycg [expr {$y + 6.0}]
+place $leafname(CG1) coupling_gain_p -42.36 $ycg 0 {top bt bottom gip side gip/o}
+place $leafname(CG2) coupling_gain_n 42.36 $ycg 1 {top btail/u bottom gin side gin/o}
+place $leafname(RB1) base_p -45.3 [expr {$ycg + 0.6}] 0 {a bm b gip/o}
+place $leafname(RB2) base_n 45.3 [expr {$ycg + 0.6}] 1 {a bm/n b gin/o}
+place $leafname(RE) degeneration -5.5 [expr {$ycg + 3.0}] 0 {a gtailp b gtailn}
+set y [expr {$ycg + 19.0}]
+for {set i 0} {$i < [units QG1]} {incr i} {
+    place npn_gain gain_p_$i [expr {-4.5 - 6.7 * $i}] $y 0 {c gcp b gip e gtailp}
+    place npn_gain gain_n_$i [expr {4.5 + 6.7 * $i}] $y 1 {c gcn b gin e gtailn}
+}
+
+# output stage with its loads outside, the gain stage's loads between it and the axis
+set y [expr {$ycg + 28.5}]
 set uo [units QO1]
 for {set i 0} {$i < $uo} {incr i} {
-    place npn_unit output_p_$i [expr {-7.35 - 6.7 * $i}] $y 0 {c outp b gcp}
-    place npn_unit output_n_$i [expr {7.35 + 6.7 * $i}] $y 1 {c outn b gcn}
+    place npn_unit output_p_$i [expr {-10.35 - 6.7 * $i}] $y 0 {c outp b gcp}
+    place npn_unit output_n_$i [expr {10.35 + 6.7 * $i}] $y 1 {c outn b gcn}
 }
 # otail joins the emitter rails across the axis on Metal2
-label_port otail m2 -4.0 [expr {$y-0.8}] 4.0 [expr {$y+0.8}]
-set top [expr {$y + 3.78}]
+label_port otail m2 -7.0 [expr {$y-0.8}] 7.0 [expr {$y+0.8}]
+set x [expr {-10.35 - 6.7 * ($uo - 1) - 3.35}]
+place $leafname(RO1) output_load_p [expr {$x - 5.1}] [expr {$y + 5.09}] 2 {a vcc b outp}
+place $leafname(RO2) output_load_n [expr {5.1 - $x}] [expr {$y + 5.09}] 3 {a vcc b outn}
+place $leafname(RG1) load_p -5.0 [expr {$y + 5.09}] 2 {a vcc b gcp}
+place $leafname(RG2) load_n 5.0 [expr {$y + 5.09}] 3 {a vcc b gcn}
+
+# emitter bypass on the axis, its tabs straight over the gtail tracks
+set y [expr {$y + 9.9}]
+place $leafname(CE) bypass -16.5 $y 0 {top gtailp bottom gtailn}
+set top [expr {$y + 22.0}]
 
 # routing: each pin reaches its net's track straight on Metal3
-set metal3 [list [list bm -13.1 [lindex $pinsjoin 0 3] 13.1 [lindex $pinsjoin 0 5]]]
+set metal3 [list [list bm -14.5 [lindex $pinsjoin 0 3] 14.5 [lindex $pinsjoin 0 5]] $jog]
 set metal4 {}
 foreach pin [concat $pins $pinsjoin] {
     lassign $pin net layer x1 y1 x2 y2 owner
-    set base [string map {/n {}} $net]
-    if {$net in {ep en}} {
+    set base [regsub {/.*} $net {}]
+    if {$net in {ep en -}} {
         continue
     }
     # Outer bridge units reach their tracks through the abutting rails of the inner ones.
@@ -314,7 +343,7 @@ foreach pin [concat $pins $pinsjoin] {
     lassign [dict get $tracks $net] tx tw
     set t1 [expr {$tx - $tw / 2}]
     set t2 [expr {$tx + $tw / 2}]
-    set h [expr {[dict exists $wide $net] ? 1.2 : 0.9}]
+    set h [expr {[dict exists $wide $base] ? [dict get $wide $base] : 0.9}]
     set ym [expr {($y1 + $y2) / 2}]
     set s1 [expr {max($y1 + 0.0, $ym - $h / 2)}]
     set s2 [expr {min($y2 + 0.0, $ym + $h / 2)}]
@@ -332,8 +361,8 @@ foreach pin [concat $pins $pinsjoin] {
         lappend metal3 [list $net $t1 $s1 $t2 $s2]
     } else {
         set cx [expr {min(max($tx, $x1 + 0.5), $x2 - 0.5)}]
-        set a [expr {max($x1 + 0.1, $cx - 0.4)}]
-        set b [expr {min($x2 - 0.1, $cx + 0.4)}]
+        set a [expr {max($x1 + 0.1, $cx - 1.0)}]
+        set b [expr {min($x2 - 0.1, $cx + 1.0)}]
         set r1 [expr {min($a - 0.1, $t1)}]
         set r2 [expr {max($b + 0.1, $t2)}]
         V $via $a [expr {$s1+0.12}] $b [expr {$s2-0.12}]
@@ -369,7 +398,7 @@ foreach {layer list} [list m3 $metal3 m4 $metal4] {
         lassign [lindex $list $i] n1 a1 b1 c1 d1
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $list $j] n2 a2 b2 c2 d2
-            if {[string map {/n {}} $n1] eq [string map {/n {}} $n2]} {
+            if {[regsub {/.*} $n1 {}] eq [regsub {/.*} $n2 {}]} {
                 continue
             }
             if {$a1 < $c2 + 0.25 && $a2 < $c1 + 0.25 && $b1 < $d2 + 0.25 && $b2 < $d1 + 0.25} {
