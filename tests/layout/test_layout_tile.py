@@ -49,3 +49,21 @@ def test_tile_missing_leaf_cell(tmp_path):
     (leaves / "cap_16.mag").unlink()
     result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco.tcl", leaves)
     assert_refused(result, gds, f"no leaf cell {leaves / 'cap_16.mag'}")
+
+
+def test_tile_unequal_halves(tmp_path):
+    # RX2 at 16 segments has a leaf of its own, so only the mirror check can refuse it.
+    result, gds = tile(tmp_path, CASES / "sizes_rx_unequal.tcl")
+    assert_refused(result, gds, "devices RX1 and RX2 differ in units (10 and 16)")
+
+
+def test_tile_leaf_count_mismatch(tmp_path):
+    # A 16-unit capacitor leaf that holds 15 units must be refused for CX1.
+    leaves = tmp_path / "leaf"
+    shutil.copytree(ROOT / "layout" / "leaf", leaves)
+    text = (leaves / "cap_16.mag").read_text()
+    first = text.index("use cmim_unit")
+    end = text.index("use ", first + 1)
+    (leaves / "cap_16.mag").write_text(text[:first] + text[end:])
+    result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco.tcl", leaves)
+    assert_refused(result, gds, "device CX1: leaf cap_16 holds 15 units of cmim_unit, the sizes file asks for 16")
