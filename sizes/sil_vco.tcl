@@ -1,4 +1,4 @@
-# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit 75cde5d
+# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit 6e2ed4d
 
 unit {
     npn13G2  {Nx 1 le 0.9u we 0.07u}
@@ -97,6 +97,7 @@ predicted {
     tail_v_bridge        {0.91 1.18}
     tail_v_gain          {0.79 1.02}
     tail_v_output        {0.90 1.01}
-    einj_ratio           {not available}
-    lock_margin          {not available}
+    einj_ratio           0.345
+    lock_margin          0.270
+    lock_verdict         {does not lock}
 }

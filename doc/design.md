@@ -256,9 +256,15 @@ Two emitters already miss the -20 dBc limit by 7.5 dB (by 5.2 to 5.5 dB at tt an
 
 ## Layout
 
-The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 144 fF of extracted wiring), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and 29 fF of wiring, most of it on ep and en, whose route to the emitter capacitors now runs about 23 um over the vcc bus. `sil_loop` is not drawn yet.
+The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 144 fF of extracted wiring), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and 29 fF of wiring, most of it on ep and en, whose route to the emitter capacitors now runs about 23 um over the vcc bus. The sizes of `sil_core` are fixed by this drawing, so a sizes file with other core counts fails its LVS.
 
 Every wire and via array that carries DC is sized for the kit's maximum current densities (SG13G2 process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via) at tuning currents of up to 1.5 mA a side in the pair and 1.5 mA a follower, with at least 20% to spare. The rppd unit is the exception. At 1 um wide it is rated for 1.2 mA (section 2.8), which the loads and collector resistors meet at the 1 mA design point but not at 1.5 mA, so a tuning range that runs a side above 1.2 mA needs two segments in parallel or a wider unit. The contact bars inside the kit's device cells carry the full branch current and are left as the PCells draw them.
+
+`sil_loop` is tiled by `layout/tile.tcl` from the sizes file, around the core at the bottom of the cell, and is 92.7 um wide (12590 um2 and 515 fF of extracted wiring, from `make signoff` at commit 0dceee3). Above the core come the bridge input capacitors (CX, eight by two units a side), then the bridge at the axis with QB1 and QB2 in the upper row and QB3 and QB4 below, each half mirrored, and the ladder diodes just outside it. RX sits beyond the ladder diodes, and bm joins across the axis under the bridge. Over the bridge lie the ladder's resistors, with their bt and btail ends 10 um either side of the axis and RT centred between them. The gain stage's coupling capacitors (CG) follow directly, with the gain pair between them and RE centred below it, then the output stage, its loads and, on top, the emitter bypass CE centred over the two gtail tracks.
+
+The routing is where symmetry is won or lost. Nets run on vertical Metal4 tracks in a channel at the axis. vcc is 3 um wide on the axis, btail has a track on each side of it at 4.3 um, and xp and xn run at 5.9 um, so bt and btail see xp and xn equally (1.48 against 1.46 fF and 2.71 against 2.73 fF extracted). Above the bridge no net at the core frequency runs any more. The first tiling (commit fa7f49c) had bt's track beside xp and btail's beside xn, and its extracted loop read -13.7 dBc of half-rate tone without any mismatch (review finding L1). The balanced channel reads -52 dBc.
+
+The tiler places every unit of the bridge, ladder, gain and output devices from the sizes file. The bridge and ladder diodes take the leaf `diode_N` for an emitter count N of 1 to 4, so a sizes file with `unit {Nx 2}` on QB1 (the bridge fault) draws a two-emitter diode there and still passes LVS. Resistor strings and MIM arrays are leaves drawn for their unit count (`res_N`, `cap_N`), and the tiler checks that each holds exactly the sizes file's count. The leaves are written by `layout/leaves.tcl` over the kit's device cells, which reproduces the committed .mag files except for their timestamps. The tiler stops with a one-line reason and no GDS on a missing sizes file, sizes entry, leaf or device cell, on an emitter count it has no leaf for, on a leaf that holds another count than the sizes file asks, and on p and n devices of unequal counts. `tests/layout/test_layout_tile.py` holds each of these except the missing device cell.
 
 Each unit device is written from the kit's PCell by `layout/devices.py` into `build/devices/`, read into Magic read-only by `layout/assemble.tcl`, and the GDS goes through `layout/add_extblock.py`, which adds EXTBlock over any rppd body that lacks it. The pair is mirrored but not interleaved, so a gradient across the row shows up as pair offset. That is left for the mismatch runs to judge.
 
