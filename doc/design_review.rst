@@ -19,7 +19,7 @@ Review of the plan
      - high
      - Fault builds ran ``make``, which re-ran the sizer and a nested sign-off. The sizer sized a halved bias resistor back under 12 mA, so nothing was caught, and each copy started sign-off again.
      - ``make views`` builds the layout from committed sources only, with no simulation. Circuit faults patch the sizes file and are built with ``make views``.
-     - The faults check in CI, once the first ``[[fault]]`` entry exists (plan steps 3 to 5). State: open.
+     - The faults check in CI. The first ``[[fault]]`` entry, ``bridge_emitter_size``, patches the sizes file and its netlist and is built with ``make views``. State: answered for circuit faults; the layout faults come with the whole block.
    * - R2
      - high
      - CI time did not close on 2 cores. The per-run budgets summed to 124 to 364 CPU-min, 62 to 182 minutes on 2 cores against 60.
@@ -44,7 +44,7 @@ Review of the plan
      - high
      - The bridge fault with Nx = 2 was too small to be caught. It adds about 18 mV against an 8 mV worst mismatch sample, about -21 dBc, inside the limit.
      - The emitter count comes from a recorded schematic sweep, the smallest that misses the row by 3 dB. If none does, the miss is listed.
-     - The recorded schematic sweep of Nx 2 to 10 and the fault in CI (plan step 3). State: open.
+     - ``make study-bridge`` at commit 28df172 (the design notes, section Bridge fault): Nx 2 reads -12.5 dBc worst on the schematic, 7.5 dB past the limit. The ``bridge_emitter_size`` fault in CI, caught after extraction at -7.5 dBc (``make signoff`` at commit 0dceee3). State: answered.
    * - R7
      - medium
      - The sizer's simulation count exceeded its budget. 8 iterations of 9 evaluations, each a full tuning and spectrum run, came to 290 to 800 CPU-min.
@@ -199,7 +199,7 @@ These came out of the schematic runs of ``sil_loop`` (the design notes, sections
      - high
      - The schematic meets half_rate_mc by only 1.2 dB (-21.2 dBc worst of 40 samples, seven above -25 dBc). The remaining leak comes from the follower's and the bridge diodes' area mismatch (10% a unit npn13G2, one sigma, in the kit's model), which acts through their capacitance as well as their VBE, so larger bridge diodes read worse.
      - None yet. Larger followers cost swing (222 mVppd at slow_hot with two units a side). The layout issue judges the extracted row and must find the margin, for example in a bridge whose capacitance matters less.
-     - half_rate_mc/schematic in CI, and sil_vco:spec:half_rate_mc on the pending list until the extracted row holds. State: open.
+     - sil_vco:spec:half_rate_mc on the pending list until the extracted row holds. After extraction the worst of 40 samples is -16.8 dBc (finding L7). State: open.
    * - U4
      - medium
      - The ladder's two arms straight across the bridge's outputs conduct near the core's zero crossings, where the bridge output peaks, and took about a fifth of the doubled tone (159 against 197 mVppd at slow_hot).
@@ -239,8 +239,8 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
    * - L1
      - high
      - The first tiling of ``sil_loop`` ran every net on its own vertical Metal4 track in a channel at the axis, with bt's track beside xp's and btail's beside xn's. After extraction (``make signoff`` at commit fa7f49c, parasitics "rc") the spectrum bench read a half-rate tone of -13.7 dBc with no mismatch at all and 61.5 mVppd of swing at tt and vctrl 0.6 V (schematic: -122.9 dBc and 281.9 mVppd), and -9.6 dBc in the worst of 40 samples. The core's fundamental coupled unequally into the bridge's outputs (btail to xn 5.1 fF against btail to xp 3.1 fF), and the long tracks loaded bt and btail with about 50 fF each, so the bridge kept 37% of its doubled tone and the gain stage half its gain.
-     - L1_FIX
-     - The half_rate, half_rate_mc and swing rows on the extracted ``sil_loop`` in ``make signoff`` (CI). State: L1_STATE
+     - The tiler was redrawn (commit 0dceee3). vcc runs 3 um wide on the axis, btail has a track on each side of it, xp and xn run outside those, and no net at the core frequency runs above the bridge. RT, RE and CE are centred, and CG and the gain stage sit at the bridge's outputs. bt and btail now see xp and xn within 0.02 fF, and the extracted loop reads -51.4 to -52.7 dBc at every corner and vctrl point.
+     - The half_rate, half_rate_mc and swing rows on the extracted ``sil_loop`` in ``make signoff`` (CI). State: answered for the half-rate tone. The swing and the mismatch row are L7.
    * - L2
      - high
      - A diode bridge cannot meet Adler's condition in this core. The ideal translinear bridge tops out at Einj/E = 4/(3 pi) = 0.424, while 2Q is 1.25 to 1.31. The open-loop bench reads margins of 0.13 to 0.16 on the schematic at the three corners (commit 3316f16), and the spectrum bench's ``core_2f_dbc`` shows the core running at its own rate. The reference design's bridge devices amplify, ours do not.
@@ -266,3 +266,8 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - The open-loop bench's ring ran 3 ns and needed its swing from 2 to 3 ns within 2% of the nanosecond before. The extracted loop at slow_hot grew by 4.7% there, so the run was void (``make signoff`` at commit fa7f49c).
      - The ring runs 4 ns and is judged from 2 ns (commit 43f1201).
      - The open-loop figures at slow_hot, printed by CI. State: answered.
+   * - L7
+     - high
+     - After extraction the output path is far short of the swing row, 77.5 mVppd at slow_hot and vctrl 1.2 V and 121 to 135 mVppd at tt against 200 (``make signoff`` at commit 0dceee3), and the smaller doubled tone turns the same mismatch leak into -16.8 dBc worst of 40 samples (three above -20 dBc). The drawn core alone takes its swing from 276 to 183 mV, and the wiring on bt, btail, gip and gin takes much of the rest.
+     - None yet. Scratch runs on the extracted loop show the pair tail as the lever (168 mVppd at slow_hot with 3.5 mA and vcas 1.0 V below vdd), which needs wider core loads for the current, a lower-resistance route from the follower emitter to its capacitors in ``core_half``, and an output path re-sized against its extracted loads.
+     - The swing and half_rate_mc rows on the extracted ``sil_loop`` in CI, both on the pending list with their best figures. State: open.

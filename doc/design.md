@@ -113,27 +113,29 @@ The default target, from `make size` at commit 75cde5d, against the sizer's open
 
 The 180 degree frequency reads 4% high, as it did for the first core (3%), and the ring swing a third low, because the describing function of the tanh pair alone does not capture the amplitude (review finding T3). The follower's peak VCE is read 0.085 V low with it.
 
-## Simulated core
+## Open-loop bench
 
-The open-loop bench `benches/openloop.sp` breaks the loop at the pair's bases and closes it at DC through two 1 H inductors, and a second copy of the core loads the follower emitters as the closed loop does. A third copy runs as a closed ring for the free-running frequency. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and the ring figures are printed only when the swing of the last 2 ns is within 2% of the nanosecond before. The frequency is counted over 14 periods from 1 ns, which fit in the run down to 5 GHz. The bench counted 20 periods before commit 75cde5d, which fit only down to 7 GHz, and printed an empty frequency for the re-sized extracted core at slow_hot (6.6 GHz). The tail currents (2.44 mA and 0.96 mA at vctrl 0.6 V) and vcas (vdd - 0.80 V) are ideal bench sources. `signoff run` runs it at every corner on the extracted netlist, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
+The open-loop bench `benches/openloop.sp` runs on `sil_loop`. It breaks the loop at the pair's bases and closes it at DC through two 1 mH inductors, and a copy of the core loads the follower emitters as the closed loop does. A closed `sil_loop` ring in the same deck gives the free-running frequency, the core's own amplitude and the follower's peak VCE. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and its figures are printed only when its swing from 3 to 4 ns is within 2% of the nanosecond before and it crosses zero rising at least five times from 2 ns. The broken loop is then driven at f180 with the ring's own amplitude, and Einj/E and the lock margin are read from that transient (the lock study says how). Every tail is an ideal bench sink at its vctrl 0.6 V value and vcas is vdd - 0.80 V. A run without a 180 degree crossing, a settled ring or a doubled tone is void, so sign-off never reads a zero. `signoff run` runs it at every corner on the extracted netlists, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
 
     make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
-From `make signoff` at commit 75cde5d (extracted, parasitics "rc", 144 fF of wiring over the cell) and the probe at the same commit (schematic, tt):
+On the schematic (`signoff sim` of the bench with `--schematic` at commit 3316f16) and extracted (`make signoff` at commit 0dceee3):
 
 | Figure | tt schematic | tt extracted | slow_hot extracted | fast_cold extracted |
 |---|---|---|---|---|
-| Open-loop gain at 100 MHz | 26.32 dB | 26.43 dB | 25.39 dB | 28.00 dB |
-| 180 degree frequency | 9.03 GHz | 8.59 GHz | 6.98 GHz | 11.03 GHz |
-| Loop gain there | 6.43 dB | 4.45 dB | 3.81 dB | 5.18 dB |
-| Q | 0.656 | 0.566 | 0.582 | 0.542 |
-| Free-running frequency | 8.26 GHz | 8.08 GHz | 6.61 GHz | 10.31 GHz |
-| Swing at the follower emitters | 370 mVppd | 293 mVppd | 316 mVppd | 258 mVppd |
-| Follower peak VCE | 1.349 V | 1.305 V | 1.309 V | 1.301 V |
+| Open-loop gain at 100 MHz | 26.32 dB | 26.42 dB | 25.37 dB | 27.99 dB |
+| 180 degree frequency | 9.79 GHz | 8.92 GHz | 7.27 GHz | 11.42 GHz |
+| Loop gain there | 3.52 dB | 1.96 dB | 1.30 dB | 2.66 dB |
+| Q | 0.644 | 0.560 | 0.578 | 0.532 |
+| Free-running frequency | 8.99 GHz | 8.47 GHz | 7.02 GHz | 10.66 GHz |
+| Swing at the follower emitters | 276 mVppd | 195 mVppd | 189 mVppd | 184 mVppd |
+| Follower peak VCE | 1.295 V | 1.252 V | 1.230 V | 1.267 V |
+| Einj/E | 0.182 | 0.105 | 0.093 | 0.117 |
+| Lock margin | 0.141 | 0.094 | 0.080 | 0.110 |
 
-The deck's readings of the 180 degree frequency, the loop gain there, Q, the ring frequency and the ring swing are held against hand figures on a stand-in core of a tanh limiter and three buffered RC poles, with equal and unequal poles in both orders (`tests/test_openloop.py`). The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3% and the swing within 5% of the hand figures, the swing being the limiter's describing-function amplitude. A ring whose loop gain is too low prints no ring figures.
+The deck's readings are held against hand figures on stand-in loops in `tests/test_openloop.py`. The stand-in core is a tanh limiter with three buffered RC poles, with equal and unequal poles in both orders, and the stand-in bridge is k |v(ep) - v(en)|. The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3%, the swing within 5% of the limiter's describing-function amplitude, and Einj/E and the margin within 2%. A ring whose loop gain is too low or that still grows, a bridge with a flat output, two poles that never reach 180 degrees, and a missing or garbled cell all void the run. The bench's ring ran 3 ns until commit 43f1201, which voided the extracted run at slow_hot, where the loop still grew by 4.7% from 2 to 3 ns (review finding L6).
 
-In `sil_loop` the bridge loads the follower emitters and pulls the core down further, to 8.8 to 9.1 GHz at tt on the schematic, as it did in the reference design (from 13 GHz to about 10 GHz, "A high speed SiGe VCO based on self injection locking scheme", section 2).
+The bridge loads the follower emitters and moves the 180 degree point from 9.03 GHz (`sil_core` alone, the sizer's probe at commit 75cde5d) to 9.79 GHz on the schematic, with 2.9 dB less loop gain there. After extraction the loop keeps only 1.3 dB there at slow_hot, where its ring is also the slowest to settle.
 
 ## Output path on the schematic
 
@@ -210,6 +212,39 @@ The first 40-sample run, with the bridge on the follower emitters, read -5.2 dBc
 | No gain stage | 275 / 280 mVppd | 70 / 55 mVppd | |
 
 Less bridge current leaves the core more swing, but the bridge's own tone falls faster and the half-rate tone rises. More bridge current clamps the core's swing, so the design sits between. The pair's tail is the core-swing lever. 3.0 mA would add 40 mVppd at slow_hot but costs 0.5 mA, which the budget of 10 mA does not hold with the gain stage, and raises the followers' peak VCE with the larger swing. Without the gain stage the bridge's doubled tone of about 50 mVppd drives the output stage directly and gives 70 mVppd, so the gain stage is what carries the swing row. The bridge current was changed without RT, so the top feed and the tail differ by the change, and the difference flows through the ladder.
+
+## Output path after extraction
+
+With `sil_loop` drawn, sign-off judges the spectrum rows on its extracted netlist (parasitics "rc", 515 fF of wiring over the cell). From `make signoff` at commit 0dceee3:
+
+| Corner | vctrl | Doubled output | Swing | Half-rate tone | Core swing | Core's own doubled line |
+|---|---|---|---|---|---|---|
+| tt | 0 V | 16.69 GHz | 135.1 mVppd | -52.2 dBc | 200 mVppd | -78.5 dBc |
+| tt | 0.6 V | 16.93 GHz | 129.2 mVppd | -52.0 dBc | 196 mVppd | -79.4 dBc |
+| tt | 1.2 V | 17.16 GHz | 121.1 mVppd | -51.7 dBc | 190 mVppd | -80.4 dBc |
+| slow_hot | 0 V | 13.84 GHz | 93.4 mVppd | -52.0 dBc | 197 mVppd | -82.8 dBc |
+| slow_hot | 0.6 V | 14.02 GHz | 86.3 mVppd | -51.8 dBc | 190 mVppd | -83.9 dBc |
+| slow_hot | 1.2 V | 14.20 GHz | 77.5 mVppd | -51.4 dBc | 180 mVppd | -85.2 dBc |
+| fast_cold | 0 V | 20.99 GHz | 186.3 mVppd | -52.7 dBc | 187 mVppd | -74.0 dBc |
+| fast_cold | 0.6 V | 21.32 GHz | 180.0 mVppd | -52.5 dBc | 184 mVppd | -74.9 dBc |
+| fast_cold | 1.2 V | 21.64 GHz | 171.5 mVppd | -52.2 dBc | 180 mVppd | -75.8 dBc |
+
+The half_rate row holds with 31 dB to spare, and the bridge fault turns it to -7.5 dBc in the same run. The 40 mismatch samples at tt read -16.8 dBc at worst (sample 21), with three samples above -20 dBc and a median near -26 dBc, so half_rate_mc misses. The swing misses by far, at 77.5 mVppd at slow_hot against 200. Both rows stay on the pending list.
+
+Node by node at tt and vctrl 0.6 V (peak-to-peak differential from 3 to 5 ns, scratch runs of the spectrum deck on the schematic and on the extracted netlists of the same commit):
+
+| Node | Schematic | Schematic loop, extracted core | Extracted loop |
+|---|---|---|---|
+| ep - en (core) | 276 mV | 183 mV | 196 mV |
+| xp - xn (bridge inputs) | 260 mV | 172 mV | 170 mV |
+| bt - btail (bridge output) | 55 mV | 31 mV | 23 mV |
+| gip - gin (gain stage input) | 61 mV | 34.5 mV | 26 mV |
+| gcp - gcn (gain stage collectors) | 320 mV | 164 mV | 101 mV |
+| outp - outn | 298 mV | 203 mV | 132 mV |
+
+Most of the loss starts in the core. The drawn `sil_core` alone takes the core's swing from 276 to 183 mV, and the bridge's output, which grows faster than linearly with its drive, falls further. In a what-if on a copy of the extracted netlist of an intermediate version of the layout, zeroing the 7.7 ohm from each follower emitter to its emitter capacitors raised the core's swing from 195 to 247 mV and the output from 111 to 172 mVppd at tt. The rest is the wiring on the doubled-rate nodes, about 40 fF on each of bt and btail and 35 fF on gip and gin, which keeps the bridge's doubled tone at 0.135 of its input against 0.21 on the schematic and the gain stage at a gain of 3.9 against 5.2.
+
+The bench tails show where the margin could come from. In scratch runs at slow_hot and vctrl 0.6 V on an intermediate version of the extracted loop (83 mVppd at the design point), more pair tail helps and little else does: 3.0 mA reads 137 mVppd and 3.5 mA with vcas 1.0 V below vdd reads 168 mVppd, while 2.5 mA of gain stage current, 4 mA of output current, 1.2 mA a follower or 0.1 mA of bridge current each stay within 7 mVppd of it, and 0.28 mA of bridge current halves the core's swing. A 3.5 mA pair tail puts 1.75 mA through each 1 um load segment, which is rated for 1.2 mA, so the core needs wider loads before it can carry it. The output path therefore needs a re-sizing against its extracted loads, which is left to the next step (review finding L7).
 
 ## Spectrum bench
 
