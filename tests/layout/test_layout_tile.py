@@ -5,7 +5,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "layout" / "tile.tcl"
-CASES = ROOT / "tests" / "cases" / "layout"
 RCFILE = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
@@ -18,6 +17,15 @@ def tile(tmp_path, sizes, leaves=ROOT / "layout" / "leaf"):
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(RCFILE), str(SCRIPT)],
                             cwd=ROOT, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return result, gds
+
+
+def sizes_with(tmp_path, old, new):
+    """The committed sizes file with one line changed, so each case differs from the design in one place."""
+    text = (ROOT / "sizes" / "sil_vco.tcl").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sizes.tcl"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def assert_refused(result, gds, words):
@@ -33,12 +41,14 @@ def test_tile_missing_sizes_file(tmp_path):
 
 
 def test_tile_missing_device_entry(tmp_path):
-    result, gds = tile(tmp_path, CASES / "sizes_no_qb3.tcl")
+    sizes = sizes_with(tmp_path, "    QB3 {cell npn13G2 units 2 role {bridge, bottom p}}\n", "")
+    result, gds = tile(tmp_path, sizes)
     assert_refused(result, gds, "has no entry for device QB3")
 
 
 def test_tile_unsupported_nx(tmp_path):
-    result, gds = tile(tmp_path, CASES / "sizes_nx5.tcl")
+    sizes = sizes_with(tmp_path, "QB1 {cell npn13G2 units 2 role", "QB1 {cell npn13G2 units 2 unit {Nx 5} role")
+    result, gds = tile(tmp_path, sizes)
     assert_refused(result, gds, "device QB1: no leaf diode_5 or device npn13g2_5 for Nx 5")
 
 
@@ -53,7 +63,8 @@ def test_tile_missing_leaf_cell(tmp_path):
 
 def test_tile_unequal_halves(tmp_path):
     # RX2 at 16 segments has a leaf of its own, so only the mirror check can refuse it.
-    result, gds = tile(tmp_path, CASES / "sizes_rx_unequal.tcl")
+    sizes = sizes_with(tmp_path, "RX2 {cell rppd units 10 ", "RX2 {cell rppd units 16 ")
+    result, gds = tile(tmp_path, sizes)
     assert_refused(result, gds, "devices RX1 and RX2 differ in units (10 and 16)")
 
 
