@@ -258,7 +258,7 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - Nothing yet. State: open.
    * - L5
      - medium
-     - Only the default target can be extracted. The core's half cell and the tiler's resistor and capacitor leaves are drawn for the default counts, so ``tile.tcl`` stops at the first leaf it lacks for the sizes of the two other targets (``cap_19`` for ``targets/sil_vco_12g.tcl`` and ``cap_13`` for ``targets/sil_vco_24g.tcl``, run by hand on the sizes of ``make study`` at commit 3316f16).
+     - Only the default target can be extracted. The core's half cell and the tiler's resistor and capacitor leaves are drawn for the default counts, so ``tile.tcl`` stops at the first leaf it lacks for the sizes of the two other targets (``cap_19`` for ``targets/sil_vco_12g.tcl`` and ``cap_13`` for ``targets/sil_vco_24g.tcl``, with ``layout/tile.tcl`` run on the sizes files of ``make study`` at commit 3316f16).
      - None yet. The leaf generator ``layout/leaves.tcl`` can draw other counts, and the core's half cell would have to be tiled too.
      - The tiler's failure on a missing leaf cell, held by ``tests/layout/test_layout_tile.py``. The lock study has schematic figures only for those targets. State: open.
    * - L6

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# VT at 27 C by hand: 1.380649e-23 * 300.15 / 1.602176634e-19
+# VT at 27 C, worked out: 1.380649e-23 * 300.15 / 1.602176634e-19
 set vt_27c 0.0258649258
 
 # E for a drive of e = ratio * VT a side

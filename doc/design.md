@@ -281,7 +281,7 @@ The count comes from `make study-bridge` at commit 28df172, which runs the spect
 | 6 | +0.2 dBc | slow_hot, vctrl 1.2 V |
 | 10 | +4.9 dBc | slow_hot, vctrl 1.2 V |
 
-Two emitters already miss the -20 dBc limit by 7.5 dB (by 5.2 to 5.5 dB at tt and 1.7 to 1.9 dB at fast_cold), so Nx 2 is the smallest count that misses the row by 3 dB. The AC-coupled bridge inputs centre each input on its own threshold, but they cannot undo a diode whose capacitance and current share differ from its twin's. The plan's review estimated about -21 dBc for Nx 2 by hand (finding R6). The sweep on this bridge reads 7.5 dB worse than the limit, so no larger count is needed.
+Two emitters already miss the -20 dBc limit by 7.5 dB (by 5.1 to 5.5 dB at tt and 1.7 to 2.0 dB at fast_cold), so Nx 2 is the smallest count that misses the row by 3 dB. The AC-coupled bridge inputs centre each input on its own threshold, but they cannot undo a diode whose capacitance and current share differ from its twin's. The plan's review estimated about -21 dBc for Nx 2 (finding R6). The sweep on this bridge reads 7.5 dB worse than the limit, so no larger count is needed.
 
 ## Rules for parts still to come
 
