@@ -67,19 +67,20 @@ rect -9078 1244 -8750 1308
 rect -9078 1044 -9014 1244
 rect -8814 1044 -8750 1244
 rect -9078 980 -8750 1044
-rect -7900 1244 -7572 1308
+rect -7900 1244 -6300 1308
 rect -7900 1044 -7836 1244
-rect -7636 1044 -7572 1244
-rect -7900 920 -7572 1044
+rect -6364 1044 -6300 1244
+rect -7900 920 -6300 1044
 rect -6215 1244 -5887 1308
 rect -6215 1044 -6151 1244
 rect -5951 1044 -5887 1244
 rect -6215 980 -5887 1044
 rect -8785 900 -8415 920
-rect -8785 0 -8415 620
 rect -7900 560 -120 920
-rect -7900 -140 -7140 560
+rect -7900 220 -5760 560
+rect -7900 -140 -7140 220
 rect -5700 150 -5380 222
+rect -5320 220 -120 560
 rect -7580 -420 -7460 -140
 rect -6030 -150 -5380 150
 rect -4690 -150 -120 150
@@ -99,9 +100,9 @@ rect -6544 -1100 -6090 -1036
 rect -5970 -1100 -120 -1000
 << via2 >>
 rect -9014 1044 -8814 1244
-rect -7836 1044 -7636 1244
+rect -7836 1044 -6364 1244
 rect -6151 1044 -5951 1244
-rect -8785 620 -8415 900
+rect -8785 -150 -8415 900
 rect -8800 -1036 -8600 -836
 rect -6480 -1036 -6280 -836
 rect -300 -1260 -60 -1160
@@ -110,21 +111,23 @@ rect -9078 1244 -8750 1308
 rect -9078 1044 -9014 1244
 rect -8814 1044 -8750 1244
 rect -9078 980 -8750 1044
-rect -7900 1244 -7572 1308
+rect -7900 1244 -6300 1308
 rect -7900 1044 -7836 1244
-rect -7636 1044 -7572 1244
-rect -7900 980 -7572 1044
+rect -6364 1044 -6300 1244
+rect -7900 980 -6300 1044
 rect -6215 1244 -5887 1308
 rect -6215 1044 -6151 1244
 rect -5951 1044 -5887 1244
+rect -4438 1240 -4110 1308
 rect -6215 980 -5887 1044
-rect -4438 1244 -4110 1308
-rect -4438 1044 -4374 1244
-rect -4174 1044 -4110 1244
-rect -4438 920 -4110 1044
-rect -8785 900 -4110 920
-rect -8415 620 -4110 900
-rect -8785 600 -4110 620
+rect -5780 1176 -500 1240
+rect -5780 920 -5716 1176
+rect -8785 900 -5716 920
+rect -8415 856 -5716 900
+rect -7180 314 -6700 856
+rect -5844 314 -5716 856
+rect -564 314 -500 1176
+rect -8415 250 -500 314
 rect -8864 -836 -8536 -772
 rect -8864 -1036 -8800 -836
 rect -8600 -1036 -8536 -836
@@ -135,9 +138,13 @@ rect -6280 -1036 -6216 -836
 rect -6544 -1100 -6216 -1036
 << via3 >>
 rect -9014 1044 -8814 1244
-rect -7836 1044 -7636 1244
+rect -7836 1044 -7244 1244
+rect -6636 1044 -6364 1244
 rect -6151 1044 -5951 1244
-rect -4374 1044 -4174 1244
+rect -8721 314 -8415 856
+rect -8415 314 -7180 856
+rect -6700 314 -5844 856
+rect -5716 314 -564 1176
 rect -8800 -1036 -8600 -836
 rect -6480 -1036 -6280 -836
 rect -300 -1260 -60 -1160
@@ -146,18 +153,27 @@ rect -9078 1244 -8750 1308
 rect -9078 1044 -9014 1244
 rect -8814 1044 -8750 1244
 rect -9078 980 -8750 1044
-rect -7900 1244 -7572 1308
+rect -7900 1244 -7180 1308
 rect -7900 1044 -7836 1244
-rect -7636 1044 -7572 1244
-rect -7900 980 -7572 1044
+rect -7244 1044 -7180 1244
+rect -7900 980 -7180 1044
+rect -6700 1244 -6300 1308
+rect -6700 1044 -6636 1244
+rect -6364 1044 -6300 1244
+rect -6700 980 -6300 1044
 rect -6215 1244 -5887 1308
 rect -6215 1044 -6151 1244
 rect -5951 1044 -5887 1244
+rect -4438 1240 -4110 1308
 rect -6215 980 -5887 1044
-rect -4438 1244 -4110 1308
-rect -4438 1044 -4374 1244
-rect -4174 1044 -4110 1244
-rect -4438 980 -4110 1044
+rect -5780 1176 -500 1240
+rect -5780 920 -5716 1176
+rect -8785 856 -5716 920
+rect -8785 314 -8721 856
+rect -7180 314 -6700 856
+rect -5844 314 -5716 856
+rect -564 314 -500 1176
+rect -8785 250 -500 314
 rect -8864 -836 -8536 -772
 rect -8864 -1036 -8800 -836
 rect -8600 -1036 -8536 -836
@@ -168,9 +184,10 @@ rect -6280 -1036 -6216 -836
 rect -6544 -1100 -6216 -1036
 << via4 >>
 rect -9014 1044 -8814 1244
-rect -7836 1044 -7636 1244
+rect -7836 1044 -7244 1244
+rect -6636 1044 -6364 1244
 rect -6151 1044 -5951 1244
-rect -4374 1044 -4174 1244
+rect -5716 314 -564 1176
 rect -8800 -1036 -8600 -836
 rect -6480 -1036 -6280 -836
 rect -300 -1260 -60 -1160
@@ -183,18 +200,23 @@ rect -9078 1244 -8750 1308
 rect -9078 1044 -9014 1244
 rect -8814 1044 -8750 1244
 rect -9078 980 -8750 1044
-rect -7900 1244 -7572 1368
+rect -7900 1244 -7180 1368
 rect -7900 1044 -7836 1244
-rect -7636 1044 -7572 1244
-rect -7900 980 -7572 1044
+rect -7244 1044 -7180 1244
+rect -7900 980 -7180 1044
+rect -6700 1244 -6300 1368
+rect -6700 1044 -6636 1244
+rect -6364 1044 -6300 1244
+rect -6700 980 -6300 1044
 rect -6215 1244 -5887 1308
 rect -6215 1044 -6151 1244
 rect -5951 1044 -5887 1244
+rect -4438 1240 -4110 1308
 rect -6215 980 -5887 1044
-rect -4438 1244 -4110 1308
-rect -4438 1044 -4374 1244
-rect -4174 1044 -4110 1244
-rect -4438 980 -4110 1044
+rect -5780 1176 -500 1240
+rect -5780 314 -5716 1176
+rect -564 314 -500 1176
+rect -5780 250 -500 314
 rect -8864 -836 -8536 -772
 rect -8864 -1036 -8800 -836
 rect -8600 -1036 -8536 -836
@@ -210,14 +232,13 @@ rect -9220 -2200 -3540 -1360
 << via5 >>
 rect -9014 1044 -8814 1244
 rect -6151 1044 -5951 1244
-rect -4374 1044 -4174 1244
+rect -4374 314 -564 1176
 rect -8800 -1036 -8600 -836
 rect -6480 -1036 -6280 -836
 << metal6 >>
 rect -9078 1510 -7162 3426
 rect -6758 2670 -202 3426
 rect -6758 1510 -4842 2266
-rect -4438 1510 -202 2670
 rect -9078 1244 -8750 1510
 rect -9078 1044 -9014 1244
 rect -8814 1044 -8750 1244
@@ -226,10 +247,10 @@ rect -6215 1244 -5887 1510
 rect -6215 1044 -6151 1244
 rect -5951 1044 -5887 1244
 rect -6215 980 -5887 1044
-rect -4438 1244 -4110 1510
-rect -4438 1044 -4374 1244
-rect -4174 1044 -4110 1244
-rect -4438 980 -4110 1044
+rect -4438 1176 -202 2670
+rect -4438 314 -4374 1176
+rect -564 314 -202 1176
+rect -4438 250 -202 314
 rect -8864 -836 -8536 -772
 rect -8864 -1036 -8800 -836
 rect -8600 -1036 -8536 -836
