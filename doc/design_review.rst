@@ -44,7 +44,7 @@ Review of the plan
      - high
      - The bridge fault with Nx = 2 was too small to be caught. It adds about 18 mV against an 8 mV worst mismatch sample, about -21 dBc, inside the limit.
      - The emitter count comes from a recorded schematic sweep, the smallest that misses the row by 3 dB. If none does, the miss is listed.
-     - ``make study-bridge`` at commit 28df172 (the design notes, section Bridge fault): Nx 2 reads -12.5 dBc worst on the schematic, 7.5 dB past the limit. The ``bridge_emitter_size`` fault in CI, caught after extraction at -7.5 dBc (``make signoff`` at commit 0dceee3). State: answered.
+     - ``make study-bridge`` at commit 28df172 (the design notes, section Bridge fault): Nx 2 reads -12.5 dBc worst on the schematic, 7.5 dB past the limit. The ``bridge_emitter_size`` fault in CI, caught after extraction at -10.1 dBc (``bash .ci/run`` at commit 424dbe5). State: answered.
    * - R7
      - medium
      - The sizer's simulation count exceeded its budget. 8 iterations of 9 evaluations, each a full tuning and spectrum run, came to 290 to 800 CPU-min.
@@ -268,6 +268,6 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - The open-loop figures at slow_hot, printed by CI. State: answered.
    * - L7
      - high
-     - After extraction the output path is far short of the swing row, 77.5 mVppd at slow_hot and vctrl 1.2 V and 121 to 135 mVppd at tt against 200 (``make signoff`` at commit 0dceee3), and the smaller doubled tone turns the same mismatch leak into -16.8 dBc worst of 40 samples (three above -20 dBc). The drawn core alone takes its swing from 276 to 183 mV, and the wiring on bt, btail, gip and gin takes much of the rest.
-     - None yet. Scratch runs on the extracted loop show the pair tail as the lever (168 mVppd at slow_hot with 3.5 mA and vcas 1.0 V below vdd), which needs wider core loads for the current, a lower-resistance route from the follower emitter to its capacitors in ``core_half``, and an output path re-sized against its extracted loads.
+     - After extraction the output path misses the swing row at slow_hot, 156.4 to 163.9 mVppd against 200, while tt reads 208.9 to 213.5 mVppd (``bash .ci/run`` at commit 424dbe5). The smaller doubled tone turns the mismatch leak into -18.9 dBc worst of 40 samples (two above -20 dBc). The first extracted layout read only 77.5 mVppd at slow_hot, because the drawn core's 7.6 ohm from each follower emitter to its capacitors took the core's swing from 276 to 183 mV. Widening that route (commit 424dbe5) answered most of it. The wiring on bt, btail, gip and gin takes much of the rest.
+     - The core's emitter route was widened (commit 424dbe5). Beyond that, none yet. Scratch runs on the first extracted loop show the pair tail as the lever (168 against 83 mVppd at slow_hot with 3.5 mA and vcas 1.0 V below vdd), which needs wider core loads for the current, and the output path must be re-sized against its extracted loads.
      - The swing and half_rate_mc rows on the extracted ``sil_loop`` in CI, both on the pending list with their best figures. State: open.

@@ -119,23 +119,23 @@ The open-loop bench `benches/openloop.sp` runs on `sil_loop`. It breaks the loop
 
     make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
-On the schematic (`signoff sim` of the bench with `--schematic` at commit 3316f16) and extracted (`make signoff` at commit 0dceee3):
+On the schematic (`signoff sim` of the bench with `--schematic` at commit 3316f16) and extracted (`bash .ci/run` on a clean clone at commit 424dbe5):
 
 | Figure | tt schematic | tt extracted | slow_hot extracted | fast_cold extracted |
 |---|---|---|---|---|
-| Open-loop gain at 100 MHz | 26.32 dB | 26.42 dB | 25.37 dB | 27.99 dB |
-| 180 degree frequency | 9.79 GHz | 8.92 GHz | 7.27 GHz | 11.42 GHz |
-| Loop gain there | 3.52 dB | 1.96 dB | 1.30 dB | 2.66 dB |
-| Q | 0.644 | 0.560 | 0.578 | 0.532 |
-| Free-running frequency | 8.99 GHz | 8.47 GHz | 7.02 GHz | 10.66 GHz |
-| Swing at the follower emitters | 276 mVppd | 195 mVppd | 189 mVppd | 184 mVppd |
-| Follower peak VCE | 1.295 V | 1.252 V | 1.230 V | 1.267 V |
-| Einj/E | 0.182 | 0.105 | 0.093 | 0.117 |
-| Lock margin | 0.141 | 0.094 | 0.080 | 0.110 |
+| Open-loop gain at 100 MHz | 26.32 dB | 26.41 dB | 25.36 dB | 27.98 dB |
+| 180 degree frequency | 9.79 GHz | 8.16 GHz | 6.72 GHz | 10.31 GHz |
+| Loop gain there | 3.52 dB | 3.47 dB | 2.62 dB | 4.45 dB |
+| Q | 0.644 | 0.623 | 0.634 | 0.604 |
+| Free-running frequency | 8.99 GHz | 7.54 GHz | 6.31 GHz | 9.35 GHz |
+| Swing at the follower emitters | 276 mVppd | 254 mVppd | 260 mVppd | 235 mVppd |
+| Follower peak VCE | 1.295 V | 1.314 V | 1.303 V | 1.322 V |
+| Einj/E | 0.182 | 0.124 | 0.115 | 0.134 |
+| Lock margin | 0.141 | 0.099 | 0.091 | 0.111 |
 
 The deck's readings are held against hand figures on stand-in loops in `tests/test_openloop.py`. The stand-in core is a tanh limiter with three buffered RC poles, with equal and unequal poles in both orders, and the stand-in bridge is k |v(ep) - v(en)|. The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3%, the swing within 5% of the limiter's describing-function amplitude, and Einj/E and the margin within 2%. A ring whose loop gain is too low or that still grows, a bridge with a flat output, two poles that never reach 180 degrees, and a missing or garbled cell all void the run. The bench's ring ran 3 ns until commit 43f1201, which voided the extracted run at slow_hot, where the loop still grew by 4.7% from 2 to 3 ns (review finding L6).
 
-The bridge loads the follower emitters and moves the 180 degree point from 9.03 GHz (`sil_core` alone, the sizer's probe at commit 75cde5d) to 9.79 GHz on the schematic, with 2.9 dB less loop gain there. After extraction the loop keeps only 1.3 dB there at slow_hot, where its ring is also the slowest to settle.
+The bridge loads the follower emitters and moves the 180 degree point from 9.03 GHz (`sil_core` alone, the sizer's probe at commit 75cde5d) to 9.79 GHz on the schematic, with 2.9 dB less loop gain there. The first extracted layout (commit 0dceee3) kept only 1.3 dB there at slow_hot, where its ring was also the slowest to settle. With the core's emitter route widened (commit 424dbe5) the extracted loop keeps 2.6 dB there.
 
 ## Output path on the schematic
 
@@ -215,23 +215,25 @@ Less bridge current leaves the core more swing, but the bridge's own tone falls 
 
 ## Output path after extraction
 
-With `sil_loop` drawn, sign-off judges the spectrum rows on its extracted netlist (parasitics "rc", 515 fF of wiring over the cell). From `make signoff` at commit 0dceee3:
+With `sil_loop` drawn, sign-off judges the spectrum rows on its extracted netlist (parasitics "rc", 567 fF of wiring over `sil_loop` and 195 fF over the core). From `bash .ci/run` on a clean clone at commit 424dbe5:
 
 | Corner | vctrl | Doubled output | Swing | Half-rate tone | Core swing | Core's own doubled line |
 |---|---|---|---|---|---|---|
-| tt | 0 V | 16.69 GHz | 135.1 mVppd | -52.2 dBc | 200 mVppd | -78.5 dBc |
-| tt | 0.6 V | 16.93 GHz | 129.2 mVppd | -52.0 dBc | 196 mVppd | -79.4 dBc |
-| tt | 1.2 V | 17.16 GHz | 121.1 mVppd | -51.7 dBc | 190 mVppd | -80.4 dBc |
-| slow_hot | 0 V | 13.84 GHz | 93.4 mVppd | -52.0 dBc | 197 mVppd | -82.8 dBc |
-| slow_hot | 0.6 V | 14.02 GHz | 86.3 mVppd | -51.8 dBc | 190 mVppd | -83.9 dBc |
-| slow_hot | 1.2 V | 14.20 GHz | 77.5 mVppd | -51.4 dBc | 180 mVppd | -85.2 dBc |
-| fast_cold | 0 V | 20.99 GHz | 186.3 mVppd | -52.7 dBc | 187 mVppd | -74.0 dBc |
-| fast_cold | 0.6 V | 21.32 GHz | 180.0 mVppd | -52.5 dBc | 184 mVppd | -74.9 dBc |
-| fast_cold | 1.2 V | 21.64 GHz | 171.5 mVppd | -52.2 dBc | 180 mVppd | -75.8 dBc |
+| tt | 0 V | 14.85 GHz | 213.5 mVppd | -55.0 dBc | 253 mVppd | -80.1 dBc |
+| tt | 0.6 V | 15.07 GHz | 212.6 mVppd | -55.0 dBc | 255 mVppd | -80.8 dBc |
+| tt | 1.2 V | 15.28 GHz | 208.9 mVppd | -54.9 dBc | 254 mVppd | -81.6 dBc |
+| slow_hot | 0 V | 12.44 GHz | 163.9 mVppd | -55.1 dBc | 261 mVppd | -84.2 dBc |
+| slow_hot | 0.6 V | 12.62 GHz | 161.5 mVppd | -55.0 dBc | 261 mVppd | -85.1 dBc |
+| slow_hot | 1.2 V | 12.78 GHz | 156.4 mVppd | -54.9 dBc | 257 mVppd | -86.1 dBc |
+| fast_cold | 0 V | 18.36 GHz | 270.7 mVppd | -55.5 dBc | 232 mVppd | -75.9 dBc |
+| fast_cold | 0.6 V | 18.68 GHz | 270.0 mVppd | -55.6 dBc | 235 mVppd | -76.6 dBc |
+| fast_cold | 1.2 V | 18.98 GHz | 267.4 mVppd | -55.6 dBc | 236 mVppd | -77.3 dBc |
 
-The half_rate row holds with 31 dB to spare, and the bridge fault turns it to -7.5 dBc in the same run. The 40 mismatch samples at tt read -16.8 dBc at worst (sample 21), with three samples above -20 dBc and a median near -26 dBc, so half_rate_mc misses. The swing misses by far, at 77.5 mVppd at slow_hot against 200. Both rows stay on the pending list.
+The half_rate row holds with 35 dB to spare, and the bridge fault turns it to -10.1 dBc in the same run. The 40 mismatch samples at tt read -18.9 dBc at worst (sample 21), with two samples above -20 dBc and a median of -26.5 dBc, so half_rate_mc misses by 1.1 dB. The swing holds at tt and fast_cold and misses at slow_hot by 36 to 44 mVppd. Both rows stay on the pending list.
 
-Node by node at tt and vctrl 0.6 V (peak-to-peak differential from 3 to 5 ns, scratch runs of the spectrum deck on the schematic and on the extracted netlists of the same commit):
+Note that the doubled output now runs at 12.4 to 19.0 GHz over the corners, 16% below the schematic at tt and vctrl 0.6 V (15.07 against 17.98 GHz). The first extracted layout read 16.93 GHz there, and widening the core's emitter route in commit 424dbe5 added about 17 fF on each follower emitter and took it to 15.07 GHz. The point is still inside the 14 to 20 GHz band, but the tuning range that the converter must give has moved down with it.
+
+The first layout lost far more. Node by node at tt and vctrl 0.6 V (peak-to-peak differential from 3 to 5 ns, scratch runs of the spectrum deck on the schematic and on the extracted netlists of commit 0dceee3, before the core's own route was widened):
 
 | Node | Schematic | Schematic loop, extracted core | Extracted loop |
 |---|---|---|---|
@@ -242,9 +244,9 @@ Node by node at tt and vctrl 0.6 V (peak-to-peak differential from 3 to 5 ns, sc
 | gcp - gcn (gain stage collectors) | 320 mV | 164 mV | 101 mV |
 | outp - outn | 298 mV | 203 mV | 132 mV |
 
-Most of the loss starts in the core. The drawn `sil_core` alone takes the core's swing from 276 to 183 mV, and the bridge's output, which grows faster than linearly with its drive, falls further. In a what-if on a copy of the extracted netlist of an intermediate version of the layout, zeroing the 7.7 ohm from each follower emitter to its emitter capacitors raised the core's swing from 195 to 247 mV and the output from 111 to 172 mVppd at tt. The rest is the wiring on the doubled-rate nodes, about 40 fF on each of bt and btail and 35 fF on gip and gin, which keeps the bridge's doubled tone at 0.135 of its input against 0.21 on the schematic and the gain stage at a gain of 3.9 against 5.2.
+The drawn core alone took the core's swing from 276 to 183 mV, and the bridge's output, which grows faster than linearly with its drive, fell further. Zeroing the 7.7 ohm from each follower emitter to its emitter capacitors in a copy of the extracted netlist raised the core's swing from 195 to 247 mV and the output from 111 to 172 mVppd at tt, on an intermediate version of the layout. Commit 424dbe5 widened that route (the section Layout) and brought the doubled output from 129 to 213 mVppd at tt and from 86 to 162 mVppd at slow_hot. What remains is mostly the wiring on the doubled-rate nodes, about 40 fF on each of bt and btail and 35 fF on gip and gin, which kept the bridge's doubled tone at 0.135 of its input against 0.21 on the schematic and the gain stage at a gain of 3.9 against 5.2.
 
-The bench tails show where the margin could come from. In scratch runs at slow_hot and vctrl 0.6 V on an intermediate version of the extracted loop (83 mVppd at the design point), more pair tail helps and little else does: 3.0 mA reads 137 mVppd and 3.5 mA with vcas 1.0 V below vdd reads 168 mVppd, while 2.5 mA of gain stage current, 4 mA of output current, 1.2 mA a follower or 0.1 mA of bridge current each stay within 7 mVppd of it, and 0.28 mA of bridge current halves the core's swing. A 3.5 mA pair tail puts 1.75 mA through each 1 um load segment, which is rated for 1.2 mA, so the core needs wider loads before it can carry it. The output path therefore needs a re-sizing against its extracted loads, which is left to the next step (review finding L7).
+The bench tails show where more margin could come from. In scratch runs at slow_hot and vctrl 0.6 V on an intermediate version of the extracted loop of commit 0dceee3 (83 mVppd at the design point), more pair tail helped and little else did: 3.0 mA read 137 mVppd and 3.5 mA with vcas 1.0 V below vdd read 168 mVppd, while 2.5 mA of gain stage current, 4 mA of output current, 1.2 mA a follower or 0.1 mA of bridge current each stayed within 7 mVppd of it, and 0.28 mA of bridge current halved the core's swing. A 3.5 mA pair tail puts 1.75 mA through each 1 um load segment, which is rated for 1.2 mA, so the core needs wider loads before it can carry it. The output path therefore needs a re-sizing against its extracted loads, which is left to the next step (review finding L7).
 
 ## Spectrum bench
 
@@ -291,7 +293,7 @@ Two emitters already miss the -20 dBc limit by 7.5 dB (by 5.1 to 5.5 dB at tt an
 
 ## Layout
 
-The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 144 fF of extracted wiring), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and 29 fF of wiring, most of it on ep and en, whose route to the emitter capacitors now runs about 23 um over the vcc bus. The sizes of `sil_core` are fixed by this drawing, so a sizes file with other core counts fails its LVS.
+The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 194.5 fF of extracted wiring since commit 424dbe5), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and its route from each follower emitter to the emitter capacitors runs about 23 um over the vcc bus. Until commit 424dbe5 that route went through single via stacks and had about 7.6 ohm, and the core's vcc reached its bypass plate through 8.7 ohm. In the extracted loop this cost about a quarter of the core's swing and 39 to 47% of the doubled output (tt and slow_hot, vctrl 0.6 V). The route now runs on Metal3 and Metal4 in parallel, 3.35 um tall with via arrays along it, and joins the capacitors' plate along its whole bottom edge through a TopMetal1 strip, about 0.3 ohm in all, and the vcc stack is four times as wide (2.2 ohm). This added about 50 fF of wiring. The follower base still reaches its capacitor through about 20 ohm and vcas its bypass through about 14.5 ohm, both through the same small via stacks. The sizes of `sil_core` are fixed by this drawing, so a sizes file with other core counts fails its LVS.
 
 Every wire and via array that carries DC is sized for the kit's maximum current densities (SG13G2 process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via) at tuning currents of up to 1.5 mA a side in the pair and 1.5 mA a follower, with at least 20% to spare. The rppd unit is the exception. At 1 um wide it is rated for 1.2 mA (section 2.8), which the loads and collector resistors meet at the 1 mA design point but not at 1.5 mA, so a tuning range that runs a side above 1.2 mA needs two segments in parallel or a wider unit. The contact bars inside the kit's device cells carry the full branch current and are left as the PCells draw them.
 

@@ -14,7 +14,7 @@ The core locks to the bridge's doubled tone when Adler's condition Einj/E > 2Q h
 
 ## Runs
 
-The schematic figures of the three targets come from `make study` at commit 3316f16, which sizes each target (`bin/gradient-sizer size`), writes its views and runs the open-loop probe at tt, 27 C and 3.3 V. The slow_hot and fast_cold schematic figures of the default target come from `signoff sim` of the open-loop bench with `--schematic` at the same commit. The extracted figures are those of sign-off's own open-loop runs in `make signoff` at commit 0dceee3, on the layout of the design notes, section Layout (parasitics "rc"). Only the default target is drawn, so only it has extracted figures.
+The schematic figures of the three targets come from `make study` at commit 3316f16, which sizes each target (`bin/gradient-sizer size`), writes its views and runs the open-loop probe at tt, 27 C and 3.3 V. The slow_hot and fast_cold schematic figures of the default target come from `signoff sim` of the open-loop bench with `--schematic` at the same commit. The extracted figures are those of sign-off's own open-loop runs in `bash .ci/run` on a clean clone at commit 424dbe5, on the layout of the design notes, section Layout (parasitics "rc"). Only the default target is drawn, so only it has extracted figures.
 
 | Target | Output band | Core branch |
 |---|---|---|
@@ -26,14 +26,14 @@ The schematic figures of the three targets come from `make study` at commit 3316
 
 | Target | Q predicted | Q schematic | Q extracted | f180 predicted | f180 schematic | f180 extracted | Einj/E predicted | Einj/E schematic | Einj/E extracted | Margin predicted | Margin schematic | Margin extracted |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sil_vco | 0.640 | 0.644 | 0.560 | 9.39 GHz | 9.79 GHz | 8.92 GHz | 0.345 | 0.182 | 0.105 | 0.270 | 0.141 | 0.094 |
+| sil_vco | 0.640 | 0.644 | 0.623 | 9.39 GHz | 9.79 GHz | 8.16 GHz | 0.345 | 0.182 | 0.124 | 0.270 | 0.141 | 0.099 |
 | sil_vco_12g | 0.640 | 0.655 | | 8.53 GHz | 8.70 GHz | | 0.345 | 0.166 | | 0.270 | 0.127 | |
 | sil_vco_24g | 0.632 | 0.643 | | 10.55 GHz | 10.79 GHz | | 0.360 | 0.157 | | 0.285 | 0.122 | |
 | Reference design | about 1 | | | | | | about 3 | | | about 1.5 | | |
 
 The reference design's figures are those it reports ("A high speed SiGe VCO based on self injection locking scheme", section 2): a Q close to one from the phase slope, and a doubler output of nearly three times the oscillator's amplitude. Its margin of 1.5 follows from those two.
 
-At the other corners on the schematic, the default target reads Q 0.655, f180 7.94 GHz, Einj/E 0.167 and a margin of 0.127 at slow_hot, and Q 0.627, f180 12.58 GHz, Einj/E 0.200 and a margin of 0.160 at fast_cold. After extraction it reads Q 0.578, f180 7.27 GHz, Einj/E 0.093 and a margin of 0.080 at slow_hot, and Q 0.532, f180 11.42 GHz, Einj/E 0.117 and a margin of 0.110 at fast_cold.
+At the other corners on the schematic, the default target reads Q 0.655, f180 7.94 GHz, Einj/E 0.167 and a margin of 0.127 at slow_hot, and Q 0.627, f180 12.58 GHz, Einj/E 0.200 and a margin of 0.160 at fast_cold. After extraction it reads Q 0.634, f180 6.72 GHz, Einj/E 0.115 and a margin of 0.091 at slow_hot, and Q 0.604, f180 10.31 GHz, Einj/E 0.134 and a margin of 0.111 at fast_cold.
 
 ## What the figures say
 
@@ -41,9 +41,9 @@ Q is predicted within 2.5% at all three targets, even though the half circuit le
 
 Einj/E is predicted about twice too high (0.345 against 0.182). The translinear model evaluated at the amplitude the bench actually drives (0.118 V) still gives 0.344, so the gap is not the amplitude but what the model leaves out: the feed resistor, the two ladder arms across bt and btail, the gain stage's coupling capacitors and the diodes' own capacitance, which together take about half of the bridge's doubled tone.
 
-No target comes near a lock. The measured margin is 0.12 to 0.16 on the schematic and 0.08 to 0.11 after extraction, where the ratio falls by a further 42% with the smaller core amplitude and the wiring on bt and btail, and even the ideal bridge cannot pass 0.424 / (2 x 0.64) = 0.33, because a diode bridge has no gain. The reference design reached an Einj/E near 3 because its bridge devices also work as differential pairs and amplify the core's signal (section 2). Only 0.12 of the core's amplitude comes back as a common-mode doubled tone at the follower emitters (cm_2f_ratio), which is the only path the bridge has into our core.
+No target comes near a lock. The measured margin is 0.12 to 0.16 on the schematic and 0.09 to 0.11 after extraction, where the ratio falls by a further 32% with the wiring on bt and btail, and even the ideal bridge cannot pass 0.424 / (2 x 0.64) = 0.33, because a diode bridge has no gain. The reference design reached an Einj/E near 3 because its bridge devices also work as differential pairs and amplify the core's signal (section 2). Only 0.12 of the core's amplitude comes back as a common-mode doubled tone at the follower emitters (cm_2f_ratio), which is the only path the bridge has into our core.
 
-The closed loop confirms it. The spectrum bench prints `core_2f_dbc`, the doubled-rate line of the core's own differential voltage against its fundamental. A core locked to its doubled tone would read above 0 dB there. On the extracted loop it reads -74 to -85 dBc at every corner and vctrl point (`make signoff` at commit 0dceee3). So the core runs at its own rate, the bridge doubles it by rectification alone, and the half-rate rows rest on symmetry and matching, as the plan's risks foresaw.
+The closed loop confirms it. The spectrum bench prints `core_2f_dbc`, the doubled-rate line of the core's own differential voltage against its fundamental. A core locked to its doubled tone would read above 0 dB there. On the extracted loop it reads -75.9 to -86.1 dBc at every corner and vctrl point (`bash .ci/run` at commit 424dbe5). So the core runs at its own rate, the bridge doubles it by rectification alone, and the half-rate rows rest on symmetry and matching, as the plan's risks foresaw.
 
 ## Not done
 
