@@ -103,6 +103,28 @@ end
 * from 1 to 3 ns. Any other ring, and a doubled line under 1 mV in
 * the driven transient, end in an undefined vector, an ngspice error that voids the run.
 if crossed
+  * The probe and its replica are switched off while the ring runs, because with them biased the
+  * extracted ring's run took thirty times as long at tt. The ring shares only ideal sources with them.
+  let saved_itail1 = @itail1[dc]
+  alter @itail1[dc] = 0
+  let saved_ifollow1p = @ifollow1p[dc]
+  alter @ifollow1p[dc] = 0
+  let saved_ifollow1n = @ifollow1n[dc]
+  alter @ifollow1n[dc] = 0
+  let saved_ibridge1 = @ibridge1[dc]
+  alter @ibridge1[dc] = 0
+  let saved_igain1p = @igain1p[dc]
+  alter @igain1p[dc] = 0
+  let saved_igain1n = @igain1n[dc]
+  alter @igain1n[dc] = 0
+  let saved_ioutput1 = @ioutput1[dc]
+  alter @ioutput1[dc] = 0
+  let saved_itail2 = @itail2[dc]
+  alter @itail2[dc] = 0
+  let saved_ifollow2p = @ifollow2p[dc]
+  alter @ifollow2p[dc] = 0
+  let saved_ifollow2n = @ifollow2n[dc]
+  alter @ifollow2n[dc] = 0
   tran 2p 4n 0 2p
   set ringplot = $curplot
   let ring = v(ep3)-v(en3)
@@ -164,6 +186,26 @@ if crossed
     alter @vdrivep[sin] = [ 0 $&drive $&f0 ]
     alter @vdriven[sin] = [ 0 $&drive_n $&f0 ]
     alter @itail3[dc] = 0
+    let restore = {$acplot}.saved_itail1
+    alter @itail1[dc] = $&restore
+    let restore = {$acplot}.saved_ifollow1p
+    alter @ifollow1p[dc] = $&restore
+    let restore = {$acplot}.saved_ifollow1n
+    alter @ifollow1n[dc] = $&restore
+    let restore = {$acplot}.saved_ibridge1
+    alter @ibridge1[dc] = $&restore
+    let restore = {$acplot}.saved_igain1p
+    alter @igain1p[dc] = $&restore
+    let restore = {$acplot}.saved_igain1n
+    alter @igain1n[dc] = $&restore
+    let restore = {$acplot}.saved_ioutput1
+    alter @ioutput1[dc] = $&restore
+    let restore = {$acplot}.saved_itail2
+    alter @itail2[dc] = $&restore
+    let restore = {$acplot}.saved_ifollow2p
+    alter @ifollow2p[dc] = $&restore
+    let restore = {$acplot}.saved_ifollow2n
+    alter @ifollow2n[dc] = $&restore
     tran 2p 2n 0 2p
     set drivenplot = $curplot
     let core = v(ep)-v(en)
