@@ -24,7 +24,7 @@ Review of the plan
      - high
      - CI time did not close on 2 cores. The per-run budgets summed to 124 to 364 CPU-min, 62 to 182 minutes on 2 cores against 60.
      - A CPU-minute budget over every run of one CI, checked as each bench is added. CI builds from the committed sizes file and never refines.
-     - The wall time of ``.ci/run`` and of ``signoff run``, recorded in the design notes, section CI time. The open-loop bench takes 4 to 8 CPU-s a corner on the extracted core with KLU, against its budget of 30 s. State: partly answered.
+     - The wall time of ``.ci/run`` and of ``signoff run``, recorded in the design notes, section CI time: 572 s held to two cores at commit 2dd665b. The open-loop bench takes 38 to 44 CPU-s a corner on the extracted ``sil_loop``, over its budget of 30 s, and the spectrum bench 12 to 14 CPU-s, under its 20 s. State: partly answered, until the tuning, noise and track-and-hold benches are timed.
    * - R3
      - high
      - The sizer's lock refusal turned a stretch row into a gate. A predicted margin of 0.89 made the sizer exit before writing anything.

@@ -307,4 +307,14 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-One run of `.ci/run` on a clean clone at commit 699e239 (the sizes file of 75cde5d with its header rewritten), with an empty HOME on all 8 cores, took 194 s, of which `signoff run` took 87 s. The spectrum bench's 49 runs (nine points and 40 mismatch samples, about 9 CPU-s each, 7 CPU-min in all) take most of that, beside drc, lvs, pex and the open-loop bench. The tests take about 95 s, of which the sizer's command-line tests take about 55 s, because they run four full first cuts of about 17 s each. On two cores the spectrum runs alone would take about 4 minutes. Earlier, at commit fe9252c held to two cores with `taskset -c 0,1`, the run took 119 s with 17 s in `signoff run`, before the spectrum bench existed.
+`bash .ci/run` on a clean clone with an empty HOME, at commit 2dd665b held to two cores (`taskset -c 6,7`), took 572 s, of which `signoff run` took 462 s: 396 s for the spectrum and open-loop benches, 66 s for the bridge fault's copy, and 18 s for drc, lvs and pex. At commit 424dbe5 on all 8 cores, before the open-loop bench's probe was switched off for the ring, it took 418 s, with 294 s in `signoff run`. The tests and `make views` take about 2 minutes of the rest.
+
+The CPU time of one run, each deck rerun alone with `/usr/bin/time` from sign-off's own run folder on an otherwise idle machine, against the plan's budgets:
+
+| Bench | Runs in CI | CPU a run | CPU-min in CI | Budget |
+|---|---|---|---|---|
+| openloop | 3 corners | 38 to 44 s (commit 2dd665b) | 2.1 | 1.5 |
+| spectrum | 9 points and 40 samples | 11.8 to 14.4 s (commit 424dbe5) | about 10.5 | 16.5 |
+
+The open-loop bench is over its budget. Its closed ring has to run in the same circuit as the probe and its replica, three times the netlist of the spectrum bench, and the probe's own two analyses cost little. Switching the probe off while the ring runs cut the run at tt from 171 to 38 CPU-s (commit 2dd665b). A 1 ps step in the spectrum bench took 26 to 37 CPU-s a run, and the 2 ps step halves that with figures within 0.7%, so the two benches together stay under the 18 CPU-min that the plan gives them. Held to two cores, the whole of CI takes under 10 minutes of the 60.
+
