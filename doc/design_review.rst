@@ -253,7 +253,7 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - ``cli-compare-1`` in ``tests/sizer/cli.test``, which fails and is listed as ``misses:tests:cli-compare-1`` in ``signoff/pending``. The lock study. State: open.
    * - L4
      - high
-     - The output loads RO1 and RO2 carry 1.65 mA each through unit rppd segments 1 um wide, which the kit rates for 1.2 mA (SG13G2 process specification, section 2.8), and the first layout's vias at the ends of the RO strings were rated about 1.6 mA against the 2.0 mA that 20% of margin asks. The core's loads carry 1.19 to 1.25 mA a side with the pair tail at 2.38 to 2.5 mA over the control range, over the same rating below vctrl 0.8 V.
+     - The output loads RO1 and RO2 carry 1.65 mA each through unit rppd segments 1 um wide, which the kit rates for 1.2 mA (SG13G2 process specification, section 2.8), and the first layout's vias at the ends of the RO strings were rated about 1.6 mA against the 2.0 mA that 20% of margin asks. The core's loads carry 1.19 to 1.25 mA a side with the pair tail at 2.38 to 2.5 mA over the control range, over the same rating below vctrl 1.0 V.
      - None yet. Each RO, and each core load, needs two strings in parallel or a 2 um wide unit (the sizes file's per-device unit entry can carry w and l), with a leaf cell to match. Sign-off does not check current density, so nothing automated covers it.
      - Nothing yet. State: open.
    * - L5
