@@ -307,7 +307,7 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME, at commit 2dd665b held to two cores (`taskset -c 6,7`), took 572 s, of which `signoff run` took 462 s: 396 s for the spectrum and open-loop benches, 66 s for the bridge fault's copy, and 18 s for drc, lvs and pex. At commit 424dbe5 on all 8 cores, before the open-loop bench's probe was switched off for the ring, it took 418 s, with 294 s in `signoff run`. The tests and `make views` take about 2 minutes of the rest.
+`bash .ci/run` on a clean clone with an empty HOME, at commit 2dd665b held to two cores (`taskset -c 6,7`), took 572 s, of which `signoff run` took 462 s: 396 s for the spectrum and open-loop benches, 66 s for the bridge fault's copy, and 18 s for drc, lvs and pex. On all 8 cores at commit 3e6cbb8 it took 286 s, with 172 s in `signoff run`. At commit 424dbe5, before the open-loop bench's probe was switched off for the ring, it took 418 s there. The tests and `make views` take about 2 minutes of the rest.
 
 The CPU time of one run, each deck rerun alone with `/usr/bin/time` from sign-off's own run folder on an otherwise idle machine, against the plan's budgets:
 
