@@ -257,7 +257,7 @@ The bench tails show where more margin could come from. In scratch runs at slow_
 
 Sign-off supplies vctrl as a parameter. It writes its own `.param` lines ahead of the deck's, and ngspice keeps the last definition, so the deck must not define vctrl itself. The standalone probe adds `.param vdd=3.3 vctrl=0.6`.
 
-The deck runs `op` and then a transient of 8 ns at a 1 ps step, without `uic`, which solves the same symmetric operating point again at time zero. ngspice-45 cannot seed a transient from an earlier `op` in one deck (`wric` writes `.ic` lines that are read only when a circuit is parsed, and `snsave`/`snload` need the circuit file), so this is the stored point the bench starts from. A 12 fC kick into ep starts the ring. From 3 ns on, the rising zero crossings of the core's own differential voltage v(ep) - v(en) give the core frequency, and the bench measures only with at least 8 whole periods and 20 mVpp on the core. It prints nothing else otherwise, so sign-off finds the figures missing and fails the run. outp - outn at the 50 ohm nodes is resampled to 4096 points over exactly the whole periods and put through ngspice's `fft` with a Hann window. The line at the core frequency and at twice it are each the largest bin within one bin of the period count and of twice it, so the doubled tone is found from the core's crossings and never as the strongest line. The bench prints:
+The deck runs `op` and then a transient of 8 ns at a 2 ps step (1 ps before commit e1df5a1), without `uic`, which solves the same symmetric operating point again at time zero. ngspice-45 cannot seed a transient from an earlier `op` in one deck (`wric` writes `.ic` lines that are read only when a circuit is parsed, and `snsave`/`snload` need the circuit file), so this is the stored point the bench starts from. A 12 fC kick into ep starts the ring. From 3 ns on, the rising zero crossings of the core's own differential voltage v(ep) - v(en) give the core frequency, and the bench measures only with at least 8 whole periods and 20 mVpp on the core. It prints nothing else otherwise, so sign-off finds the figures missing and fails the run. outp - outn at the 50 ohm nodes is resampled to 4096 points over exactly the whole periods and put through ngspice's `fft` with a Hann window. The line at the core frequency and at twice it are each the largest bin within one bin of the period count and of twice it, so the doubled tone is found from the core's crossings and never as the strongest line. The bench prints:
 
 | Figure | Reading |
 |---|---|
@@ -265,8 +265,9 @@ The deck runs `op` and then a transient of 8 ns at a 1 ps step, without `uic`, w
 | half_rate_dbc | line at the core frequency against the line at twice it, printed only when the doubled line is at least 1 mV |
 | swing_mvppd | the smaller of twice the doubled line's amplitude and the smallest peak-to-peak over the window's doubled-rate cycles (half core periods, 64 points each) |
 | fcore_ghz, core_mvppd | the core's frequency and its peak-to-peak from 3 ns |
+| core_2f_dbc | the line at twice the core frequency in the core's own v(ep) - v(en) against its fundamental, above 0 dB only for a core locked to its doubled tone |
 
-`tests/test_spectrum.py` runs the deck on a stand-in `sil_loop` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. One run on the schematic of `sil_loop` takes about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min), against the plan's budget of 20 s.
+`tests/test_spectrum.py` runs the deck on a stand-in `sil_loop` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. At a 1 ps step one run on the schematic of `sil_loop` took about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min). On the extracted loop at a 2 ps step it takes 12 to 14 CPU-s (section CI time), against the plan's budget of 20 s. `test_core_second_line` reads a core with a line of known size at twice its frequency, -12.04 and -7.96 dB, within 0.1 dB.
 
 ## Bridge fault
 
@@ -309,7 +310,7 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 `bash .ci/run` on a clean clone with an empty HOME, at commit 2dd665b held to two cores (`taskset -c 6,7`), took 572 s, of which `signoff run` took 462 s: 396 s for the spectrum and open-loop benches, 66 s for the bridge fault's copy, and 18 s for drc, lvs and pex. On all 8 cores at commit 3e6cbb8 it took 286 s, with 172 s in `signoff run`. At commit 424dbe5, before the open-loop bench's probe was switched off for the ring, it took 418 s there. The tests and `make views` take about 2 minutes of the rest.
 
-The CPU time of one run, each deck rerun alone with `/usr/bin/time` from sign-off's own run folder on an otherwise idle machine, against the plan's budgets:
+The CPU time of one run, each deck rerun alone under GNU time from sign-off's own run folder on an otherwise idle machine, against the plan's budgets:
 
 | Bench | Runs in CI | CPU a run | CPU-min in CI | Budget |
 |---|---|---|---|---|
