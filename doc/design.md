@@ -298,7 +298,7 @@ The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 194.5 fF of extracted 
 
 Every wire and via array that carries DC is sized for the kit's maximum current densities (SG13G2 process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via) at tuning currents of up to 1.5 mA a side in the pair and 1.5 mA a follower, with at least 20% to spare. The rppd unit is the exception. At 1 um wide it is rated for 1.2 mA (section 2.8), which the loads and collector resistors meet at the 1 mA design point but not at 1.5 mA, so a tuning range that runs a side above 1.2 mA needs two segments in parallel or a wider unit. The contact bars inside the kit's device cells carry the full branch current and are left as the PCells draw them.
 
-`sil_loop` is tiled by `layout/tile.tcl` from the sizes file, around the core at the bottom of the cell, and is 92.7 um wide (12590 um2 and 515 fF of extracted wiring, from `make signoff` at commit 0dceee3). Above the core come the bridge input capacitors (CX, eight by two units a side), then the bridge at the axis with QB1 and QB2 in the upper row and QB3 and QB4 below, each half mirrored, and the ladder diodes just outside it. RX sits beyond the ladder diodes, and bm joins across the axis under the bridge. Over the bridge lie the ladder's resistors, with their bt and btail ends 10 um either side of the axis and RT centred between them. The gain stage's coupling capacitors (CG) follow directly, with the gain pair between them and RE centred below it, then the output stage, its loads and, on top, the emitter bypass CE centred over the two gtail tracks.
+`sil_loop` is tiled by `layout/tile.tcl` from the sizes file, around the core at the bottom of the cell, and is 92.7 um wide (12590 um2 and 567 fF of extracted wiring, the core included, from `bash .ci/run` at commit 1a88323). Above the core come the bridge input capacitors (CX, eight by two units a side), then the bridge at the axis with QB1 and QB2 in the upper row and QB3 and QB4 below, each half mirrored, and the ladder diodes just outside it. RX sits beyond the ladder diodes, and bm joins across the axis under the bridge. Over the bridge lie the ladder's resistors, with their bt and btail ends 10 um either side of the axis and RT centred between them. The gain stage's coupling capacitors (CG) follow directly, with the gain pair between them and RE centred below it, then the output stage, its loads and, on top, the emitter bypass CE centred over the two gtail tracks.
 
 The routing is where symmetry is won or lost. Nets run on vertical Metal4 tracks in a channel at the axis. vcc is 3 um wide on the axis, btail has a track on each side of it at 4.3 um, and xp and xn run at 5.9 um, so bt and btail see xp and xn equally (1.48 against 1.46 fF and 2.71 against 2.73 fF extracted). Above the bridge no net at the core frequency runs any more. The first tiling (commit fa7f49c) had bt's track beside xp and btail's beside xn, and its extracted loop read -13.7 dBc of half-rate tone without any mismatch (review finding L1). The balanced channel reads -52 dBc.
 
