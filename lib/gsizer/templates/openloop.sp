@@ -14,14 +14,16 @@ Vcas vcas 0 {vdd-vcasdrop}
 * The drive is a unit ac source for the probe and, from the control script, a sine of the ring's
 * own amplitude at f180 for the driven transient. The inductors and coupling capacitors are kept
 * to 1 mH and 1 uF, because 1 F at a 1 ps step nearly triples the driven transient's Newton iterations.
+* The sines start at 0.125 V and 8 GHz, near what the control script sets, because a probe
+* biased with no drive took its transient 25 times as long.
 X1 vcc 0 vcas tail1 inp inn ep en btail1 gtail1p gtail1n otail1 out1p out1n sil_loop
-Itail1 tail1 0 {itail}
-Ifollow1p ep 0 {ifollow}
-Ifollow1n en 0 {ifollow}
-Ibridge1 btail1 0 {ibridge}
-Igain1p gtail1p 0 {igain/2}
-Igain1n gtail1n 0 {igain/2}
-Ioutput1 otail1 0 {ioutput}
+Itail1 tail1 0 dc {itail} pulse({itail} {itail*probe_end} 0 100p 100p 1 1)
+Ifollow1p ep 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
+Ifollow1n en 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
+Ibridge1 btail1 0 dc {ibridge} pulse({ibridge} {ibridge*probe_end} 0 100p 100p 1 1)
+Igain1p gtail1p 0 dc {igain/2} pulse({igain/2} {igain/2*probe_end} 0 100p 100p 1 1)
+Igain1n gtail1n 0 dc {igain/2} pulse({igain/2} {igain/2*probe_end} 0 100p 100p 1 1)
+Ioutput1 otail1 0 dc {ioutput} pulse({ioutput} {ioutput*probe_end} 0 100p 100p 1 1)
 Cblock1p out1p load1p 100p
 Cblock1n out1n load1n 100p
 Rload1p load1p 0 50
@@ -30,24 +32,24 @@ Lp ep inp 1m
 Ln en inn 1m
 Cp drivep inp 1u
 Cn driven inn 1u
-Vdrivep drivep 0 dc 0 ac 0.5 sin(0 0 1g)
-Vdriven driven 0 dc 0 ac -0.5 sin(0 0 1g)
+Vdrivep drivep 0 dc 0 ac 0.5 sin(0 0.125 8g)
+Vdriven driven 0 dc 0 ac -0.5 sin(0 -0.125 8g)
 
 * replica pair input loads the follower emitters as the closed loop does
 X2 vcc 0 vcas tail2 ep en ep2 en2 sil_core
-Itail2 tail2 0 {itail}
-Ifollow2p ep2 0 {ifollow}
-Ifollow2n en2 0 {ifollow}
+Itail2 tail2 0 dc {itail} pulse({itail} {itail*probe_end} 0 100p 100p 1 1)
+Ifollow2p ep2 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
+Ifollow2n en2 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
 
 * closed ring for the free-running frequency and amplitude
 X3 vcc 0 vcas tail3 ep3 en3 ep3 en3 btail3 gtail3p gtail3n otail3 out3p out3n sil_loop
-Itail3 tail3 0 {itail}
-Ifollow3p ep3 0 {ifollow}
-Ifollow3n en3 0 {ifollow}
-Ibridge3 btail3 0 {ibridge}
-Igain3p gtail3p 0 {igain/2}
-Igain3n gtail3n 0 {igain/2}
-Ioutput3 otail3 0 {ioutput}
+Itail3 tail3 0 dc {itail} pulse({itail} {itail*ring_end} 0 100p 100p 1 1)
+Ifollow3p ep3 0 dc {ifollow} pulse({ifollow} {ifollow*ring_end} 0 100p 100p 1 1)
+Ifollow3n en3 0 dc {ifollow} pulse({ifollow} {ifollow*ring_end} 0 100p 100p 1 1)
+Ibridge3 btail3 0 dc {ibridge} pulse({ibridge} {ibridge*ring_end} 0 100p 100p 1 1)
+Igain3p gtail3p 0 dc {igain/2} pulse({igain/2} {igain/2*ring_end} 0 100p 100p 1 1)
+Igain3n gtail3n 0 dc {igain/2} pulse({igain/2} {igain/2*ring_end} 0 100p 100p 1 1)
+Ioutput3 otail3 0 dc {ioutput} pulse({ioutput} {ioutput*ring_end} 0 100p 100p 1 1)
 Cblock3p out3p load3p 100p
 Cblock3n out3n load3n 100p
 Rload3p load3p 0 50
@@ -56,6 +58,13 @@ Rload3n load3n 0 50
 * The ring starts from its symmetric operating point, kicked by 12 fC into one load node.
 * An asymmetric .ic would leave twin devices at different self-heating temperatures.
 Ikick 0 x3.xcore.lp pulse(0 0.3m 10p 10p 10p 30p 1)
+
+* Each transient starts from the operating point with every sink at its full value, and the sinks
+* of the part it does not need fall to probe_end or ring_end of it over the first 100 ps. A transient
+* whose operating point had that part's sinks at zero left its nodes to junction leakage and gmin,
+* and on some node orders of the extracted netlist Newton's first steps overflowed a self-heating
+* node (NaN) and gmin and source stepping failed.
+.param probe_end=1m ring_end=1
 
 .control
 set num_threads=1
@@ -103,28 +112,8 @@ end
 * from 1 to 3 ns. Any other ring, and a doubled line under 1 mV in
 * the driven transient, end in an undefined vector, an ngspice error that voids the run.
 if crossed
-  * The probe and its replica are switched off while the ring runs, because with them biased the
+  * The probe and its replica go down to standby while the ring runs, because with them biased the
   * extracted ring's run took thirty times as long at tt. The ring shares only ideal sources with them.
-  let saved_itail1 = @itail1[dc]
-  alter @itail1[dc] = 0
-  let saved_ifollow1p = @ifollow1p[dc]
-  alter @ifollow1p[dc] = 0
-  let saved_ifollow1n = @ifollow1n[dc]
-  alter @ifollow1n[dc] = 0
-  let saved_ibridge1 = @ibridge1[dc]
-  alter @ibridge1[dc] = 0
-  let saved_igain1p = @igain1p[dc]
-  alter @igain1p[dc] = 0
-  let saved_igain1n = @igain1n[dc]
-  alter @igain1n[dc] = 0
-  let saved_ioutput1 = @ioutput1[dc]
-  alter @ioutput1[dc] = 0
-  let saved_itail2 = @itail2[dc]
-  alter @itail2[dc] = 0
-  let saved_ifollow2p = @ifollow2p[dc]
-  alter @ifollow2p[dc] = 0
-  let saved_ifollow2n = @ifollow2n[dc]
-  alter @ifollow2n[dc] = 0
   tran 2p 4n 0 2p
   set ringplot = $curplot
   let ring = v(ep3)-v(en3)
@@ -177,35 +166,19 @@ if crossed
     echo "einj_ratio_ring = $&einj_ratio_ring"
     echo "ring lines: $&e_ring V at f0 on ep - en, $&einj_ring V at 2f0 on bt - btail"
 
-    * broken loop driven at f180 with the ring's own amplitude, ring stopped
+    * broken loop driven at f180 with the ring's own amplitude, ring on standby
     * The drive settles within 1 ns, and its lines are read from 1 ns over whole periods of f180.
     * A 2 ps step moves the ratios by under 1% from those at 1 ps and takes 40% less time.
+    * reset builds the circuit again with the new sink ends, which drops earlier alters and options.
     let drive = e_ring/2
     let drive_n = -drive
     let f0 = {$acplot}.f180
+    alterparam probe_end=1
+    alterparam ring_end=1m
+    reset
+    option klu
     alter @vdrivep[sin] = [ 0 $&drive $&f0 ]
     alter @vdriven[sin] = [ 0 $&drive_n $&f0 ]
-    alter @itail3[dc] = 0
-    let restore = {$acplot}.saved_itail1
-    alter @itail1[dc] = $&restore
-    let restore = {$acplot}.saved_ifollow1p
-    alter @ifollow1p[dc] = $&restore
-    let restore = {$acplot}.saved_ifollow1n
-    alter @ifollow1n[dc] = $&restore
-    let restore = {$acplot}.saved_ibridge1
-    alter @ibridge1[dc] = $&restore
-    let restore = {$acplot}.saved_igain1p
-    alter @igain1p[dc] = $&restore
-    let restore = {$acplot}.saved_igain1n
-    alter @igain1n[dc] = $&restore
-    let restore = {$acplot}.saved_ioutput1
-    alter @ioutput1[dc] = $&restore
-    let restore = {$acplot}.saved_itail2
-    alter @itail2[dc] = $&restore
-    let restore = {$acplot}.saved_ifollow2p
-    alter @ifollow2p[dc] = $&restore
-    let restore = {$acplot}.saved_ifollow2n
-    alter @ifollow2n[dc] = $&restore
     tran 2p 2n 0 2p
     set drivenplot = $curplot
     let core = v(ep)-v(en)
