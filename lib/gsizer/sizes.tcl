@@ -3,17 +3,28 @@ namespace eval gsizer::sizes {
     variable sections {unit bias device predicted}
 }
 
+# The file is left as it is when only its first line would change, so that a run that changes no
+# size leaves the commit of the last change in place. Returns 1 when the file was written.
 proc gsizer::sizes::write {path header sizes} {
-    set text "# $header\n"
+    set body ""
     foreach section [dict keys $sizes] {
-        append text "\n$section \{\n"
+        append body "\n$section \{\n"
         set width [tcl::mathfunc::max 0 {*}[lmap key [dict keys [dict get $sizes $section]] {string length $key}]]
         dict for {key value} [dict get $sizes $section] {
-            append text [format "    %-*s %s\n" $width $key [list $value]]
+            append body [format "    %-*s %s\n" $width $key [list $value]]
         }
-        append text "\}\n"
+        append body "\}\n"
     }
-    gsizer::util::write_atomic $path $text
+    if {[file isfile $path]} {
+        set channel [open $path r]
+        set old [::read $channel]
+        close $channel
+        if {[string match "# *" $old] && [string range $old [string first \n $old]+1 end] eq $body} {
+            return 0
+        }
+    }
+    gsizer::util::write_atomic $path "# $header\n$body"
+    return 1
 }
 
 proc gsizer::sizes::read {path} {

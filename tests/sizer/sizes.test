@@ -31,6 +31,47 @@ test sizes-roundtrip-1 {a written sizes file reads back the same, with its heade
     list $first $same [file exists $path.partial]
 } -result {{# sil_vco sizes, test} 1 0}
 
+test sizes-unchanged-1 {sizes that are already in the file leave it as it is, first line and all} -body {
+    set path [file join [temporaryDirectory] sizes_unchanged.tcl]
+    file delete $path
+    set first [gsizer::sizes::write $path "sil_vco sizes, at commit one" $sample]
+    set second [gsizer::sizes::write $path "sil_vco sizes, at commit two" $sample]
+    set channel [open $path r]
+    set line [gets $channel]
+    close $channel
+    list $first $second $line
+} -cleanup {
+    file delete $path
+} -result {1 0 {# sil_vco sizes, at commit one}}
+
+test sizes-changed-1 {one changed size rewrites the file with the new first line} -body {
+    set path [file join [temporaryDirectory] sizes_changed.tcl]
+    file delete $path
+    gsizer::sizes::write $path "sil_vco sizes, at commit one" $sample
+    set changed [dict replace $sample bias {itail 2.1m}]
+    set written [gsizer::sizes::write $path "sil_vco sizes, at commit two" $changed]
+    set channel [open $path r]
+    set line [gets $channel]
+    close $channel
+    list $written $line [dict get [gsizer::sizes::read $path] bias itail]
+} -cleanup {
+    file delete $path
+} -result {1 {# sil_vco sizes, at commit two} 2.1m}
+
+test sizes-changed-2 {a file without its first line is rewritten} -body {
+    set path [file join [temporaryDirectory] sizes_headless.tcl]
+    gsizer::sizes::write $path "sil_vco sizes, at commit one" $sample
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text [string first \n $text]+1 end]
+    close $channel
+    gsizer::sizes::write $path "sil_vco sizes, at commit two" $sample
+} -cleanup {
+    file delete $path
+} -result 1
+
 test sizes-milli-1 {currents become SPICE values with no rounding of their digits} -body {
     list [gsizer::sizes::milli 2e-3] [gsizer::sizes::milli 0.7142857e-3]
 } -result {2m 0.714286m}
