@@ -15,7 +15,7 @@ LEAVES = $(wildcard layout/leaf/*.mag)
 NETLISTS = build/views/sil_core.spice build/views/sil_loop.spice build/views/benches/openloop.sp \
     build/views/benches/spectrum.sp build/views/openloop.sp build/views/spectrum.sp
 
-.PHONY: all size views signoff test study study-output study-bridge clean
+.PHONY: all size views signoff start test study study-output study-bridge clean
 
 all: size
 	$(MAKE) views
@@ -52,6 +52,11 @@ build/views/sil_loop.gds: $(SIZES) $(LEAVES) build/devices/stamp layout/tile.tcl
 
 signoff:
 	signoff run signoff/sil_vco.toml $(SIGNOFF_FLAGS)
+
+# each bench's transient starts, alone and 2 ns long, on re-orderings of sign-off's extraction at tt
+START_RUNS = build/signoff/sil_vco/spec/openloop/tt build/signoff/sil_vco/spec/spectrum/tt_vctrl_0.6
+start:
+	$(SIZER) start -runs "$(START_RUNS)" -orders 5 -seed 20261223 -jobs $(shell nproc)
 
 test:
 	python3 tests/run.py

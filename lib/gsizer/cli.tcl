@@ -5,6 +5,8 @@ namespace eval gsizer::cli {
     variable commands {
         size  "first cut and lock analysis of a target, written to a sizes file"
         views "netlists and benches from a sizes file, with no simulation"
+        start "each transient's start of sign-off's runs, on re-orderings of their netlists"
+        figures "named figures of sign-off's run logs, every one required at every point"
         help  "this list"
     }
     variable options {
@@ -18,6 +20,19 @@ namespace eval gsizer::cli {
         views {
             {sizes.arg sizes/sil_vco.tcl "sizes file to read"}
             {out.arg build/views "folder for the netlists and benches"}
+        }
+        figures {
+            {runs.arg "" "folder of one bench's runs in sign-off's spec folder"}
+            {points.arg "" "run folders under it, one a corner or point"}
+            {names.arg "" "figures that each run log must hold"}
+        }
+        start {
+            {runs.arg "" "sign-off's run folders, each with run.sp and cells.spice"}
+            {orders.arg 5 "re-orderings of each netlist"}
+            {seed.arg 20261223 "seed of the re-orderings"}
+            {stop.arg 2n "where each transient stops"}
+            {jobs.arg 1 "ngspice runs at a time"}
+            {out.arg build/start "folder for the start runs"}
         }
     }
     variable roles {
@@ -95,6 +110,8 @@ proc gsizer::cli::run {command arguments} {
     switch -- $command {
         size    { size $arguments }
         views   { views $arguments }
+        start   { start $arguments }
+        figures { figures $arguments }
         help - -help - "" { usage }
         default { error "no command '$command'; try gradient-sizer -help" }
     }
@@ -136,6 +153,57 @@ proc gsizer::cli::views {arguments} {
     set parsed [parse views $arguments]
     foreach path [gsizer::views::write [dict get $parsed sizes] [dict get $parsed out]] {
         gsizer::util::say "views: wrote $path"
+    }
+}
+
+proc gsizer::cli::figures {arguments} {
+    set parsed [parse figures $arguments]
+    foreach key {runs points names} {
+        if {[llength [dict get $parsed $key]] == 0} {
+            error "figures needs -$key"
+        }
+    }
+    set missing 0
+    foreach point [dict get $parsed points] {
+        set path [file join [dict get $parsed runs] $point run.log]
+        if {[catch {gsizer::start::slurp $path} log]} {
+            gsizer::util::say "$point: no run log at $path"
+            incr missing [llength [dict get $parsed names]]
+            continue
+        }
+        set found {}
+        foreach name [dict get $parsed names] {
+            if {[catch {gsizer::ngspice::figures $log $name} figure]} {
+                gsizer::util::say "$point: $figure"
+                incr missing
+            } else {
+                lappend found "$name=[dict get $figure $name]"
+            }
+        }
+        if {[llength $found] > 0} {
+            gsizer::util::say "$point: [join $found]"
+        }
+    }
+    if {$missing > 0} {
+        error "$missing figure[expr {$missing == 1 ? "" : "s"}] missing or not numbers"
+    }
+}
+
+proc gsizer::cli::start {arguments} {
+    set parsed [parse start $arguments]
+    set folders [dict get $parsed runs]
+    if {[llength $folders] == 0} {
+        error "start needs -runs"
+    }
+    set out [dict get $parsed out]
+    file delete -force $out
+    lassign [gsizer::start::run $folders [dict get $parsed orders] [dict get $parsed seed] $out \
+        [dict get $parsed stop] [dict get $parsed jobs]] lines failed
+    foreach line $lines {
+        gsizer::util::say $line
+    }
+    if {$failed > 0} {
+        error "$failed start[expr {$failed == 1 ? "" : "s"}] did not reach [dict get $parsed stop]"
     }
 }
 
@@ -319,8 +387,11 @@ proc gsizer::cli::size {arguments} {
         dict set sizes device $name [dict create cell $cell units [dict get $counts $count] role $about]
     }
     set sizes_path [dict get $parsed sizes]
-    gsizer::sizes::write $sizes_path "sil_vco sizes, written by gradient-sizer from $target_path at [commit]" $sizes
-    gsizer::util::say "sizes: wrote $sizes_path"
+    if {[gsizer::sizes::write $sizes_path "sil_vco sizes, written by gradient-sizer from $target_path at [commit]" $sizes]} {
+        gsizer::util::say "sizes: wrote $sizes_path"
+    } else {
+        gsizer::util::say "sizes: $sizes_path holds these sizes already, left as it is"
+    }
 
     if {[dict get $lock refuse]} {
         if {[dict get $lock margin] eq ""} {

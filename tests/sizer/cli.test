@@ -216,4 +216,68 @@ test cli-lock-1 {-require-lock refuses a margin under 1, after writing its outpu
         [expr {[last_line $output] eq "gradient-sizer: lock margin $margin is under 1, refused by -require-lock"}]
 } -result {1 1 1}
 
+# figures of sign-off's run logs
+
+set logs [file join $cases figures]
+
+test cli-figures-1 {every figure present at every point passes and prints them} -body {
+    sizer figures -runs $logs -points tt -names {f180_ghz q fcore_ghz lock_margin}
+} -result {0 {tt: f180_ghz=8.15926 q=0.623021 fcore_ghz=7.5389 lock_margin=0.0993252}}
+
+test cli-figures-2 {a figure missing at one corner names the corner and the figure} -body {
+    sizer figures -runs $logs -points {tt slow_hot} -names {q lock_margin}
+} -result {1 {tt: q=0.623021 lock_margin=0.0993252
+slow_hot: figure lock_margin is missing from the log
+slow_hot: q=0.634126
+gradient-sizer: 1 figure missing or not numbers}}
+
+test cli-figures-3 {a figure that is not a number fails, whichever point comes first} -body {
+    list [lindex [sizer figures -runs $logs -points {fast_cold tt} -names lock_margin] 0] \
+        [lindex [sizer figures -runs $logs -points {tt fast_cold} -names lock_margin] 1]
+} -result {1 {tt: lock_margin=0.0993252
+fast_cold: figure lock_margin is not a number: nan
+gradient-sizer: 1 figure missing or not numbers}}
+
+test cli-figures-4 {a point without a run log fails with all its figures} -body {
+    lassign [sizer figures -runs $logs -points nokit_corner -names {q fcore_ghz}] code output
+    list $code [string match "nokit_corner: no run log at *nokit_corner/run.log\n*2 figures missing*" $output]
+} -result {1 1}
+
+test cli-figures-5 {a meas line with padded spacing is not an echoed figure} -body {
+    lindex [sizer figures -runs $logs -points tt -names gain_db] 0
+} -result 1
+
+test cli-figures-6 {figures needs its three options} -body {
+    sizer figures -runs $logs -points tt
+} -result {1 {gradient-sizer: figures needs -names}}
+
+# A copy of the working tree as a repository of one commit, since make size reads the commit.
+test cli-make-size-clean {make size twice on a clean tree leaves git status clean} -body {
+    set copy [file join $::work make-size]
+    file delete -force $copy
+    file mkdir $copy
+    set saved [pwd]
+    try {
+        cd $::root
+        foreach path [split [exec git ls-files] \n] {
+            if {[file isfile $path]} {
+                file mkdir [file join $copy [file dirname $path]]
+                file copy $path [file join $copy $path]
+            }
+        }
+        cd $copy
+        exec git init -q
+        exec git add -A
+        exec git -c user.name=sizer -c user.email=sizer@localhost commit -q -m copy
+        set status {}
+        foreach run {1 2} {
+            exec make size 2>@1
+            lappend status [exec git status --porcelain]
+        }
+    } finally {
+        cd $saved
+    }
+    set status
+} -result {{} {}}
+
 cleanupTests
