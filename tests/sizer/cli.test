@@ -218,7 +218,12 @@ test cli-lock-1 {-require-lock refuses a margin under 1, after writing its outpu
 
 # figures of sign-off's run logs
 
-set logs [file join $cases figures]
+# Each case becomes the run log of its point, as sign-off names them.
+set logs [file join $work figures]
+foreach point {tt slow_hot fast_cold} {
+    file mkdir [file join $logs $point]
+    file copy -force [file join $cases figures $point.txt] [file join $logs $point run.log]
+}
 
 test cli-figures-1 {every figure present at every point passes and prints them} -body {
     sizer figures -runs $logs -points tt -names {f180_ghz q fcore_ghz lock_margin}
