@@ -271,3 +271,48 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - After extraction the output path misses the swing row at slow_hot, 156.4 to 163.9 mVppd against 200, while tt reads 208.9 to 213.5 mVppd (``bash .ci/run`` at commit 424dbe5). The smaller doubled tone turns the mismatch leak into -18.9 dBc worst of 40 samples (two above -20 dBc). The first extracted layout read only 77.5 mVppd at slow_hot, because the drawn core's 7.6 ohm from each follower emitter to its capacitors took the core's swing from 276 to 183 mV. Widening that route (commit 424dbe5) answered most of it. The wiring on bt, btail, gip and gin takes much of the rest.
      - The core's emitter route was widened (commit 424dbe5). Beyond that, none yet. Scratch runs on the first extracted loop show the pair tail as the lever (168 against 83 mVppd at slow_hot with 3.5 mA and vcas 1.0 V below vdd), which needs wider core loads for the current, and the output path must be re-sized against its extracted loads.
      - The swing and half_rate_mc rows on the extracted ``sil_loop`` in CI, both on the pending list with their best figures. State: open.
+
+Review of the landed work at commit 1d659d8
+-------------------------------------------
+
+These come from the design review of the plan, section Review of the landed work at commit 1d659d8, in which the landed work was run from clean clones as a new user would. V2 to V5 belong to plan steps 5 and 6 and stay open until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - V1
+     - high
+     - The open-loop bench's transient start failed on some extractions, and CI did not notice. Two of four full runs at tt ended "Transient op failed, timestep too small" after "The temperature limiting function received NaN", so the ring, Einj/E and lock margin were missing, and ``.ci/run`` printed the tt line with four figures and passed. The transient started from an operating point in which the probe's sinks (or the ring's) were at zero, so those nodes were held only by leakage and gmin. The first ``make signoff`` of this work lost the tt run the same way.
+     - Each transient starts from the fully biased operating point, and the part it does not need falls to a thousandth of its current over the first 100 ps (commit bc392f5, the design notes, section Bench starts). The figures at tt moved by under 0.05%. The print step of ``.ci/run`` requires every open-loop and spectrum figure at every corner and point and names each one missing (``gradient-sizer figures``, tests ``cli-figures-1`` to ``cli-figures-6``).
+     - ``make start`` after sign-off in CI: five re-orderings of the extracted netlist at tt, every transient's start alone for 2 ns, failing on a short run, an error or gmin or source stepping. On twenty orders the old deck failed all 40 of its open-loop starts (one stopped short, the rest needed stepping) and the new deck passed all 60 starts of both benches. ``tests/sizer/reorder.test`` and ``tests/sizer/start.test`` hold the re-ordering and the start decks. State: answered.
+   * - V2
+     - high
+     - The ring cannot cover the band at every corner. The kit's rppd (234 to 286 ohm per square) and MIM (0.9 to 1.1) corners spread the RC-timed ring 1.49 times, so coverage needs 1.43 x 1.49 = 2.13 times tuning at each corner, against 1.19 to 1.81 from tail currents, the kit's varicap and both.
+     - The emitter-coupled multivibrator as the block's core (plan step 5).
+     - The tune bench at every corner after extraction. State: open.
+   * - V3
+     - high
+     - The output path loses the band's top at slow_hot. Driven with 250 mVppd at the follower emitters, the extracted path gives 72 mVppd at slow_hot and 21.5 GHz, and 132 mVppd at tt.
+     - Two gain stages, followers and a wider output stage, sized with the multivibrator's swing (plan step 6).
+     - The spectrum bench at the band's ends after extraction. State: open.
+   * - V4
+     - medium
+     - The sizer hides a missed band and refuses on its own margin. A target whose band lies above the default one was sized with its 180 degree point predicted within 3% of the default's and no word of it, and two targets with lower current limits were refused on the sizer's own 1.5 times swing aim though both exceed the 200 mVppd row.
+     - The sizer reports its predicted band against the target and names the row it misses. An internal aim only warns, and a refusal names a row of the target (plan step 5).
+     - Sizer tests on targets of the project's own that show each case. State: open.
+   * - V5
+     - medium
+     - The output loads run 1.65 mA through 1 um rppd units rated about 1.2 mA (finding L4), and sign-off does not check current density.
+     - Wider or parallel segments, and the project's own check of every resistor's current at the operating point against the kit's rating (plan step 6).
+     - That check at every corner. State: open.
+   * - V6
+     - low
+     - ``make`` on a clean clone rewrote the first line of ``sizes/sil_vco.tcl`` with the current commit even when no size changed, so a new user's tree showed a change after the README's first command.
+     - The sizer leaves the sizes file as it is when only its first line would change (commit 0ebed26).
+     - ``cli-make-size-clean`` in ``tests/sizer/cli.test`` runs ``make size`` twice on a one-commit copy of the tree and requires ``git status`` to be clean after each, and ``sizes-unchanged-1``, ``sizes-changed-1`` and ``sizes-changed-2`` in ``tests/sizer/sizes.test`` hold the rule. State: answered.
