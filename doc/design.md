@@ -115,7 +115,7 @@ The 180 degree frequency reads 4% high, as it did for the first core (3%), and t
 
 ## Open-loop bench
 
-The open-loop bench `benches/openloop.sp` runs on `sil_loop`. It breaks the loop at the pair's bases and closes it at DC through two 1 mH inductors, and a copy of the core loads the follower emitters as the closed loop does. A closed `sil_loop` ring in the same deck gives the free-running frequency, the core's own amplitude and the follower's peak VCE. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and its figures are printed only when its swing from 3 to 4 ns is within 2% of the nanosecond before and it crosses zero rising at least five times from 2 ns. The broken loop is then driven at f180 with the ring's own amplitude, and Einj/E and the lock margin are read from that transient (the lock study says how). Every tail is an ideal bench sink at its vctrl 0.6 V value and vcas is vdd - 0.80 V. A run without a 180 degree crossing, a settled ring or a doubled tone is void, so sign-off never reads a zero. `signoff run` runs it at every corner on the extracted netlists, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
+The open-loop bench `benches/openloop.sp` runs on `sil_loop`. It breaks the loop at the pair's bases and closes it at DC through two 1 mH inductors, and a copy of the core loads the follower emitters as the closed loop does. A closed `sil_loop` ring in the same deck gives the free-running frequency, the core's own amplitude and the follower's peak VCE. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and its figures are printed only when its swing from 3 to 4 ns is within 2% of the nanosecond before and it crosses zero rising at least five times from 2 ns. The broken loop is then driven at f180 with the ring's own amplitude, and Einj/E and the lock margin are read from that transient (the lock study says how). Every tail is an ideal bench sink at its vctrl 0.6 V value and vcas is vdd - 0.80 V. Both transients start from the operating point with every sink at its full value, and the part that a transient does not need (the probe and its replica for the ring, the ring for the driven loop) falls to a thousandth of its current over the first 100 ps (section Bench starts). A run without a 180 degree crossing, a settled ring or a doubled tone is void, so sign-off never reads a zero. `signoff run` runs it at every corner on the extracted netlists, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
 
     make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
@@ -268,6 +268,28 @@ The deck runs `op` and then a transient of 8 ns at a 2 ps step (1 ps before comm
 | core_2f_dbc | the line at twice the core frequency in the core's own v(ep) - v(en) against its fundamental, above 0 dB only for a core locked to its doubled tone |
 
 `tests/test_spectrum.py` runs the deck on a stand-in `sil_loop` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. At a 1 ps step one run on the schematic of `sil_loop` took about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min). On the extracted loop at a 2 ps step it takes 12 to 14 CPU-s (section CI time), against the plan's budget of 20 s. `test_core_second_line` reads a core with a line of known size at twice its frequency, -12.04 and -7.96 dB, within 0.1 dB.
+
+## Bench starts
+
+Until commit bc392f5 the open-loop bench switched the probe and its replica off for the ring's transient by setting their sinks to zero, and the ring's sink off for the driven one. The transient then solved an operating point in which those parts' tail, emitter and bridge nodes were held only by junction leakage and gmin. From ngspice's default first guess, Newton's first steps put a large forward bias on those junctions, the npn13G2's self-heating node overflowed ("The temperature limiting function received NaN"), and on some node orders of the extracted netlist dynamic gmin, true gmin and source stepping all failed ("Transient op failed, timestep too small"). The `op` before it always converged, because every sink was at its full value there. Scratch runs on sign-off's extraction of that day (the netlist as extracted and eight re-orderings of it, with the ring's start alone) showed the pattern. The fully biased operating point converged by plain Newton on all nine. With the probe's sinks at a thousandth it needed gmin stepping on all nine and got there. With them at zero, three of the nine failed, the netlist as extracted among them. KLU is not the cause. With ngspice's default solver three of the nine failed too, though not the same three.
+
+Both transients now start from the fully biased operating point, which is the one that `op` solves. Every sink is a pulse source that holds its full value at time zero, and the sinks of the part that a transient does not need fall to `probe_end` or `ring_end` times their value over the first 100 ps. The bench sets the two with `alterparam` and `reset` before the driven transient. `reset` builds the circuit again, so the bench repeats `option klu` after it and sets the drive afterwards. The probe and the ring share only ideal sources, so neither sees the other's power-down, and the figures are unchanged. At tt, `signoff sim signoff/sil_vco.toml openloop` read a free-running frequency of 7.5386 GHz, a swing of 254.28 mVppd, Einj/E 0.12376 and a margin 0.099326 (commit bc392f5), against 7.5389 GHz, 254.23 mVppd, 0.12376 and 0.099325 with the old deck (commit 1d659d8), and slow_hot and fast_cold read 6.3123 and 9.3442 GHz with margins of 0.0906 and 0.1113, as in the table above. The drive's sines start at 0.125 V and 8 GHz rather than zero, because the probe with its full bias and no drive took its 2 ns start 132 to 152 CPU-s against 5.6 CPU-s driven. One full run of the bench at tt took 16.0 CPU-s, against 23.7 CPU-s for the old deck on the same machine (GNU time, one run each, each on its own extraction of the same layout).
+
+The spectrum bench's transient already starts from its fully biased `op`, and on the nine orders above it reached 2 ns by plain Newton every time, so it keeps its start.
+
+**Start test.** `make start` (`gradient-sizer start`, in `lib/gsizer/start.tcl` and `lib/gsizer/reorder.tcl`) runs after sign-off in CI. It takes sign-off's own run folders at tt, the open-loop run and the spectrum run at vctrl 0.6 V, and makes five re-orderings of each run's netlist from seed 20261223. A re-ordering shuffles the element lines of every subcircuit and renames its inner nets (to `n0`, `n1` and so on, in a shuffled order), while ports, ground and the nets that the deck probes (such as `xcore_lp`) keep their names. For each `tran` of the run deck it writes a start deck that keeps the circuit and, of the control block, only the lines that set the state the transient starts from (`option`, `op`, `alter` and `alterparam` with literal values, `reset`), then that `tran` cut to 2 ns and the time it reached. A start fails when it does not reach 2 ns, when ngspice reports an error, and also when it needed gmin or source stepping, since stepping rescued some orders of the same netlist and not others. The test cost 84 CPU-s (14 s on 8 cores) for its 15 starts.
+
+Runs of the start test on the open-loop deck before and after the change, each on its own extraction of the same layout at tt, with seed 20261223 (`gradient-sizer start -orders 20`, whose first five orders are the ones that CI runs):
+
+| Deck | Starts | Stopped short | Reached 2 ns only through stepping | Passed |
+|---|---|---|---|---|
+| Open-loop bench of commit 1d659d8, ring's start | 20 | 1 | 19 | 0 |
+| Open-loop bench of commit 1d659d8, driven start | 20 | 0 | 20 | 0 |
+| Open-loop bench of commit bc392f5, ring's start | 20 | 0 | 0 | 20 |
+| Open-loop bench of commit bc392f5, driven start | 20 | 0 | 0 | 20 |
+| Spectrum bench, unchanged | 20 | 0 | 0 | 20 |
+
+The start deck of the old bench's driven transient keeps the probe off, because the old deck restored the probe's sinks with values that it computed in the run, which the start deck leaves out. On the five orders that CI runs, the old deck fails all ten of its starts and the new one passes all fifteen.
 
 ## Bridge fault
 
