@@ -73,7 +73,8 @@ proc gsizer::reorder::node_span {words number} {
 }
 
 # Every subcircuit's element lines shuffled and its inner nodes renamed, from one seed. Ports,
-# global nodes and the names in keep (nets that a bench probes) keep their names.
+# global nodes and the names in keep (nets that a bench probes) keep their names. Names are
+# compared without case, as ngspice compares them.
 proc gsizer::reorder::netlist {text seed {keep {}}} {
     variable global_nodes
     set state [generator $seed]
@@ -114,7 +115,7 @@ proc gsizer::reorder::netlist {text seed {keep {}}} {
         } else {
             lassign [node_span $words $number] from to
             foreach node [lrange $words $from $to] {
-                dict set nodes $node 1
+                dict set nodes [string tolower $node] 1
             }
             lappend elements [list $words $from $to]
         }
@@ -151,7 +152,7 @@ proc gsizer::reorder::rename {stateName elements nodes kept} {
     foreach element [shuffle state $elements] {
         lassign $element words from to
         for {set index $from} {$index <= $to} {incr index} {
-            set node [lindex $words $index]
+            set node [string tolower [lindex $words $index]]
             if {[dict exists $names $node]} {
                 lset words $index [dict get $names $node]
             }

@@ -5,7 +5,7 @@ namespace eval gsizer::start {
         {^set\s+num_threads\s*=}
         {^option\s}
         {^op$}
-        {^alter(param)?\s}
+        {^alter(param|mod)?\s}
         {^reset$}
     }
 }

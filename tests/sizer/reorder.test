@@ -70,6 +70,13 @@ test reorder-two-cells {each subcircuit is re-ordered within itself} -body {
     join [regexp -all -inline -line {^(?:\.subckt \S+|\.ends \S+|[RC]\S+)} $reordered]
 } -match regexp -result {^\.subckt first [RC]\S+ [RC]\S+ [RC]\S+ \.ends first \.subckt second [RC]\S+ [RC]\S+ \.ends second$}
 
+test reorder-case {one net written in two cases is one net under its new name} -body {
+    set reordered [gsizer::reorder::netlist ".subckt c a b\nR1 a Mid 1k\nR2 mid b 1k\n.ends\n" 1]
+    lsort -unique [lmap line [regexp -all -inline -line {^R\S+ .*$} $reordered] {
+        lindex [lsearch -all -inline -not -regexp [lrange [split $line] 1 2] {^[ab]$}] 0
+    }]
+} -result n0
+
 test reorder-missing-file {a netlist that is not there fails} -body {
     gsizer::start::slurp [file join $::root tests cases reorder nothing.spice]
 } -returnCodes error -match glob -result {start: *nothing.spice: no such file}
