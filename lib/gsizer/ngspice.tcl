@@ -42,6 +42,10 @@ proc gsizer::ngspice::run_all {runs jobs} {
     # Its variables are set for the runs only, and what was there is put back. PDK_ROOT is made
     # absolute because ngspice runs inside each folder.
     variable running
+    variable finished
+    variable output
+    set finished {}
+    set output {}
     set saved [array get ::env]
     set ::env(PDK_ROOT) [file normalize $::env(PDK_ROOT)]
     set ::env(SPICE_USERINIT_DIR) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
@@ -72,7 +76,6 @@ proc gsizer::ngspice::run_all {runs jobs} {
         }
     }
 
-    variable finished
     for {set at 0} {$at < [llength $runs]} {incr at} {
         lappend results [finish [lindex $runs $at 1] [dict get $finished $at]]
     }
@@ -82,10 +85,15 @@ proc gsizer::ngspice::run_all {runs jobs} {
 
 # The child inherits the folder at the moment the pipe opens.
 proc gsizer::ngspice::start {index deck dir} {
-    file mkdir $dir
-    set channel [open [file join $dir run.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
+    if {[catch {
+        file mkdir $dir
+        set channel [open [file join $dir run.sp] w]
+        puts -nonewline $channel $deck
+        close $channel
+    } message]} {
+        done $index $dir [lindex [split $message \n] 0]
+        return
+    }
 
     set here [pwd]
     cd $dir

@@ -7,7 +7,7 @@ namespace eval gsizer::reorder {
 
 # Park and Miller's minimal standard generator, so that a seed gives the same order with any Tcl.
 proc gsizer::reorder::generator {seed} {
-    if {![string is entier -strict $seed] || $seed < 1 || $seed >= 2147483647} {
+    if {![regexp {^[1-9][0-9]*$} $seed] || $seed >= 2147483647} {
         error "reorder: seed $seed is not a whole number from 1 to 2147483646"
     }
     return $seed
@@ -30,19 +30,24 @@ proc gsizer::reorder::shuffle {stateName items} {
     return $items
 }
 
-# Continuation lines joined to the line they continue, each with its line number.
+# Continuation lines joined to the line they continue, each with its line number. As in ngspice,
+# a continuation skips the comment lines before it.
 proc gsizer::reorder::logical_lines {text} {
     set lines {}
     set number 0
+    set last -1
     foreach line [split $text \n] {
         incr number
         if {[string match +* $line]} {
-            if {[llength $lines] == 0} {
+            if {$last < 0} {
                 error "reorder: line $number continues no line"
             }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            lset lines $last 1 "[lindex $lines $last 1] [string range $line 1 end]"
         } else {
             lappend lines [list $number $line]
+            if {![string match {\**} [string trimleft $line]] && [string trim $line] ne ""} {
+                set last [expr {[llength $lines] - 1}]
+            }
         }
     }
     return $lines
@@ -80,6 +85,13 @@ proc gsizer::reorder::netlist {text seed {keep {}}} {
     set state [generator $seed]
     set out {}
     set cell ""
+    set globals $global_nodes
+    foreach entry [logical_lines $text] {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string tolower [lindex $words 0]] eq ".global"} {
+            lappend globals {*}[lrange $words 1 end]
+        }
+    }
     foreach entry [logical_lines $text] {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
@@ -101,7 +113,7 @@ proc gsizer::reorder::netlist {text seed {keep {}}} {
             if {$cell eq ""} {
                 error "reorder: line $number ends no subcircuit"
             }
-            lappend out $header {*}[rename state $elements $nodes [concat $ports $global_nodes $keep]] $line
+            lappend out $header {*}[rename state $elements $nodes [concat $ports $globals $keep]] $line
             set cell ""
         } elseif {$cell eq ""} {
             if {$words ne "" && ![string match {[*.]} [string index $first 0]]} {
@@ -123,7 +135,7 @@ proc gsizer::reorder::netlist {text seed {keep {}}} {
     if {$cell ne ""} {
         error "reorder: $cell's subcircuit has no .ends"
     }
-    if {[lsearch -regexp $out {^\s*\.subckt\s}] < 0} {
+    if {[lsearch -regexp $out {(?i)^\s*\.subckt\s}] < 0} {
         error "reorder: no subcircuit in the netlist"
     }
     return "[join $out \n]\n"
@@ -138,14 +150,15 @@ proc gsizer::reorder::rename {stateName elements nodes kept} {
         }
     }
     set numbers [shuffle state [lsearch -all $inner *]]
+
+    # a prefix that no kept net starts with, so that no new name is an old one
+    set prefix n
+    while {[lsearch -glob -nocase $kept $prefix*] >= 0} {
+        append prefix n
+    }
     set names [dict create]
     foreach node $inner number $numbers {
-        dict set names $node n$number
-    }
-    foreach name [dict values $names] {
-        if {[dict exists $nodes $name] || [lsearch -exact -nocase $kept $name] >= 0} {
-            error "reorder: the new name $name is already a node"
-        }
+        dict set names $node $prefix$number
     }
 
     set lines {}

@@ -29,6 +29,7 @@ proc gsizer::start::decks {text include netlist stop} {
         error "start: the run deck needs one .include of $include, not [llength $at]"
     }
     set circuit [lreplace [lrange $lines 0 [expr {$open - 1}]] $at $at ".include $netlist"]
+    set rest [lsearch -all -inline -not -regexp [lrange $lines [expr {$end + 1}] end] {(?i)^\s*\.end\s*$}]
 
     variable state_lines
     set kept {}
@@ -38,7 +39,7 @@ proc gsizer::start::decks {text include netlist stop} {
         if {[regexp -nocase {^tran\s} $line]} {
             set control [list {*}$kept [cut $line $stop] \
                 "let start_ns = 1e9*time\[length(time)-1\]" {echo "start_ns = $&start_ns"}]
-            lappend decks "[join [list {*}$circuit .control {*}$control .endc .end] \n]\n"
+            lappend decks "[join [list {*}$circuit .control {*}$control .endc {*}$rest .end] \n]\n"
             continue
         }
         if {[string first \$ $line] >= 0} {
@@ -119,8 +120,13 @@ proc gsizer::start::slurp {path} {
 proc gsizer::start::run {folders count seed out stop jobs} {
     set runs {}
     set labels {}
+    set seen {}
     foreach folder $folders {
         set label [file join [file tail [file dirname $folder]] [file tail $folder]]
+        if {[dict exists $seen $label]} {
+            error "start: [dict get $seen $label] and $folder would share the start folder $label"
+        }
+        dict set seen $label $folder
         set deck [slurp [file join $folder run.sp]]
         set cells [slurp [file join $folder cells.spice]]
         set keep [probed $deck]
@@ -167,9 +173,9 @@ proc gsizer::start::verdict {result stop} {
         return "failed, stopped at $reached ns"
     }
     # Stepping rescued some orders of the same netlist and not others, so a start that needs it
-    # fails here too.
-    if {[regexp -nocase {gmin stepping|source stepping} $log]} {
-        return "failed, reached $stop only through gmin or source stepping"
+    # fails here too, and so does one whose operating point came from a pseudo-transient.
+    if {[regexp -nocase {gmin stepping|source stepping|transient op started} $log]} {
+        return "failed, reached $stop only through gmin or source stepping or a transient op"
     }
     return "reached $stop"
 }

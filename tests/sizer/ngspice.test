@@ -95,6 +95,24 @@ test ngspice-clean-run {a clean run writes the deck, returns the log and puts th
         [expr {[lsort -stride 2 $before] eq [lsort -stride 2 [array get ::env]]}]
 } -result {1 1 1}
 
+test ngspice-run-all-part-way {a run whose folder cannot be made fails alone, and the next call runs clean} -body {
+    set blocker [file join $::scratch part-way blocker]
+    file delete -force [file join $::scratch part-way]
+    file mkdir [file join $::scratch part-way]
+    close [open $blocker w]
+    with_stub part-way-stub fake-ngspice-figures {
+        set first [gsizer::ngspice::run_all [list [list $::deck [file join $::scratch part-way one]] \
+            [list $::deck [file join $blocker two]]] 2]
+        set second [gsizer::ngspice::run_all [list [list $::deck [file join $::scratch part-way three]]] 1]
+    }
+    list [dict exists [lindex $first 0] log] [string match "*blocker/two: *" [dict get [lindex $first 1] failure]] \
+        [dict exists [lindex $second 0] log]
+} -result {1 1 1}
+
+test ngspice-run-all-jobs {a count of parallel runs under 1 fails} -body {
+    gsizer::ngspice::run_all [list [list $::deck [file join $::scratch jobs]]] 0
+} -returnCodes error -result {ngspice: 0 parallel runs is not a whole number of at least 1}
+
 # figures
 
 # A failed run leaves the message as the log, so that every test below fails.

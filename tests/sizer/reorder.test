@@ -102,8 +102,27 @@ test reorder-bad-seed {a seed of zero or text fails} -body {
     list [catch {gsizer::reorder::netlist $loop 0} one] $one [catch {gsizer::reorder::netlist $loop abc} two] $two
 } -result {1 {reorder: seed 0 is not a whole number from 1 to 2147483646} 1 {reorder: seed abc is not a whole number from 1 to 2147483646}}
 
-test reorder-name-taken {a new name that a kept net already has fails} -body {
+test reorder-name-taken {a kept net named like a new name makes the new names take a longer prefix} -body {
     gsizer::reorder::netlist ".subckt c n0 b\nR1 n0 x 1k\nR2 x b 1k\n.ends\n" 1
-} -returnCodes error -result {reorder: the new name n0 is already a node}
+} -match regexp -result {^\.subckt c n0 b\n(R1 n0 nn0 1k\nR2 nn0 b 1k|R2 nn0 b 1k\nR1 n0 nn0 1k)\n\.ends\n+$}
+
+test reorder-global {a net declared .global keeps its name inside a subcircuit} -body {
+    set reordered [gsizer::reorder::netlist ".global vdd\n.subckt c out\nR1 vdd out 1k\nR2 out 0 1k\n.ends\n" 1]
+    regexp -line {^R1 vdd out 1k$} $reordered
+} -result 1
+
+test reorder-comment-continuation {a continuation after a comment line belongs to the element before the comment} -body {
+    set reordered [gsizer::reorder::netlist ".subckt c out\nX1 out 0 load\n* note\n+ r=3k\nR1 out 0 1k\n.ends\n" 1]
+    regexp -all -inline -line {^X1 .*$} $reordered
+} -result {{X1 out 0 load r=3k}}
+
+test reorder-upper-case {upper-case .SUBCKT and .ENDS are read} -body {
+    regexp -line {^\.ENDS$} [gsizer::reorder::netlist ".SUBCKT c a b\nR1 a m 1k\nR2 m b 1k\n.ENDS\n" 1]
+} -result 1
+
+test reorder-seed-forms {a seed in octal or hexadecimal form is refused} -body {
+    list [catch {gsizer::reorder::netlist $loop 010}] [catch {gsizer::reorder::netlist $loop 0x10}] \
+        [catch {gsizer::reorder::netlist $loop 2147483647}] [catch {gsizer::reorder::netlist $loop 2147483646}]
+} -result {1 1 1 0}
 
 cleanupTests

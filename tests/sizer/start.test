@@ -67,6 +67,12 @@ foreach {name text message} {
         -body [list gsizer::start::decks $text cells.spice ../cells.spice 2n] -returnCodes error -result $message
 }
 
+test start-decks-after-endc {circuit lines after the control block stay, ahead of .end} -body {
+    set start [lindex [gsizer::start::decks "* t\n.param r=1k\n.include cells.spice\n.control\ntran 1p 4n\n.endc\n.param r=3k\n.end\n" \
+        cells.spice ../cells.spice 2n] 0]
+    lrange [split [string trimright $start \n] \n] end-2 end
+} -result {.endc {.param r=3k} .end}
+
 test start-decks-uic {uic in the start's place is kept} -body {
     control [lindex [gsizer::start::decks "* t\n.include cells.spice\n.control\ntran 1p 4n uic\n.endc\n.end\n" \
         cells.spice ../cells.spice 2n] 0]
@@ -102,10 +108,14 @@ test start-verdict-just-short {a start just short of the stop fails} -body {
 
 test start-verdict-stepping {a start that needed gmin stepping fails} -body {
     gsizer::start::verdict {log "Note: Starting true gmin stepping\nstart_ns = 2\n"} 2n
-} -result {failed, reached 2n only through gmin or source stepping}
+} -result {failed, reached 2n only through gmin or source stepping or a transient op}
 
 test start-verdict-source-stepping {a start that needed source stepping fails} -body {
     gsizer::start::verdict {log "Warning: source stepping failed\nstart_ns = 2\n"} 2n
+} -match glob -result {failed, *}
+
+test start-verdict-transient-op {a start whose operating point came from a pseudo-transient fails} -body {
+    gsizer::start::verdict {log "Note: Transient op started\nNote: Transient op finished successfully\nstart_ns = 2\n"} 2n
 } -match glob -result {failed, *}
 
 test start-verdict-missing {a log without the figure fails} -body {
@@ -137,6 +147,13 @@ test start-run-exit1 {runs that exit 1 are counted as failed} -body {
     }
     list $failed [lindex $lines end] [string match "*order 1 (seed *) transient 1: failed, *status 1" [lindex $lines 0]]
 } -result {4 {start: 0 of 4 starts reached 2n} 1}
+
+test start-run-same-label {two run folders that would share a start folder fail} -body {
+    set other [file join $::scratch copy bench tt]
+    file mkdir $other
+    file copy -force [file join $folder run.sp] [file join $folder cells.spice] $other
+    gsizer::start::run [list $folder $other] 1 7 [file join $::scratch same] 2n 1
+} -returnCodes error -match glob -result {start: *cases/start/bench/tt and *copy/bench/tt would share the start folder bench/tt}
 
 test start-run-missing-deck {a run folder without its deck fails} -body {
     gsizer::start::run [list [file join $::scratch nothing tt]] 1 7 [file join $::scratch missing] 2n 1
