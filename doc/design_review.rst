@@ -24,7 +24,7 @@ Review of the plan
      - high
      - CI time did not close on 2 cores. The per-run budgets summed to 124 to 364 CPU-min, 62 to 182 minutes on 2 cores against 60.
      - A CPU-minute budget over every run of one CI, checked as each bench is added. CI builds from the committed sizes file and never refines.
-     - The wall time of ``.ci/run`` and of ``signoff run``, recorded in the design notes, section CI time: 572 s held to two cores at commit 2dd665b. The open-loop bench takes 38 to 44 CPU-s a corner on the extracted ``sil_loop``, over its budget of 30 s, and the spectrum bench 12 to 14 CPU-s, under its 20 s. State: partly answered, until the tuning, noise and track-and-hold benches are timed.
+     - The wall time of ``.ci/run`` and of ``signoff run``, recorded in the design notes, section CI time: 445 s held to two cores at commit fcac430, with 300 s in ``signoff run`` and 36 s in the start test. The open-loop bench takes 17.8 to 21.3 CPU-s a corner on the extracted ``sil_loop``, under its budget of 30 s, the spectrum bench 12 to 14 CPU-s, under its 20 s, and the start test 1.4 CPU-min against its 1. State: partly answered, until the tuning, noise and track-and-hold benches are timed.
    * - R3
      - high
      - The sizer's lock refusal turned a stretch row into a gate. A predicted margin of 0.89 made the sizer exit before writing anything.
@@ -316,3 +316,38 @@ These come from the design review of the plan, section Review of the landed work
      - ``make`` on a clean clone rewrote the first line of ``sizes/sil_vco.tcl`` with the current commit even when no size changed, so a new user's tree showed a change after the README's first command.
      - The sizer leaves the sizes file as it is when only its first line would change (commit 0ebed26).
      - ``cli-make-size-clean`` in ``tests/sizer/cli.test`` runs ``make size`` twice on a one-commit copy of the tree and requires ``git status`` to be clean after each, and ``sizes-unchanged-1``, ``sizes-changed-1`` and ``sizes-changed-2`` in ``tests/sizer/sizes.test`` hold the rule. State: answered.
+
+Found while building the start test
+-----------------------------------
+
+These came from probing ``lib/gsizer/reorder.tcl``, ``lib/gsizer/start.tcl`` and the parallel ngspice runner with small inputs built to break them, each shown by a failing case before it was mended (commit ee5b44c). None of them had acted on the real extraction, which has no ``.global``, no continuation lines and no circuit lines after ``.endc`` that differ from those before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - P1
+     - high
+     - Two run folders whose last two path parts agree (``spec/openloop/tt`` of a ``signoff run`` and of a ``signoff sim``) shared one start folder, so the second netlist overwrote the first and both folders were judged on the same runs. A folder whose starts stopped at 1.5 ns passed beside the other.
+     - Such folders are refused with both paths named.
+     - ``start-run-same-label`` in ``tests/sizer/start.test``. State: answered.
+   * - P2
+     - medium
+     - Circuit lines after ``.endc`` were dropped from the start decks, and ngspice takes the last of two ``.param`` lines, so a later ``.param r=3k`` was lost (0.75 V read 0.5 V).
+     - They are kept, ahead of ``.end``.
+     - ``start-decks-after-endc``. State: answered.
+   * - P3
+     - medium
+     - A net declared ``.global`` was renamed inside a subcircuit and so cut off (a divider read 0 V instead of 0.5 V). A ``+`` line after a comment line was joined to the comment and dropped with it.
+     - ``.global`` nets keep their names, and a continuation joins the last line that is not a comment, as in ngspice.
+     - ``reorder-global`` and ``reorder-comment-continuation`` in ``tests/sizer/reorder.test``. State: answered.
+   * - P4
+     - low
+     - A start whose operating point came from ngspice's pseudo-transient ("Transient op started", with stepping switched off by the deck) passed. After a run whose folder could not be made, the runner left its state behind for the next call. Seeds in octal or hexadecimal form were read as other numbers. Upper-case ``.SUBCKT`` and an inner net named like a new name were refused.
+     - Such a start fails. The runner reports a folder it cannot make as that run's failure and starts each call afresh. Only decimal seeds are read, ``.SUBCKT`` is read in any case, and the new names take a prefix that no kept net has.
+     - ``start-verdict-transient-op``, ``ngspice-run-all-part-way`` in ``tests/sizer/ngspice.test``, ``reorder-seed-forms``, ``reorder-upper-case`` and ``reorder-name-taken``. State: answered.

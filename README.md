@@ -16,7 +16,7 @@ The design and its numbers are in `doc/design.md`, the comparison of predicted a
     make study-output  # the output path's trade study on the schematic, from the committed views
     make study-bridge  # one bridge diode's emitter count against the half_rate row, on the schematic
 
-`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. A run that changes no size leaves the file as it is, first line included. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes the netlists `build/views/sil_core.spice` (the core) and `build/views/sil_loop.spice` (the core with the bridge, ladder and output path), the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes of both benches that run alone in ngspice (`build/views/openloop.sp`, `build/views/spectrum.sp`). `make views` also writes the layouts `build/views/sil_core.gds` (Magic's GDS of the drawn core) and `build/views/sil_loop.gds`, which `layout/tile.tcl` tiles from the leaf cells in `layout/leaf/` with the counts of the sizes file. The committed copies in `cells/` and `benches/` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes. After sign-off it requires every open-loop and spectrum figure at every corner and point (`gradient-sizer figures`), and `make start` runs each transient of the open-loop and spectrum runs at tt alone, 2 ns long, on five re-orderings of the netlist that the same sign-off extracted. A start fails when it stops short, reports an error or needs gmin or source stepping.
+`bin/gradient-sizer -help` lists the sizer's commands and options. `size` prints each step, checks every device's VCE window, reports the predicted open loop and the lock condition, and writes the sizes file, whose first line names the target and the commit. A run that changes no size leaves the file as it is, first line included. It exits non-zero with a one-line reason on a missing, garbled or infeasible target or a failed simulation, and then writes nothing. With `-require-lock` it also exits non-zero, after writing, when the lock margin is below 1 or not known. `views` writes the netlists `build/views/sil_core.spice` (the core) and `build/views/sil_loop.spice` (the core with the bridge, ladder and output path), the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes of both benches that run alone in ngspice (`build/views/openloop.sp`, `build/views/spectrum.sp`). `make views` also writes the layouts `build/views/sil_core.gds` (Magic's GDS of the drawn core) and `build/views/sil_loop.gds`, which `layout/tile.tcl` tiles from the leaf cells in `layout/leaf/` with the counts of the sizes file. The committed copies in `cells/` and `benches/` must equal what `views` writes, which sign-off checks. CI builds from the committed sizes file and never re-sizes. After sign-off it requires every open-loop and spectrum figure at every corner and point (`gradient-sizer figures`), and `make start` runs each transient of the open-loop and spectrum runs at tt alone, 2 ns long, on five re-orderings of the netlist that the same sign-off extracted. A start fails when it stops short, reports an error, or needs gmin or source stepping or a pseudo-transient operating point.
 
 ## Tools
 

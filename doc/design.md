@@ -277,7 +277,7 @@ Both transients now start from the fully biased operating point, which is the on
 
 The spectrum bench's transient already starts from its fully biased `op`, and on the nine orders above it reached 2 ns by plain Newton every time, so it keeps its start.
 
-**Start test.** `make start` (`gradient-sizer start`, in `lib/gsizer/start.tcl` and `lib/gsizer/reorder.tcl`) runs after sign-off in CI. It takes sign-off's own run folders at tt, the open-loop run and the spectrum run at vctrl 0.6 V, and makes five re-orderings of each run's netlist from seed 20261223. A re-ordering shuffles the element lines of every subcircuit and renames its inner nets (to `n0`, `n1` and so on, in a shuffled order), while ports, ground and the nets that the deck probes (such as `xcore_lp`) keep their names. For each `tran` of the run deck it writes a start deck that keeps the circuit and, of the control block, only the lines that set the state the transient starts from (`option`, `op`, `alter` and `alterparam` with literal values, `reset`), then that `tran` cut to 2 ns and the time it reached. A start fails when it does not reach 2 ns, when ngspice reports an error, and also when it needed gmin or source stepping, since stepping rescued some orders of the same netlist and not others. The test cost 84 CPU-s (14 s on 8 cores) for its 15 starts.
+**Start test.** `make start` (`gradient-sizer start`, in `lib/gsizer/start.tcl` and `lib/gsizer/reorder.tcl`) runs after sign-off in CI. It takes sign-off's own run folders at tt, the open-loop run and the spectrum run at vctrl 0.6 V, and makes five re-orderings of each run's netlist from seed 20261223. A re-ordering shuffles the element lines of every subcircuit and renames its inner nets (to `n0`, `n1` and so on, in a shuffled order, with a longer prefix where a kept net starts with n), while ports, ground and the nets that the deck probes (such as `xcore_lp`) keep their names. For each `tran` of the run deck it writes a start deck that keeps the circuit and, of the control block, only the lines that set the state the transient starts from (`option`, `op`, `alter` and `alterparam` with literal values, `reset`), then that `tran` cut to 2 ns and the time it reached. A start fails when it does not reach 2 ns, when ngspice reports an error, and also when it needed gmin or source stepping or ngspice's pseudo-transient operating point, since stepping rescued some orders of the same netlist and not others. The test cost 84 CPU-s (14 s on 8 cores) for its 15 starts.
 
 Runs of the start test on the open-loop deck before and after the change, each on its own extraction of the same layout at tt, with seed 20261223 (`gradient-sizer start -orders 20`, whose first five orders are the ones that CI runs):
 
@@ -330,14 +330,14 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME, at commit 2dd665b held to two cores (`taskset -c 6,7`), took 572 s, of which `signoff run` took 462 s: 396 s for the spectrum and open-loop benches, 66 s for the bridge fault's copy, and 18 s for drc, lvs and pex. On all 8 cores at commit 3e6cbb8 it took 286 s, with 172 s in `signoff run`. At commit 424dbe5, before the open-loop bench's probe was switched off for the ring, it took 418 s there. The tests and `make views` take about 2 minutes of the rest.
+`bash .ci/run` on a clean clone with an empty HOME took 236 s on all 8 cores at commit d443b4d, of which `signoff run` and the figure checks took 102 s and the start test 14 s. Held to two cores (`taskset -c 6,7`) at commit fcac430 it took 445 s, with 300 s in `signoff run` and the figure checks and 36 s in the start test. The tests and `make views` take about 2 minutes of the rest. At commit 2dd665b, before the change of the open-loop bench's start, the two-core run took 572 s with 462 s in `signoff run`.
 
-The CPU time of one run, each deck rerun alone under GNU time from sign-off's own run folder on an otherwise idle machine, against the plan's budgets:
+The CPU time of one run, each deck rerun alone under GNU time from sign-off's own run folder, against the plan's budgets:
 
-| Bench | Runs in CI | CPU a run | CPU-min in CI | Budget |
+| Item | Runs in CI | CPU a run | CPU-min in CI | Budget |
 |---|---|---|---|---|
-| openloop | 3 corners | 38 to 44 s (commit 2dd665b) | 2.1 | 1.5 |
+| openloop | 3 corners | 17.8 to 21.3 s (commit d443b4d, three runs at a time) | 1.0 | 1.5 |
 | spectrum | 9 points and 40 samples | 11.8 to 14.4 s (commit 424dbe5) | about 10.5 | 16.5 |
+| start test | 5 re-orderings, 3 starts each | 3 to 7 s, 84 s in all (commit 16d9ef8) | 1.4 | 1 |
 
-The open-loop bench is over its budget. Its closed ring has to run in the same circuit as the probe and its replica, three times the netlist of the spectrum bench, and the probe's own two analyses cost little. Switching the probe off while the ring runs cut the run at tt from 171 to 38 CPU-s (commit 2dd665b). A 1 ps step in the spectrum bench took 26 to 37 CPU-s a run, and the 2 ps step halves that with figures within 0.7%, so the two benches together stay under the 18 CPU-min that the plan gives them. Held to two cores, the whole of CI takes under 10 minutes of the 60.
-
+The open-loop bench is now under its budget. Its closed ring runs in the same circuit as the probe and its replica, three times the netlist of the spectrum bench, and the probe at a thousandth of its bias costs little while the ring runs. Until commit bc392f5 the probe's sinks were set to zero for the ring instead, which took 38 to 44 CPU-s a run (commit 2dd665b), and with the probe fully biased the run at tt took 171 CPU-s (commit 424dbe5). The start test is 0.4 CPU-min over the plan's line for it, but the benches' savings leave the whole inside the plan's total. A 1 ps step in the spectrum bench took 26 to 37 CPU-s a run, and the 2 ps step halves that with figures within 0.7%.
