@@ -166,7 +166,7 @@ proc gsizer::cli::figures {arguments} {
     set missing 0
     foreach point [dict get $parsed points] {
         set path [file join [dict get $parsed runs] $point run.log]
-        if {[catch {gsizer::start::slurp $path} log]} {
+        if {[catch {gsizer::util::slurp $path} log]} {
             gsizer::util::say "$point: no run log at $path"
             incr missing [llength [dict get $parsed names]]
             continue

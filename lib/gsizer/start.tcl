@@ -105,16 +105,6 @@ proc gsizer::start::seeds {seed count} {
     return $seeds
 }
 
-proc gsizer::start::slurp {path} {
-    if {![file isfile $path]} {
-        error "start: $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Every start of every run folder on every re-ordering. Returns the report lines and the count
 # of starts that failed.
 proc gsizer::start::run {folders count seed out stop jobs} {
@@ -127,9 +117,13 @@ proc gsizer::start::run {folders count seed out stop jobs} {
             error "start: [dict get $seen $label] and $folder would share the start folder $label"
         }
         dict set seen $label $folder
-        set deck [slurp [file join $folder run.sp]]
-        set cells [slurp [file join $folder cells.spice]]
+        foreach {name file} {deck run.sp cells cells.spice} {
+            if {[catch {gsizer::util::slurp [file join $folder $file]} $name]} {
+                error "start: [set $name]"
+            }
+        }
         set keep [probed $deck]
+        set starts [decks $deck cells.spice ../cells.spice $stop]
         set order 0
         foreach order_seed [seeds $seed $count] {
             incr order
@@ -139,7 +133,7 @@ proc gsizer::start::run {folders count seed out stop jobs} {
             }
             gsizer::util::write_atomic [file join $place cells.spice] $netlist
             set transient 0
-            foreach start [decks $deck cells.spice ../cells.spice $stop] {
+            foreach start $starts {
                 incr transient
                 lappend runs [list $start [file join $place start_$transient]]
                 lappend labels "$label order $order (seed $order_seed) transient $transient"

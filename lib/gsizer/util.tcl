@@ -11,6 +11,16 @@ proc gsizer::util::say {text} {
     flush stdout
 }
 
+proc gsizer::util::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc gsizer::util::write_atomic {path text} {
     file mkdir [file dirname $path]
     set temporary $path.partial

@@ -78,8 +78,8 @@ test reorder-case {one net written in two cases is one net under its new name} -
 } -result n0
 
 test reorder-missing-file {a netlist that is not there fails} -body {
-    gsizer::start::slurp [file join $::root tests cases reorder nothing.spice]
-} -returnCodes error -match glob -result {start: *nothing.spice: no such file}
+    gsizer::util::slurp [file join $::root tests cases reorder nothing.spice]
+} -returnCodes error -match glob -result {*/tests/cases/reorder/nothing.spice: no such file}
 
 foreach {name text message} {
     empty         ""                                            {reorder: no subcircuit in the netlist}

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set cases [file join $::root tests cases]
 set scratch [file join $::root build tests start]
 set folder [file join $cases start bench tt]
-set deck [gsizer::start::slurp [file join $folder run.sp]]
+set deck [gsizer::util::slurp [file join $folder run.sp]]
 
 proc control {text} {
     set lines [split [string trimright $text \n] \n]
