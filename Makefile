@@ -8,11 +8,12 @@ export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 SIZER = bin/gradient-sizer
 TARGET = targets/sil_vco.tcl
 SIZES = sizes/sil_vco.tcl
+RING_SIZES = sizes/sil_vco_ring.tcl
 LIBRARY = $(wildcard lib/gsizer/*.tcl) lib/gsizer/templates/openloop.sp lib/gsizer/templates/spectrum.sp
 
-CELLS = sil_core
+CELLS = sil_core_ring
 LEAVES = $(wildcard layout/leaf/*.mag)
-NETLISTS = build/views/sil_core.spice build/views/sil_loop.spice build/views/benches/openloop.sp \
+NETLISTS = build/views/sil_core_ring.spice build/views/sil_loop_ring.spice build/views/benches/openloop.sp \
     build/views/benches/spectrum.sp build/views/openloop.sp build/views/spectrum.sp
 
 .PHONY: all size views signoff start test study study-output study-bridge clean
@@ -21,13 +22,15 @@ all: size
 	$(MAKE) views
 	$(MAKE) signoff
 
+# The default target fails until the multivibrator core exists.
 size:
+	$(SIZER) size -target targets/sil_vco_ring.tcl -sizes $(RING_SIZES)
 	$(SIZER) size -target $(TARGET) -sizes $(SIZES)
 
-views: $(NETLISTS) $(CELLS:%=build/views/%.gds) build/views/sil_loop.gds
+views: $(NETLISTS) $(CELLS:%=build/views/%.gds) build/views/sil_loop_ring.gds
 
-$(NETLISTS) &: $(SIZES) $(LIBRARY) $(SIZER)
-	$(SIZER) views -sizes $(SIZES) -out build/views
+$(NETLISTS) &: $(RING_SIZES) $(LIBRARY) $(SIZER)
+	$(SIZER) views -sizes $(RING_SIZES) -out build/views
 
 build/devices/stamp: layout/devices.py layout/devices.txt
 	rm -rf build/devices
@@ -42,12 +45,12 @@ build/views/%.gds: layout/leaf/%.mag $(LEAVES) build/devices/stamp layout/assemb
 	    || { cat build/views/$*.magic.log; rm -f $@; exit 1; }
 	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
-# sil_loop is tiled from the sizes file around the core's leaf cells.
-build/views/sil_loop.gds: $(SIZES) $(LEAVES) build/devices/stamp layout/tile.tcl layout/add_extblock.py
+# sil_loop_ring is tiled from the ring's sizes file around the core's leaf cells.
+build/views/sil_loop_ring.gds: $(RING_SIZES) $(LEAVES) build/devices/stamp layout/tile.tcl layout/add_extblock.py
 	mkdir -p build/views
-	SIZES=$(SIZES) MAG=layout/leaf DEVICES=build/devices GDS=$@ \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl </dev/null >build/views/sil_loop.magic.log 2>&1 \
-	    || { grep '^tile:' build/views/sil_loop.magic.log; rm -f $@; exit 1; }
+	SIZES=$(RING_SIZES) MAG=layout/leaf DEVICES=build/devices GDS=$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl </dev/null >build/views/sil_loop_ring.magic.log 2>&1 \
+	    || { grep '^tile:' build/views/sil_loop_ring.magic.log; rm -f $@; exit 1; }
 	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 signoff:
@@ -61,8 +64,8 @@ start:
 test:
 	python3 tests/run.py
 
-# predicted against simulated open-loop figures, on the schematic at tt
-STUDY = sil_vco sil_vco_12g sil_vco_24g
+# predicted against simulated open-loop figures of the ring, on the schematic at tt
+STUDY = sil_vco_ring sil_vco_12g sil_vco_24g
 study:
 	for name in $(STUDY); do \
 	    $(SIZER) size -target targets/$$name.tcl -sizes build/study/$$name/sizes.tcl -runs build/study/$$name/runs \
@@ -78,7 +81,7 @@ study-output: views
 
 # one bridge diode's emitter count against the half_rate row, on the schematic
 study-bridge:
-	benches/study/bridge_sweep.sh $(SIZES) build/study/bridge
+	benches/study/bridge_sweep.sh $(RING_SIZES) build/study/bridge
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
-* sil_loop open-loop probe and lock condition, written by gradient-sizer from sizes/sil_vco.tcl
+* sil_loop_ring open-loop probe and lock condition, written by gradient-sizer from sizes/sil_vco_ring.tcl
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../cells/sil_core.spice
-.include ../cells/sil_loop.spice
+.include ../cells/sil_core_ring.spice
+.include ../cells/sil_loop_ring.spice
 
 .param itail=2.44m ifollow=0.96m ibridge=0.14m igain=2m ioutput=3.3m vcasdrop=0.80
 
@@ -16,7 +16,7 @@ Vcas vcas 0 {vdd-vcasdrop}
 * to 1 mH and 1 uF, because 1 F at a 1 ps step nearly triples the driven transient's Newton iterations.
 * The sines start at 0.125 V and 8 GHz, near what the control script sets, because a probe
 * biased with no drive took its transient 25 times as long.
-X1 vcc 0 vcas tail1 inp inn ep en btail1 gtail1p gtail1n otail1 out1p out1n sil_loop
+X1 vcc 0 vcas tail1 inp inn ep en btail1 gtail1p gtail1n otail1 out1p out1n sil_loop_ring
 Itail1 tail1 0 dc {itail} pulse({itail} {itail*probe_end} 0 100p 100p 1 1)
 Ifollow1p ep 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
 Ifollow1n en 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
@@ -36,13 +36,13 @@ Vdrivep drivep 0 dc 0 ac 0.5 sin(0 0.125 8g)
 Vdriven driven 0 dc 0 ac -0.5 sin(0 -0.125 8g)
 
 * replica pair input loads the follower emitters as the closed loop does
-X2 vcc 0 vcas tail2 ep en ep2 en2 sil_core
+X2 vcc 0 vcas tail2 ep en ep2 en2 sil_core_ring
 Itail2 tail2 0 dc {itail} pulse({itail} {itail*probe_end} 0 100p 100p 1 1)
 Ifollow2p ep2 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
 Ifollow2n en2 0 dc {ifollow} pulse({ifollow} {ifollow*probe_end} 0 100p 100p 1 1)
 
 * closed ring for the free-running frequency and amplitude
-X3 vcc 0 vcas tail3 ep3 en3 ep3 en3 btail3 gtail3p gtail3n otail3 out3p out3n sil_loop
+X3 vcc 0 vcas tail3 ep3 en3 ep3 en3 btail3 gtail3p gtail3n otail3 out3p out3n sil_loop_ring
 Itail3 tail3 0 dc {itail} pulse({itail} {itail*ring_end} 0 100p 100p 1 1)
 Ifollow3p ep3 0 dc {ifollow} pulse({ifollow} {ifollow*ring_end} 0 100p 100p 1 1)
 Ifollow3n en3 0 dc {ifollow} pulse({ifollow} {ifollow*ring_end} 0 100p 100p 1 1)

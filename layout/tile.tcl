@@ -1,4 +1,4 @@
-# SIZES=sizes/sil_vco.tcl MAG=layout/leaf DEVICES=build/devices GDS=build/views/sil_loop.gds \
+# SIZES=sizes/sil_vco_ring.tcl MAG=layout/leaf DEVICES=build/devices GDS=build/views/sil_loop_ring.gds \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile.tcl
 
 proc fail {message} {
@@ -210,16 +210,16 @@ foreach path $units {
     gds read $path
 }
 addpath $env(MAG)
-if {![file isfile [file join $env(MAG) sil_core.mag]] || ![file isfile [file join $env(MAG) core_half.mag]]} {
-    fail "no leaf cell sil_core or core_half in $env(MAG)"
+if {![file isfile [file join $env(MAG) sil_core_ring.mag]] || ![file isfile [file join $env(MAG) core_half.mag]]} {
+    fail "no leaf cell sil_core_ring or core_half in $env(MAG)"
 }
-load sil_loop -silent
-if {[cellname list self] ne "sil_loop"} {
-    fail "could not open sil_loop"
+load sil_loop_ring -silent
+if {[cellname list self] ne "sil_loop_ring"} {
+    fail "could not open sil_loop_ring"
 }
 
 # core
-getcell sil_core child 0 0 parent 0um 0um
+getcell sil_core_ring child 0 0 parent 0um 0um
 identify core
 
 # coupling capacitors over the core; ep comes up on Metal4 from the core's Metal3
@@ -434,5 +434,5 @@ gds write $env(GDS)
 if {![file isfile $env(GDS)]} {
     fail "Magic wrote no $env(GDS)"
 }
-puts "tile: sil_loop, $placed cells placed -> $env(GDS)"
+puts "tile: sil_loop_ring, $placed cells placed -> $env(GDS)"
 quit -noprompt

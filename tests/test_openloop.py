@@ -10,15 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "openloop.sp"
 CORE = ROOT / "tests" / "cases" / "three_pole_core.spice"
 LOOP = ROOT / "tests" / "cases" / "openloop" / "bridge_loop.spice"
-CORE_LINE = ".include ../cells/sil_core.spice"
-LOOP_LINE = ".include ../cells/sil_loop.spice"
+CORE_LINE = ".include ../cells/sil_core_ring.spice"
+LOOP_LINE = ".include ../cells/sil_loop_ring.spice"
 
 # what ngspice writes for an error or a failed measure, either of which voids a sign-off run
 FAILURE = re.compile(r"(?im)^.*(?:\berror\b|\bfatal\b|failed).*$")
 
 
 def run(tmp_path, gain=16, poles=(5e9, 5e9, 5e9), bridge=1, common=0, core=CORE, loop=LOOP):
-    """The open-loop deck on the stand-in sil_loop: (exit code, log, {figure: value})."""
+    """The open-loop deck on the stand-in sil_loop_ring: (exit code, log, {figure: value})."""
     deck = BENCH.read_text()
     assert deck.count(CORE_LINE) == 1 and deck.count(LOOP_LINE) == 1
     # signoff defines vdd in a sign-off run, so a standalone run adds it
@@ -154,7 +154,7 @@ def test_unsteady_ring_is_void(tmp_path, gain):
 @pytest.mark.parametrize("cell", ["core", "loop"])
 @pytest.mark.parametrize("text", [None, ".subckt {name} vcc vss\nR1 vcc vss 1k\n.ends {name}\n"], ids=["missing", "garbled"])
 def test_bad_cell_is_void(tmp_path, cell, text):
-    name = {"core": "sil_core", "loop": "sil_loop"}[cell]
+    name = {"core": "sil_core_ring", "loop": "sil_loop_ring"}[cell]
     path = tmp_path / f"{name}.spice"
     if text is not None:
         path.write_text(text.format(name=name))

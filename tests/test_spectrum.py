@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "lib" / "gsizer" / "templates" / "spectrum.sp"
 STAND_IN = ROOT / "tests" / "cases" / "tone_loop.spice"
-CELL_LINE = ".include ../cells/sil_loop.spice"
-CORE_LINE = ".include ../cells/sil_core.spice"
+CELL_LINE = ".include ../cells/sil_loop_ring.spice"
+CORE_LINE = ".include ../cells/sil_core_ring.spice"
 
 
 def run(tmp_path, cell=STAND_IN, late="", **tones):
@@ -167,7 +167,7 @@ def test_doubled_line_limit(tmp_path, doubled_line, measured):
         assert "half_rate_dbc" not in figures
 
 
-@pytest.mark.parametrize("text", [None, ".subckt sil_loop vcc vss ep en outp outn\nR1 vcc vss 1k\n.ends sil_loop\n"], ids=["missing", "garbled"])
+@pytest.mark.parametrize("text", [None, ".subckt sil_loop_ring vcc vss ep en outp outn\nR1 vcc vss 1k\n.ends sil_loop_ring\n"], ids=["missing", "garbled"])
 def test_bad_cell_fails(tmp_path, text):
     cell = tmp_path / "cell.spice"
     if text is not None:

@@ -13,7 +13,7 @@ def lines(*files):
 def test_vce_nodes_follow_the_bench():
     # The core's inp is tied to ep in the closed loop, its inner nodes sit under x1.xcore, and the
     # loop's ports are the bench's own nodes.
-    result = lines(CASES / "sil_core.spice", CASES / "sil_loop.spice")
+    result = lines(CASES / "sil_core_ring.spice", CASES / "sil_loop_ring.spice")
     assert result.returncode == 0, result.stderr
     vce = [line for line in result.stdout.splitlines() if line.startswith("let vce")]
     assert vce == [

@@ -1,9 +1,9 @@
-* sil_loop bridge driven alone at a known core amplitude
+* sil_loop_ring bridge driven alone at a known core amplitude
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../cells/sil_core.spice
-.include ../../cells/sil_loop.spice
+.include ../../cells/sil_core_ring.spice
+.include ../../cells/sil_loop_ring.spice
 
 * bias of the open-loop bench, and its driven line at tt on the schematic (E on ep - en at f180)
 .param itail=2.44m ifollow=0.96m ibridge=0.14m igain=2m ioutput=3.3m vcasdrop=0.80
@@ -12,7 +12,7 @@
 
 Vcc vcc 0 {vdd}
 Vcas vcas 0 {vdd-vcasdrop}
-X1 vcc 0 vcas tail inp inn ep en btail gtailp gtailn otail outp outn sil_loop
+X1 vcc 0 vcas tail inp inn ep en btail gtailp gtailn otail outp outn sil_loop_ring
 Itail tail 0 {itail}
 Ifollowp ep 0 {ifollow}
 Ifollown en 0 {ifollow}

@@ -25,10 +25,10 @@ layout = ""
 schematic = "$folder/{cell}.spice"
 
 [[cell]]
-name = "sil_core"
+name = "sil_core_ring"
 
 [[cell]]
-name = "sil_loop"
+name = "sil_loop_ring"
 
 [[bench]]
 name = "spectrum"

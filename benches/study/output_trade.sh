@@ -42,7 +42,7 @@ run() {
     esac
     rm -rf "$folder"
     mkdir -p "$folder"
-    cp "$views/sil_core.spice" "$views/sil_loop.spice" "$views/spectrum.sp" "$folder/"
+    cp "$views/sil_core_ring.spice" "$views/sil_loop_ring.spice" "$views/spectrum.sp" "$folder/"
     if [ "$seed" != 0 ]; then
         models=${models}_mismatch
     fi
@@ -54,7 +54,7 @@ run() {
 
     # Without a gain stage the output stage's bases take the coupled bridge directly.
     if [ "$change" = direct ]; then
-        sed -i '/^XQG[12]/d; /^XRG[12]/d; /^XRE/d; /^XCE/d; s/^\(XQO1[A-Z]* outp\) gcp /\1 gip /; s/^\(XQO2[A-Z]* outn\) gcn /\1 gin /' "$folder/sil_loop.spice"
+        sed -i '/^XQG[12]/d; /^XRG[12]/d; /^XRE/d; /^XCE/d; s/^\(XQO1[A-Z]* outp\) gcp /\1 gip /; s/^\(XQO2[A-Z]* outn\) gcn /\1 gin /' "$folder/sil_loop_ring.spice"
         change="igain=0"
         sed -i 's/^Igainp gtailp 0 .*/Rgainp gtailp 0 1meg/; s/^Igainn gtailn 0 .*/Rgainn gtailn 0 1meg/' "$folder/spectrum.sp"
     fi
@@ -67,7 +67,7 @@ run() {
     case $change in vce:*)
         change=${change#vce:}
         sed -i '/^save ep en loadp loadn$/d' "$folder/spectrum.sp"
-        awk -f "$(dirname "$0")/vce_lines.awk" "$folder/sil_core.spice" "$folder/sil_loop.spice" >"$folder/vce.lines"
+        awk -f "$(dirname "$0")/vce_lines.awk" "$folder/sil_core_ring.spice" "$folder/sil_loop_ring.spice" >"$folder/vce.lines"
         sed -i "/^tran 1p 8n 0 1p$/r $folder/vce.lines" "$folder/spectrum.sp" ;;
     esac
     if [ "$change" != - ]; then

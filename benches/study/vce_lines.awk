@@ -1,12 +1,12 @@
-# ngspice lines for the peak VCE of every npn13G2 in sil_core and sil_loop, as the spectrum
+# ngspice lines for the peak VCE of every npn13G2 in sil_core_ring and sil_loop_ring, as the spectrum
 # bench instantiates them (X1 with the loop closed at ep and en).
-# Usage: awk -f vce_lines.awk sil_core.spice sil_loop.spice
+# Usage: awk -f vce_lines.awk sil_core_ring.spice sil_loop_ring.spice
 function node(cell, name) {
-    if (cell == "sil_loop") {
+    if (cell == "sil_loop_ring") {
         if (name in outer) return outer[name]
         return "x1." name
     }
-    if (name in core) return node("sil_loop", core[name])
+    if (name in core) return node("sil_loop_ring", core[name])
     return "x1.xcore." name
 }
 BEGIN {

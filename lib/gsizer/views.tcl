@@ -4,7 +4,7 @@ namespace eval gsizer::views {
     # pins in the cell's order (c b e for npn13G2, a b for the others), and the groups they are
     # written in.
     variable cells {
-        sil_core {
+        sil_core_ring {
             ports {vcc vss vcas tail inp inn ep en}
             fixed {}
             topology {
@@ -41,9 +41,9 @@ namespace eval gsizer::views {
                 {{cascode bias bypass, %s units} {CV}}
             }
         }
-        sil_loop {
+        sil_loop_ring {
             ports {vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn}
-            fixed {{core {Xcore vcc vss vcas tail inp inn ep en sil_core}}}
+            fixed {{core {Xcore vcc vss vcas tail inp inn ep en sil_core_ring}}}
             topology {
                 CX1 {xp ep}
                 CX2 {xn en}
@@ -104,7 +104,7 @@ namespace eval gsizer::views {
     variable letters {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z}
 }
 
-proc gsizer::views::netlist {sizes source {cell sil_core}} {
+proc gsizer::views::netlist {sizes source {cell sil_core_ring}} {
     variable cells
     set devices [dict get $sizes device]
     set named [dict keys $devices]
@@ -277,13 +277,13 @@ proc gsizer::views::write {sizes_path out} {
     }
 
     set files [dict create \
-        sil_core.spice [netlist $sizes $sizes_path sil_core] \
-        sil_loop.spice [netlist $sizes $sizes_path sil_loop]]
+        sil_core_ring.spice [netlist $sizes $sizes_path sil_core_ring] \
+        sil_loop_ring.spice [netlist $sizes $sizes_path sil_loop_ring]]
     foreach name {openloop spectrum} {
         dict set files benches/$name.sp [bench $sizes $sizes_path $template($name) $name]
     }
-    dict set files openloop.sp [probe [dict get $files benches/openloop.sp] {sil_core.spice sil_loop.spice}]
-    dict set files spectrum.sp [probe [dict get $files benches/spectrum.sp] {sil_core.spice sil_loop.spice} {vdd=3.3 vctrl=0.6}]
+    dict set files openloop.sp [probe [dict get $files benches/openloop.sp] {sil_core_ring.spice sil_loop_ring.spice}]
+    dict set files spectrum.sp [probe [dict get $files benches/spectrum.sp] {sil_core_ring.spice sil_loop_ring.spice} {vdd=3.3 vctrl=0.6}]
 
     set written {}
     dict for {name text} $files {

@@ -1,6 +1,6 @@
-* Stand-in for sil_core: an inverting limiter and three buffered RC poles, with the ports of the real cell
+* Stand-in for sil_core_ring: an inverting limiter and three buffered RC poles, with the ports of the real cell
 .param gain=16 pole1=5e9 pole2=5e9 pole3=5e9
-.subckt sil_core vcc vss vcas tail inp inn ep en
+.subckt sil_core_ring vcc vss vcas tail inp inn ep en
 Bdrive a1 vss V = -0.2*tanh(gain*v(inp,inn)/0.2)
 R1 a1 lp 1k
 Clp lp vss {1/(6.283185307*1k*pole1)}
@@ -20,4 +20,4 @@ Rcp cp vss 1k
 Rcn cn vss 1k
 Rln ln vss 1k
 Rfcp fcp vss 1k
-.ends sil_core
+.ends sil_core_ring

@@ -1,6 +1,6 @@
-* Stand-in for sil_loop: known tones on the core and output ports, with the ports of the real cell
+* Stand-in for sil_loop_ring: known tones on the core and output ports, with the ports of the real cell
 .param fcore=9g vcore=0.2 core_second=0 tone_core=0 tone_out=0.1 sharpness=1 depth=0 lag=0 shift=0 tzero=3.02n
-.subckt sil_loop vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn
+.subckt sil_loop_ring vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn
 
 * core, rising through zero at tzero, with a line of 2*core_second at 2*fcore in ep - en
 Bep ep vss V = 2 + vcore*sin(2*pi*fcore*(time-tzero)) + core_second*sin(4*pi*fcore*(time-tzero))
@@ -26,4 +26,4 @@ Vgtailp gtailp vss 0
 Vgtailn gtailn vss 0
 Votail otail vss 0
 Rcas vcas vss 1meg
-.ends sil_loop
+.ends sil_loop_ring

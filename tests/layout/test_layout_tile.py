@@ -9,7 +9,7 @@ RCFILE = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ma
 
 
 def tile(tmp_path, sizes, leaves=ROOT / "layout" / "leaf"):
-    gds = tmp_path / "sil_loop.gds"
+    gds = tmp_path / "sil_loop_ring.gds"
     # Names only: every case here must stop before a device GDS is read.
     (tmp_path / "devices").mkdir(exist_ok=True)
     (tmp_path / "devices" / "npn13g2_1.gds").write_bytes(b"")
@@ -21,7 +21,7 @@ def tile(tmp_path, sizes, leaves=ROOT / "layout" / "leaf"):
 
 def sizes_with(tmp_path, old, new):
     """The committed sizes file with one line changed, so each case differs from the design in one place."""
-    text = (ROOT / "sizes" / "sil_vco.tcl").read_text()
+    text = (ROOT / "sizes" / "sil_vco_ring.tcl").read_text()
     assert text.count(old) == 1
     path = tmp_path / "sizes.tcl"
     path.write_text(text.replace(old, new))
@@ -57,7 +57,7 @@ def test_tile_missing_leaf_cell(tmp_path):
     leaves = tmp_path / "leaf"
     shutil.copytree(ROOT / "layout" / "leaf", leaves)
     (leaves / "cap_16.mag").unlink()
-    result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco.tcl", leaves)
+    result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco_ring.tcl", leaves)
     assert_refused(result, gds, f"no leaf cell {leaves / 'cap_16.mag'}")
 
 
@@ -76,5 +76,5 @@ def test_tile_leaf_count_mismatch(tmp_path):
     first = text.index("use cmim_unit")
     end = text.index("use ", first + 1)
     (leaves / "cap_16.mag").write_text(text[:first] + text[end:])
-    result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco.tcl", leaves)
+    result, gds = tile(tmp_path, ROOT / "sizes" / "sil_vco_ring.tcl", leaves)
     assert_refused(result, gds, "device CX1: leaf cap_16 holds 15 units of cmim_unit, the sizes file asks for 16")

@@ -7,7 +7,7 @@ proc slurp {path} {
     return $text
 }
 
-set sizes_path sizes/sil_vco.tcl
+set sizes_path sizes/sil_vco_ring.tcl
 set sizes [gsizer::sizes::read [file join $::root $sizes_path]]
 set template [slurp [file join $::root lib gsizer templates openloop.sp]]
 set spectrum [slurp [file join $::root lib gsizer templates spectrum.sp]]
@@ -21,7 +21,7 @@ proc without_device {sizes name} {
 }
 
 test views-netlist-1 {the committed core netlist is the one the sizes file gives} -body {
-    expr {[gsizer::views::netlist $sizes $sizes_path] eq [slurp [file join $::root cells sil_core.spice]]}
+    expr {[gsizer::views::netlist $sizes $sizes_path] eq [slurp [file join $::root cells sil_core_ring.spice]]}
 } -result 1
 
 test views-netlist-2 {units become repeated instances, never m=} -body {
@@ -38,12 +38,12 @@ test views-netlist-4 {a device missing from the sizes file fails} -body {
     set broken [dict replace $sizes device [dict remove [dict get $sizes device] CV]]
     catch {gsizer::views::netlist $broken test} message
     set message
-} -result {views: test has no entry for device CV of sil_core}
+} -result {views: test has no entry for device CV of sil_core_ring}
 
 test views-netlist-5 {a device that no cell has a place for fails} -body {
     set broken [with_device $sizes Q9 {cell npn13G2 units 1}]
-    list [catch {gsizer::views::netlist $broken test sil_core} one] $one \
-        [catch {gsizer::views::netlist $broken test sil_loop} two] $two
+    list [catch {gsizer::views::netlist $broken test sil_core_ring} one] $one \
+        [catch {gsizer::views::netlist $broken test sil_loop_ring} two] $two
 } -result {1 {views: no cell has a place for device Q9 of test} 1 {views: no cell has a place for device Q9 of test}}
 
 test views-netlist-6 {26 units keep one letter, 27 take two, and more than two letters fail} -body {
@@ -57,20 +57,20 @@ test views-netlist-6 {26 units keep one letter, 27 take two, and more than two l
 } -result {26 XCVA XCVZ 27 XCVAA XCVBA 1 {views: device CV has 677 units, more than two letters each}}
 
 test views-loop-1 {the committed loop netlist is the one the sizes file gives} -body {
-    expr {[gsizer::views::netlist $sizes $sizes_path sil_loop] eq [slurp [file join $::root cells sil_loop.spice]]}
+    expr {[gsizer::views::netlist $sizes $sizes_path sil_loop_ring] eq [slurp [file join $::root cells sil_loop_ring.spice]]}
 } -result 1
 
 test views-loop-2 {the loop instantiates the core and holds every output path device once a unit} -body {
-    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop]
-    list [regexp -all -line {^\.subckt sil_loop vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn$} $netlist] \
-        [regexp -all -line {^Xcore vcc vss vcas tail inp inn ep en sil_core$} $netlist] \
-        [regexp -all -line {^\.subckt sil_core} $netlist] [regexp {\sm=} $netlist] \
+    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop_ring]
+    list [regexp -all -line {^\.subckt sil_loop_ring vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn$} $netlist] \
+        [regexp -all -line {^Xcore vcc vss vcas tail inp inn ep en sil_core_ring$} $netlist] \
+        [regexp -all -line {^\.subckt sil_core_ring} $netlist] [regexp {\sm=} $netlist] \
         [regexp -all -line {^XRT[A-Z] } $netlist] [regexp -all -line {^XCE[A-Z] gtailp gtailn cap_cmim } $netlist] \
         [regexp -all -line {^XQO1[A-Z] outp gcp otail vss npn13G2 } $netlist]
 } -result {1 1 0 0 20 23 2}
 
 test views-loop-3 {every series node inside the loop is its own} -body {
-    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop]
+    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop_ring]
     set counts {}
     foreach line [split $netlist \n] {
         if {[regexp {^XR\S+ (\S+) (\S+) vss rppd } $line - a b]} {
@@ -91,9 +91,9 @@ test views-loop-4 {a series node that meets a pin or another chain fails} -body 
 } -result {1 {views: node n1 inside R2 of test is already a node of the cell} 0}
 
 test views-loop-5 {a sizes file without an output path device fails} -body {
-    list [catch {gsizer::views::netlist [without_device $sizes RT] test sil_loop} message] $message \
-        [catch {gsizer::views::netlist [without_device $sizes CE] test sil_core}]
-} -result {1 {views: test has no entry for device RT of sil_loop} 0}
+    list [catch {gsizer::views::netlist [without_device $sizes RT] test sil_loop_ring} message] $message \
+        [catch {gsizer::views::netlist [without_device $sizes CE] test sil_core_ring}]
+} -result {1 {views: test has no entry for device RT of sil_loop_ring} 0}
 
 test views-loop-6 {an unknown cell fails} -body {
     catch {gsizer::views::netlist $sizes test nocell} message
@@ -101,7 +101,7 @@ test views-loop-6 {an unknown cell fails} -body {
 } -result {views: no cell nocell}
 
 test views-loop-7 {the bridge is AC-coupled from ep and en, biased from bm, and works on xp and xn} -body {
-    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop]
+    set netlist [gsizer::views::netlist $sizes $sizes_path sil_loop_ring]
     list [regexp -all -line {^XCX1[A-Z] xp ep cap_cmim } $netlist] [regexp -all -line {^XCX2[A-Z] xn en cap_cmim } $netlist] \
         [regexp -all -line -inline {^XRX1[AJ] \S+ \S+} $netlist] [regexp -all -line -inline {^XRX2[AJ] \S+ \S+} $netlist] \
         [regexp -all -line {^XQB1[A-Z] bt bt xp vss npn13G2 } $netlist] [regexp -all -line {^XQB2[A-Z] bt bt xn vss npn13G2 } $netlist] \
@@ -111,16 +111,16 @@ test views-loop-7 {the bridge is AC-coupled from ep and en, biased from bm, and 
 
 test views-loop-8 {an input bias chain whose inner node meets another chain's fails} -body {
     set clash [with_device [with_device $sizes RX1 {cell rppd units 2 role x}] RX2 {cell rppd units 2 role x}]
-    set description [dict get $gsizer::views::cells sil_loop]
+    set description [dict get $gsizer::views::cells sil_loop_ring]
     dict set description topology RX2 {bm xp}
-    list [catch {gsizer::views::series_nodes $clash $description sil_loop} message] $message \
-        [catch {gsizer::views::netlist $clash test sil_loop}]
-} -result {1 {views: node xp1 inside RX2 of sil_loop is already a node of the cell} 0}
+    list [catch {gsizer::views::series_nodes $clash $description sil_loop_ring} message] $message \
+        [catch {gsizer::views::netlist $clash test sil_loop_ring}]
+} -result {1 {views: node xp1 inside RX2 of sil_loop_ring is already a node of the cell} 0}
 
 test views-loop-9 {a device's own Nx overrides the unit's on each of its units and on no other device} -body {
     set wide [dict replace $sizes device [dict replace [dict get $sizes device] QB1 \
         [dict replace [dict get $sizes device QB1] unit {Nx 3}]]]
-    set text [gsizer::views::netlist $wide test sil_loop]
+    set text [gsizer::views::netlist $wide test sil_loop_ring]
     list [regexp -all -line {^XQB1[AB] bt bt xp vss npn13G2 Nx=3 le=0.9u we=0.07u$} $text] \
         [regexp -all -line {^XQB[234][AB] .* Nx=1 } $text]
 } -result {2 6}
@@ -129,7 +129,7 @@ test views-bench-1 {the committed bench is the template with the sizes file's bi
     expr {[gsizer::views::bench $sizes $sizes_path $template] eq [slurp [file join $::root benches openloop.sp]]}
 } -result 1
 
-test views-bench-2 {the bias line follows the sizes file, with the tails of sil_loop} -body {
+test views-bench-2 {the bias line follows the sizes file, with the tails of sil_loop_ring} -body {
     set other [dict replace $sizes bias {itail 2.5m ifollow 0.8m ibridge 0.12m igain 1.8m ioutput 3.4m vcasdrop 0.55}]
     regexp -line -inline {^\.param itail.*$} [gsizer::views::bench $other test $template]
 } -result {{.param itail=2.5m ifollow=0.8m ibridge=0.12m igain=1.8m ioutput=3.4m vcasdrop=0.55}}
@@ -150,7 +150,7 @@ test views-bench-5 {the spectrum bias line follows the sizes file, values as wri
     set bias [dict merge [dict get $sizes bias] {itail0 2.6m itail1 -0.2m ifollow0 0.85m ifollow1 0.2m ibridge 0.12m igain 2m ioutput 3.4m vcasdrop 0.65}]
     set bench [gsizer::views::bench [dict replace $sizes bias $bias] test $spectrum spectrum]
     list [lindex [regexp -all -line -inline {^\.param itail0.*$} $bench] 0] [lindex [split $bench \n] 0]
-} -result {{.param itail0=2.6m itail1=-0.2m ifollow0=0.85m ifollow1=0.2m ibridge=0.12m igain=2m ioutput=3.4m vcasdrop=0.65} {* sil_loop doubled-output spectrum, written by gradient-sizer from test}}
+} -result {{.param itail0=2.6m itail1=-0.2m ifollow0=0.85m ifollow1=0.2m ibridge=0.12m igain=2m ioutput=3.4m vcasdrop=0.65} {* sil_loop_ring doubled-output spectrum, written by gradient-sizer from test}}
 
 test views-bench-6 {a spectrum template without exactly one bias line, or a sizes file without a bias value, fails} -body {
     set none [regsub -line {^\.param itail0.*$} $spectrum {}]
@@ -161,25 +161,25 @@ test views-bench-6 {a spectrum template without exactly one bias line, or a size
 } -result {1 1 {views: the spectrum bench template needs exactly one bias line, not 2} 1}
 
 test views-probe-1 {the users' open-loop probe sets its own supply and includes both netlists beside it} -body {
-    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $template] {sil_core.spice sil_loop.spice}]
-    list [regexp -all -line {^\.include sil_core\.spice$} $probe] [regexp -all -line {^\.include sil_loop\.spice$} $probe] \
+    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $template] {sil_core_ring.spice sil_loop_ring.spice}]
+    list [regexp -all -line {^\.include sil_core_ring\.spice$} $probe] [regexp -all -line {^\.include sil_loop_ring\.spice$} $probe] \
         [regexp -all -line {^\.param vdd=3\.3$} $probe] [regexp -all -line {^\.include .*cells} $probe]
 } -result {1 1 1 0}
 
 test views-probe-2 {the spectrum probe includes both netlists beside it and sets vdd and vctrl after them} -body {
-    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $spectrum spectrum] {sil_core.spice sil_loop.spice} {vdd=3.3 vctrl=0.6}]
+    set probe [gsizer::views::probe [gsizer::views::bench $sizes test $spectrum spectrum] {sil_core_ring.spice sil_loop_ring.spice} {vdd=3.3 vctrl=0.6}]
     set lines [split $probe \n]
-    set at [lsearch -exact $lines {.include sil_loop.spice}]
-    list [regexp -all -line {^\.include sil_core\.spice$} $probe] $at [lindex $lines [expr {$at + 1}]] \
+    set at [lsearch -exact $lines {.include sil_loop_ring.spice}]
+    list [regexp -all -line {^\.include sil_core_ring\.spice$} $probe] $at [lindex $lines [expr {$at + 1}]] \
         [regexp -all -line {^\.include .*cells} $probe]
 } -result {1 5 {.param vdd=3.3 vctrl=0.6} 0}
 
 test views-probe-3 {a bench without the include of a netlist fails} -body {
     set bench [gsizer::views::bench $sizes test $spectrum spectrum]
-    set missing [regsub -line {^\.include \.\./cells/sil_loop\.spice$} $bench {}]
-    catch {gsizer::views::probe $missing {sil_core.spice sil_loop.spice}} message
+    set missing [regsub -line {^\.include \.\./cells/sil_loop_ring\.spice$} $bench {}]
+    catch {gsizer::views::probe $missing {sil_core_ring.spice sil_loop_ring.spice}} message
     set message
-} -result {views: the bench needs exactly one .include of sil_loop.spice}
+} -result {views: the bench needs exactly one .include of sil_loop_ring.spice}
 
 test views-write-1 {views writes the netlists, the benches and their probes, and fails on a missing sizes file} -body {
     set out [file join [temporaryDirectory] views_case]

@@ -1,9 +1,9 @@
-* sil_loop doubled-output spectrum
+* sil_loop_ring doubled-output spectrum
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../cells/sil_core.spice
-.include ../cells/sil_loop.spice
+.include ../cells/sil_core_ring.spice
+.include ../cells/sil_loop_ring.spice
 
 .param itail0=2m itail1=0.5m ifollow0=1m ifollow1=0 ibridge=0.6m igain=1.8m ioutput=3.2m vcasdrop=0.60
 
@@ -12,7 +12,7 @@
 * The gain stage's two emitters have a sink of igain/2 each. vctrl comes from sign-off.
 Vcc vcc 0 {vdd}
 Vcas vcas 0 {vdd-vcasdrop}
-X1 vcc 0 vcas tail ep en ep en btail gtailp gtailn otail outp outn sil_loop
+X1 vcc 0 vcas tail ep en ep en btail gtailp gtailn otail outp outn sil_loop_ring
 Itail tail 0 {itail0+itail1*vctrl}
 Ifollowp ep 0 {ifollow0+ifollow1*vctrl}
 Ifollown en 0 {ifollow0+ifollow1*vctrl}

@@ -1,5 +1,5 @@
-* sil_core: written by gradient-sizer from sizes/sil_vco.tcl
-.subckt sil_core vcc vss vcas tail inp inn ep en
+* sil_core_ring: written by gradient-sizer from sizes/sil_vco_ring.tcl
+.subckt sil_core_ring vcc vss vcas tail inp inn ep en
 
 * differential pair, 4 unit devices a side
 XQ1A cp inp tail vss npn13G2 Nx=1 le=0.9u we=0.07u
@@ -86,4 +86,4 @@ XCVE vcas vss cap_cmim w=4u l=4u
 XCVF vcas vss cap_cmim w=4u l=4u
 XCVG vcas vss cap_cmim w=4u l=4u
 XCVH vcas vss cap_cmim w=4u l=4u
-.ends sil_core
+.ends sil_core_ring

@@ -1,8 +1,8 @@
-* sil_loop: written by gradient-sizer from sizes/sil_vco.tcl
-.subckt sil_loop vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn
+* sil_loop_ring: written by gradient-sizer from sizes/sil_vco_ring.tcl
+.subckt sil_loop_ring vcc vss vcas tail inp inn ep en btail gtailp gtailn otail outp outn
 
 * core
-Xcore vcc vss vcas tail inp inn ep en sil_core
+Xcore vcc vss vcas tail inp inn ep en sil_core_ring
 
 * bridge input coupling, 16 units a side
 XCX1A xp ep cap_cmim w=4u l=4u
@@ -296,4 +296,4 @@ XRO1C outp2 outp vss rppd w=1u l=1u
 XRO2A vcc outn1 vss rppd w=1u l=1u
 XRO2B outn1 outn2 vss rppd w=1u l=1u
 XRO2C outn2 outn vss rppd w=1u l=1u
-.ends sil_loop
+.ends sil_loop_ring
