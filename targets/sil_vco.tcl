@@ -1,4 +1,5 @@
-# Default target: the doubled-output VCO of the specification
+# Default target: the doubled-output VCO of the specification, on the multivibrator core
+core             multivibrator
 fout_ghz         {14 20}
 swing_mvppd      200
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Study target: a lower band, 12 to 17 GHz at the output
+core             ring
 fout_ghz         {12 17}
 swing_mvppd      200
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Study target: a higher band, 17 to 24 GHz at the output, with more core current
+core             ring
 fout_ghz         {17 24}
 swing_mvppd      200
 current_limit_ma 12

@@ -14,6 +14,86 @@ namespace eval gsizer::core {
     variable vce_guess {pair 0.9 cascode 0.8 follower 1.2 bridge 0.8 gain 0.8 output 1.0}
 }
 
+# Size step: the ring's loop at the nominal point and at both vctrl ends, and the doubled
+# output band that the ends predict
+proc gsizer::core::ring_loop {target cut kit} {
+    set design [dict get $cut design]
+    foreach key {characterised index extrinsic} {
+        set $key [dict get $kit $key]
+    }
+    set nominal [lindex [dict get $target temp_c] 1]
+
+    set figures [loop $design $characterised $index $extrinsic $nominal nominal]
+    if {![dict get $figures found]} {
+        error "infeasible target: the first cut has no 180-degree point below 200 GHz"
+    }
+    set f180 [expr {[dict get $figures f180] / 1e9}]
+    set nominal_vce [vce [dict get $cut node] {pair_tail 0 follower_tail 0}]
+    set follower_peak [expr {[dict get $nominal_vce follower] + [dict get $figures ac follower]}]
+    set ends {}
+    foreach end {low high} {
+        set figures_end [loop $design $characterised $index $extrinsic $nominal $end]
+        dict set ends $end [expr {[dict get $figures_end found] ? [format %.3f [expr {[dict get $figures_end f180] / 1e9}]] : "none"}]
+    }
+    gsizer::util::say [format "analysis: open loop %.1f dB, 180 degrees at %.2f GHz with %.1f dB, Q %.3f, ring swing %.0f mVppd; 180 degrees at %s and %s GHz at the vctrl ends" \
+        [dict get $figures gain_db] $f180 [dict get $figures gain180_db] [dict get $figures q] \
+        [dict get $figures swing_mvppd] [dict get $ends low] [dict get $ends high]]
+
+    set band [band $target $ends [dict get $kit corner]]
+    dict create figures $figures f180 $f180 ends $ends band $band \
+        nominal_vce $nominal_vce follower_peak $follower_peak
+}
+
+# Doubled output over vctrl against fout_ghz. The band must reach down to the target's low
+# edge and up to its high edge, as the sign-off rows fout_low and fout_high ask. A miss is
+# printed, and only an end with no 180-degree point is refused.
+proc gsizer::core::band {target ends corner} {
+    lassign [dict get $target vctrl_v] vctrl_low vctrl_high
+    foreach end {low high} vctrl [list $vctrl_low $vctrl_high] {
+        if {[dict get $ends $end] eq "none"} {
+            error "infeasible target: the first cut has no 180-degree point below 200 GHz at vctrl $vctrl V"
+        }
+    }
+    set doubled [lsort -real [lmap end {low high} {expr {2.0 * [dict get $ends $end]}}]]
+    lassign $doubled low high
+    lassign [dict get $target fout_ghz] fout_low fout_high
+    gsizer::util::say [format "prediction: doubled output %.2f to %.2f GHz at %s over vctrl, against the target's %g to %g GHz" \
+        $low $high $corner $fout_low $fout_high]
+    set misses {}
+    foreach end {low high} short [list [expr {$low - $fout_low}] [expr {$fout_high - $high}]] {
+        if {$short > 0.0} {
+            lappend misses $end
+            gsizer::util::say [format "prediction: warning: the %s end misses fout_ghz by %.2f GHz" $end $short]
+        }
+    }
+    dict create low_ghz [format %.3f $low] high_ghz [format %.3f $high] misses $misses
+}
+
+# Size step: the VCE window of every device and the tail nodes' levels, each printed
+proc gsizer::core::ring_window {target cut kit} {
+    lassign [window $target [dict get $cut design] [dict get $kit characterised] [dict get $kit index] \
+        [dict get $kit extrinsic]] drops rows tails
+    set summary [window_summary $rows]
+    gsizer::util::say [format "window: tail degeneration %.2f V at the pair tail and %.2f V at the follower tails" \
+        [dict get $drops pair_tail] [dict get $drops follower_tail]]
+    lassign [dict get $target vcc_v] - - vcc_high
+    lassign [dict get $target temp_c] temp_low - temp_high
+    gsizer::util::say [format "window: tail nodes at %g V from %g to %g C: %s" $vcc_high $temp_low $temp_high \
+        [join [lmap {tail range} $tails {format "%s %.2f to %.2f V" $tail {*}$range}] ", "]]
+    set high [dict get $summary high]
+    set low [dict get $summary low]
+    set devices [llength [lsort -unique [lmap row $rows {dict get $row device}]]]
+    set corners [llength [lsort -unique [lmap row $rows {list [dict get $row vcc] [dict get $row temp] [dict get $row vctrl]}]]]
+    gsizer::util::say [format "window: %d devices at %d corners of supply, temperature and vctrl; highest VCE %.3f V (%s), lowest %.3f V (%s)" \
+        $devices $corners [dict get $high high] [gsizer::firstcut::describe $high] \
+        [dict get $low low] [gsizer::firstcut::describe $low]]
+    foreach row [dict get $summary failed] {
+        gsizer::util::say [format "window: %s leaves its window: %.3f to %.3f V" [gsizer::firstcut::describe $row] \
+            [dict get $row low] [dict get $row high]]
+    }
+    dict create drops $drops tails $tails summary $summary
+}
+
 proc gsizer::core::kelvin {celsius} {
     expr {$celsius + 273.15}
 }

@@ -48,6 +48,151 @@ namespace eval gsizer::firstcut {
 
     # bridge input coupling reactance at the lowest core frequency
     variable input_coupling_reactance 57.0
+
+    # the ring's devices: cell, count and role of each
+    variable roles {
+        Q1 {npn13G2 pair {pair, p side}}
+        Q2 {npn13G2 pair {pair, n side}}
+        Q3 {npn13G2 cascode {cascode, p side}}
+        Q4 {npn13G2 cascode {cascode, n side}}
+        RL1 {rppd load {load, p side}}
+        RL2 {rppd load {load, n side}}
+        CL1 {cap_cmim load_cap {load capacitor, p side}}
+        CL2 {cap_cmim load_cap {load capacitor, n side}}
+        RF1 {rppd base_res {follower base resistor, p side}}
+        RF2 {rppd base_res {follower base resistor, n side}}
+        CF1 {cap_cmim base_cap {follower base capacitor, p side}}
+        CF2 {cap_cmim base_cap {follower base capacitor, n side}}
+        Q5 {npn13G2 follower {follower, p side}}
+        Q6 {npn13G2 follower {follower, n side}}
+        RC1 {rppd collector_res {follower collector resistor, p side}}
+        RC2 {rppd collector_res {follower collector resistor, n side}}
+        CC1 {cap_cmim collector_cap {follower collector bypass, p side}}
+        CC2 {cap_cmim collector_cap {follower collector bypass, n side}}
+        CB1 {cap_cmim emitter_cap {follower emitter capacitor, p side}}
+        CB2 {cap_cmim emitter_cap {follower emitter capacitor, n side}}
+        CV {cap_cmim vcas_cap {cascode bias bypass}}
+        CX1 {cap_cmim input_coupling_cap {bridge input coupling, p side}}
+        CX2 {cap_cmim input_coupling_cap {bridge input coupling, n side}}
+        RX1 {rppd input_bias_res {bridge input bias, p side}}
+        RX2 {rppd input_bias_res {bridge input bias, n side}}
+        QB1 {npn13G2 bridge {bridge, top p}}
+        QB2 {npn13G2 bridge {bridge, top n}}
+        QB3 {npn13G2 bridge {bridge, bottom p}}
+        QB4 {npn13G2 bridge {bridge, bottom n}}
+        RT {rppd bridge_feed {bridge top feed}}
+        RA1 {rppd ladder_res {ladder arm 1, top resistor}}
+        QL1 {npn13G2 ladder {ladder arm 1, top diode}}
+        QL2 {npn13G2 ladder {ladder arm 1, bottom diode}}
+        RA2 {rppd ladder_res {ladder arm 1, bottom resistor}}
+        RA3 {rppd ladder_res {ladder arm 2, top resistor}}
+        QL3 {npn13G2 ladder {ladder arm 2, top diode}}
+        QL4 {npn13G2 ladder {ladder arm 2, bottom diode}}
+        RA4 {rppd ladder_res {ladder arm 2, bottom resistor}}
+        CG1 {cap_cmim coupling_cap {gain stage coupling, p side}}
+        CG2 {cap_cmim coupling_cap {gain stage coupling, n side}}
+        RB1 {rppd gain_bias_res {gain stage base bias, p side}}
+        RB2 {rppd gain_bias_res {gain stage base bias, n side}}
+        QG1 {npn13G2 gain {gain stage, p side}}
+        QG2 {npn13G2 gain {gain stage, n side}}
+        RE {rppd gain_emitter_res {gain stage emitter degeneration}}
+        CE {cap_cmim gain_emitter_cap {gain stage emitter bypass}}
+        RG1 {rppd gain_load {gain stage load, p side}}
+        RG2 {rppd gain_load {gain stage load, n side}}
+        QO1 {npn13G2 output {output stage, p side}}
+        QO2 {npn13G2 output {output stage, n side}}
+        RO1 {rppd output_load {output load, p side}}
+        RO2 {rppd output_load {output load, n side}}
+    }
+
+    # the window's devices as messages name them
+    variable device_names {
+        pair {Q1 Q2} cascode {Q3 Q4} follower {Q5 Q6}
+        pair_tail {{pair tail device}} follower_tail {{follower tail devices}}
+        bridge {QB1 QB2 QB3 QB4} ladder {QL1 QL2 QL3 QL4} gain {QG1 QG2} output {QO1 QO2}
+    }
+}
+
+# Size step: the ring's tuning law, branch currents and transistor counts
+proc gsizer::firstcut::ring_bias {target} {
+    set currents [currents $target]
+    set draw [lmap end {low high} {
+        set tails [dict get $currents ends $end]
+        expr {([dict get $tails itail] + 2.0 * [dict get $tails ifollow]) * 1e3}
+    }]
+    gsizer::util::say [format "first cut: pair tail %.2f %+.3f mA/V, followers %.2f %+.3f mA/V each, core %.2f to %.2f mA over vctrl; bridge %.2f mA, gain stage %.2f mA, output stage %.2f mA" \
+        [expr {[dict get $currents itail0] * 1e3}] [expr {[dict get $currents itail1] * 1e3}] \
+        [expr {[dict get $currents ifollow0] * 1e3}] [expr {[dict get $currents ifollow1] * 1e3}] \
+        {*}$draw [expr {[dict get $currents ibridge] * 1e3}] [expr {[dict get $currents igain] * 1e3}] \
+        [expr {[dict get $currents ioutput] * 1e3}]]
+    dict create currents $currents counts [transistors $currents]
+}
+
+# Size step: the ring's passives, cascode bias and output path from the characterised units.
+# Returns the design that the loop and window steps take, and the nominal operating point.
+proc gsizer::firstcut::ring_devices {target bias kit} {
+    variable swing_ratio
+    set currents [dict get $bias currents]
+    set counts [dict get $bias counts]
+    foreach key {characterised index extrinsic} {
+        set $key [dict get $kit $key]
+    }
+    set nominal [lindex [dict get $target temp_c] 1]
+    set vcc [lindex [dict get $target vcc_v] 1]
+
+    # output stage, which needs only the rppd unit
+    foreach role {follower cascode bridge gain output} {
+        set unit($role) [gsizer::core::unit $characterised $index $extrinsic $nominal $role]
+    }
+    set units [dict create \
+        r_unit [dict get $characterised temps $nominal r_unit] \
+        c_unit [dict get $characterised temps $nominal c_unit] \
+        vt [gsizer::core::thermal_voltage $nominal] \
+        vbe_follower [dict get $unit(follower) vbe] \
+        vbe_output [dict get $unit(output) vbe] \
+        vbe_bridge [dict get $unit(bridge) vbe] \
+        gain $unit(gain)]
+    set output [output_stage $target $currents $units]
+    set counts [dict merge $counts [dict remove $output swing_mvppd aim_mvppd]]
+
+    # core passives and cascode bias from the nominal temperature
+    set counts [dict merge $counts [passives $target $currents $units]]
+    set design [dict create currents $currents counts $counts vcasdrop 0.0]
+    set node [gsizer::core::operating_point $design $characterised $index $extrinsic $vcc $nominal nominal]
+    set cascode_bias [vcas [dict get $node load] [dict get $node tail] [dict get $unit(cascode) vbe]]
+    dict set design vcasdrop [format %.2f [expr {$vcc - $cascode_bias}]]
+    set node [gsizer::core::operating_point $design $characterised $index $extrinsic $vcc $nominal nominal]
+    gsizer::util::say [format "first cut: pair %d units a side, cascode %d, follower %d, load %d rppd and %d MIM, follower base %d rppd and %d MIM, emitter %d MIM, collector %d rppd and %d MIM, vcas %.1f V with %d MIM" \
+        [dict get $counts pair] [dict get $counts cascode] [dict get $counts follower] \
+        [dict get $counts load] [dict get $counts load_cap] [dict get $counts base_res] \
+        [dict get $counts base_cap] [dict get $counts emitter_cap] [dict get $counts collector_res] \
+        [dict get $counts collector_cap] $cascode_bias [dict get $counts vcas_cap]]
+
+    # gain stage, bridge and ladder
+    set counts [dict merge $counts [gain_stage $target $currents $units]]
+    dict set units v_ep [dict get $node emitter]
+    set path [bridge $target $currents $units $counts]
+    set counts [dict merge $counts [dict remove $path gain_input_c]]
+    dict set design counts $counts
+    gsizer::util::say [format "first cut: bridge %d unit diodes, top feed %d rppd from %.3f V at the follower emitters; ladder arms %d rppd; gain stage bias %d rppd, coupling %d MIM against %.1f fF; gain stage loads %d rppd, degeneration %d rppd, bypass %d MIM; output stage %d units a side, loads %d rppd, %.0f mVppd fully switched against %.0f" \
+        [expr {4 * [dict get $counts bridge]}] [dict get $counts bridge_feed] [dict get $node emitter] \
+        [dict get $counts ladder_res] [dict get $counts gain_bias_res] [dict get $counts coupling_cap] \
+        [expr {[dict get $path gain_input_c] * 1e15}] [dict get $counts gain_load] \
+        [dict get $counts gain_emitter_res] [dict get $counts gain_emitter_cap] [dict get $counts output] \
+        [dict get $counts output_load] [dict get $output swing_mvppd] [dict get $output aim_mvppd]]
+    if {[dict get $output swing_mvppd] < [dict get $output aim_mvppd]} {
+        gsizer::util::say [format "first cut: warning: the output stage swings %.1f mVppd fully switched, under the sizer's aim of %.1f mVppd (%g times swing_mvppd)" \
+            [dict get $output swing_mvppd] [dict get $output aim_mvppd] $swing_ratio]
+    }
+
+    dict create design $design node $node swing_switched_mvppd [dict get $output swing_mvppd]
+}
+
+# one window row's devices and corner, in words
+proc gsizer::firstcut::describe {row} {
+    variable device_names
+    format "%s at %g V, %g C, vctrl %g V" [join [dict get $device_names [dict get $row device]] ", "] \
+        [dict get $row vcc] [dict get $row temp] [dict get $row vctrl]
 }
 
 proc gsizer::firstcut::currents {target} {
@@ -57,14 +202,7 @@ proc gsizer::firstcut::currents {target} {
     variable bridge_clamp
 
     set branches [dict get $target branch_ma]
-    set total 0.0
-    dict for {name current} $branches {
-        set total [expr {$total + $current}]
-    }
-    set limit [dict get $target current_limit_ma]
-    if {$total > $limit} {
-        error [format "infeasible target: the branches need %.1f mA, over the %g mA limit" $total $limit]
-    }
+    set total [gsizer::target::branch_total $target]
     foreach name {core bridge gain output} {
         set $name [expr {[dict get $branches $name] * 1e-3}]
     }
@@ -191,8 +329,9 @@ proc gsizer::firstcut::passives {target currents units} {
         vcas_cap $vcas_cap
 }
 
-# Output stage: each side's collector resistor drops output_drop at half the tail, and a fully
-# switched stage into 50 ohm a side must reach swing_ratio times the target's swing.
+# Output stage: each side's collector resistor drops output_drop at half the tail. A fully
+# switched stage into 50 ohm a side must reach the target's swing, and we aim for swing_ratio
+# times that. Falling short of the aim is left to the caller to report.
 proc gsizer::firstcut::output_stage {target currents units} {
     variable output_drop
     variable output_load
@@ -207,10 +346,11 @@ proc gsizer::firstcut::output_stage {target currents units} {
     }
     set resistance [expr {$load * $r}]
     set swing [expr {2.0 * $ioutput * $resistance * $output_load / ($resistance + $output_load) * 1e3}]
-    set aim [expr {$swing_ratio * [dict get $target swing_mvppd]}]
-    if {$swing < $aim} {
-        error [format "infeasible target: the output stage swings %.1f mVppd fully switched, under the %.1f mVppd aim" $swing $aim]
+    set row [dict get $target swing_mvppd]
+    if {$swing < $row} {
+        error [format "infeasible target: the output stage swings %.1f mVppd fully switched, under the target's swing_mvppd of %g" $swing $row]
     }
+    set aim [expr {$swing_ratio * $row}]
     dict create output_load $load swing_mvppd $swing aim_mvppd $aim
 }
 

@@ -29,6 +29,15 @@ namespace eval gsizer::kit {
     variable vbic {gm go gpi gmu gx cbe cbex cbc cbcx cbep cbcp}
 }
 
+# Size step: the ring's unit devices at every role and temperature, with the extrinsic parts
+proc gsizer::kit::ring_units {target bias corner folder} {
+    lassign [gsizer::core::points $target [dict get $bias currents] [dict get $bias counts]] points index
+    gsizer::util::say "kit: characterising [llength $points] unit-device points at $corner in $folder"
+    dict create corner $corner index $index \
+        characterised [characterise $corner $points $folder] \
+        extrinsic [extrinsic $corner]
+}
+
 proc gsizer::kit::suffix {corner} {
     variable corners
     if {![dict exists $corners $corner]} {

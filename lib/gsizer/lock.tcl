@@ -58,3 +58,39 @@ proc gsizer::lock::verdict {q einj {require 0}} {
         verdict [expr {$locks ? "locks" : "does not lock"}] \
         refuse [expr {$require && !$locks}]
 }
+
+# Size step: Einj/E, the margin and the verdict of the ring at the nominal temperature.
+# E is the f0 line of ep - en, twice the describing function's amplitude at one emitter (half
+# of swing_core_mvppd). A ring whose loop gain at 180 degrees is under 1 has no amplitude, so
+# its Einj/E is left unknown.
+proc gsizer::lock::ring_lock {target loop require} {
+    set figures [dict get $loop figures]
+    set nominal [lindex [dict get $target temp_c] 1]
+    set core_amplitude [expr {2.0 * [dict get $figures emitter_amplitude]}]
+    if {$core_amplitude > 0.0} {
+        set einj [injection $core_amplitude $nominal]
+    } else {
+        set einj ""
+    }
+    set lock [verdict [dict get $figures q] $einj $require]
+    if {$einj eq ""} {
+        gsizer::util::say [format "lock: Q %.3f, Einj/E not available (the ring has no amplitude), margin not available" \
+            [dict get $figures q]]
+    } else {
+        gsizer::util::say [format "lock: Q %.3f, Einj/E %.3f, margin %.3f, %s" \
+            [dict get $figures q] $einj [dict get $lock margin] [dict get $lock verdict]]
+    }
+    dict set lock einj $einj
+    return $lock
+}
+
+# -require-lock refuses only after the sizes are written, so a refused run still leaves them.
+proc gsizer::lock::require {lock} {
+    if {![dict get $lock refuse]} {
+        return
+    }
+    if {[dict get $lock margin] eq ""} {
+        error "lock margin not available, refused by -require-lock"
+    }
+    error [format "lock margin %.3f is under 1, refused by -require-lock" [dict get $lock margin]]
+}

@@ -50,3 +50,14 @@ proc gsizer::util::read_dict {path what shape} {
     }
     return $body
 }
+
+# The checkout's commit, as the first line of a written file names it
+proc gsizer::util::commit {} {
+    if {[catch {exec git rev-parse --short HEAD 2>/dev/null} hash]} {
+        return "no commit (not a git checkout)"
+    }
+    if {![catch {exec git status --porcelain --untracked-files=no 2>/dev/null} changes] && $changes ne ""} {
+        return "commit $hash with uncommitted changes"
+    }
+    return "commit $hash"
+}

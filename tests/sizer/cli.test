@@ -63,7 +63,9 @@ foreach {name pattern} {
     output_200ghz          {gradient-sizer: infeasible target: the load capacitor needs *, under half a unit*}
     garbled_branch         {gradient-sizer: target *: branch_ma must be numeric, not 'two'}
     bridge_past_follower   {gradient-sizer: infeasible target: the bridge takes 0.226 mA, over 0.225 mA *}
-    swing_past_output      {gradient-sizer: infeasible target: the output stage swings 314.0 mVppd fully switched, under the 315.0 mVppd aim}
+    swing_past_row         {gradient-sizer: infeasible target: the output stage swings 314.0 mVppd fully switched, under the target's swing_mvppd of 315}
+    core_unknown           {gradient-sizer: target *: core must be ring or multivibrator, not 'crystal'}
+    core_missing           {gradient-sizer: target *: missing key core}
 } {
     test cli-bad-$name "a bad target ($name) fails in one line and writes no sizes file" -body {
         lassign [size $name [file join $::cases targets $name.tcl]] code output
@@ -78,7 +80,7 @@ foreach {program pattern} {
     test cli-simulator-$program "a simulator that fails ($program) stops the sizer and writes no sizes file" -body {
         set saved $::env(PATH)
         set ::env(PATH) [fake_path $program]:$saved
-        lassign [size $program [file join $::root targets sil_vco.tcl]] code output
+        lassign [size $program [file join $::root targets sil_vco_ring.tcl]] code output
         set ::env(PATH) $saved
         list $code [string match $pattern [last_line $output]] [file exists [sizes_for $program]]
     } -result {1 1 0}
@@ -100,28 +102,81 @@ test cli-window-1 {a first cut with a tail device outside its VCE window names i
     list $code $named [dict get [gsizer::sizes::read [sizes_for tail]] predicted window_misses]
 } -result {0 1 2}
 
-# The default target is sized once; the tests below read that run.
-set default_run [size default [file join $::root targets sil_vco.tcl]]
+# The output stage's swing past the sizer's own aim is a warning; only the target's row refuses.
+test cli-swing-1 {a swing aim past the output stage sizes, with a warning line} -body {
+    lassign [size swing_past_output [file join $::cases targets swing_past_output.tcl]] code output
+    list $code [regexp -all -line {^first cut: warning: the output stage swings 314\.0 mVppd fully switched, under the sizer's aim of 315\.0 mVppd } $output] \
+        [file exists [sizes_for swing_past_output]]
+} -result {0 1 1}
 
-test cli-default-1 {the default target sizes, printing each step, and names its target and commit} -body {
+# The first cut follows the band up, to a ring that tunes 29.0 to 29.5 GHz at its output.
+test cli-band-1 {a band above the default one sizes and names each end that it misses} -body {
+    lassign [size band_above [file join $::cases targets band_above.tcl]] code output
+    set predicted [dict get [gsizer::sizes::read [sizes_for band_above]] predicted]
+    list $code [regexp -line {^prediction: warning: the high end misses fout_ghz by [0-9.]+ GHz$} $output] \
+        [dict get $predicted band_misses]
+} -result {0 1 {low high}}
+
+test cli-multivibrator-1 {the default target's multivibrator core fails in one line and writes no sizes file} -body {
+    lassign [size multivibrator [file join $::root targets sil_vco.tcl]] code output
+    list $code [last_line $output] [file exists [sizes_for multivibrator]]
+} -result {1 {gradient-sizer: the multivibrator core is not in this sizer yet} 0}
+
+test cli-multivibrator-2 {a multivibrator core takes the parsed options and the loaded target} -setup {
+    namespace eval ::gsizer::multivibrator {}
+    set real [expr {[info commands ::gsizer::multivibrator::size] ne ""}]
+    if {$real} {
+        rename ::gsizer::multivibrator::size ::gsizer::multivibrator::size_real
+    }
+    proc ::gsizer::multivibrator::size {parsed target} {
+        list [dict get $parsed sizes] [dict get $parsed corner] [dict get $target core]
+    }
+} -body {
+    gsizer::cli::size [list -target [file join $::root targets sil_vco.tcl] -sizes [sizes_for mv] -corner slow_hot]
+} -cleanup {
+    rename ::gsizer::multivibrator::size {}
+    if {$real} {
+        rename ::gsizer::multivibrator::size_real ::gsizer::multivibrator::size
+    } else {
+        namespace delete ::gsizer::multivibrator
+    }
+} -output "target: *" -match glob -result [list [sizes_for mv] slow_hot multivibrator]
+
+# The ring target is sized once; the tests below read that run.
+set default_run [size default [file join $::root targets sil_vco_ring.tcl]]
+
+test cli-default-1 {the ring target sizes, printing each step, and names its target and commit} -body {
     lassign $default_run code output
     set channel [open [sizes_for default] r]
     set header [gets $channel]
     close $channel
-    set steps [lsort -unique [regexp -all -line -inline {^(?:target|first cut|kit|analysis|window|lock|sizes): } $output]]
+    set steps [lsort -unique [regexp -all -line -inline {^(?:target|first cut|kit|analysis|prediction|window|lock|sizes): } $output]]
     list $code [llength $steps] \
-        [string match {# sil_vco sizes, written by gradient-sizer from */targets/sil_vco.tcl at *commit*} $header]
-} -result {0 7 1}
+        [string match {# sil_vco sizes, written by gradient-sizer from */targets/sil_vco_ring.tcl at *commit*} $header] \
+        [dict get [gsizer::sizes::read [sizes_for default]] core]
+} -result {0 8 1 ring}
 
-test cli-default-2 {the first cut of the default target is the drawn core and loop} -body {
+test cli-default-2 {the first cut of the ring target is the drawn core and loop} -body {
     set sizes [gsizer::sizes::read [sizes_for default]]
-    lmap cell {sil_core sil_loop} {
+    lmap cell {sil_core_ring sil_loop_ring} {
         set channel [open [file join $::root cells $cell.spice] r]
         set committed [read $channel]
         close $channel
-        expr {[gsizer::views::netlist $sizes sizes/sil_vco.tcl $cell] eq $committed}
+        expr {[gsizer::views::netlist $sizes sizes/sil_vco_ring.tcl $cell] eq $committed}
     }
 } -result {1 1}
+
+test cli-default-6 {the doubled band over vctrl is printed against the target's and written} -body {
+    set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
+    set doubled [lmap end {low high} {format %.3f [expr {2.0 * [dict get $predicted f180_vctrl_${end}_ghz]}]}]
+    list [expr {$doubled eq [list [dict get $predicted band_low_ghz] [dict get $predicted band_high_ghz]]}] \
+        [regexp -line {^prediction: doubled output [0-9.]+ to [0-9.]+ GHz at tt over vctrl, against the target's 14 to 20 GHz$} [lindex $default_run 1]]
+} -result {1 1}
+
+test cli-default-7 {the ring target at the default band names no missed end} -body {
+    set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
+    list [dict get $predicted band_misses] [regexp -all -line {^prediction: warning: } [lindex $default_run 1]]
+} -result {{} 0}
 
 test cli-default-4 {every bench-fed tail node is listed from its lowest to its highest level, and printed} -body {
     set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
@@ -150,7 +205,7 @@ test cli-default-3 {Einj/E, the margin and the verdict are written and printed, 
 test cli-default-5 {every bridge device takes bridge_units units} -body {
     set devices [dict get [gsizer::sizes::read [sizes_for default]] device]
     set bridge {}
-    dict for {name role} $gsizer::cli::roles {
+    dict for {name role} $gsizer::firstcut::roles {
         if {[lindex $role 1] eq "bridge"} {
             lappend bridge $name [dict get $devices $name units]
         }
@@ -210,7 +265,7 @@ test cli-compare-1 {predicted figures of the default target against its simulate
 } -result {}
 
 test cli-lock-1 {-require-lock refuses a margin under 1, after writing its outputs} -body {
-    lassign [size required [file join $::root targets sil_vco.tcl] -require-lock] code output
+    lassign [size required [file join $::root targets sil_vco_ring.tcl] -require-lock] code output
     set margin [dict get [gsizer::sizes::read [sizes_for required]] predicted lock_margin]
     list $code [expr {$margin < 1.0}] \
         [expr {[last_line $output] eq "gradient-sizer: lock margin $margin is under 1, refused by -require-lock"}]

@@ -75,4 +75,32 @@ test core-elements-2 {counts without the collector bypass fail} -body {
     catch {gsizer::core::elements [dict remove $counts collector_cap] $units}
 } -result 1
 
+# doubled output band over vctrl
+
+set band_target {fout_ghz {14 20} vctrl_v {0 1.2}}
+
+test core-band-1 {a band that reaches both edges of fout_ghz misses neither, and prints one line} -body {
+    gsizer::core::band $band_target {low 6.950 high 10.100} tt
+} -output "prediction: doubled output 13.90 to 20.20 GHz at tt over vctrl, against the target's 14 to 20 GHz\n" \
+  -result {low_ghz 13.900 high_ghz 20.200 misses {}}
+
+test core-band-2 {each end short of its edge is named with its shortfall} -body {
+    gsizer::core::band $band_target {low 9.293 high 9.468} slow_hot
+} -output "prediction: doubled output 18.59 to 18.94 GHz at slow_hot over vctrl, against the target's 14 to 20 GHz
+prediction: warning: the low end misses fout_ghz by 4.59 GHz
+prediction: warning: the high end misses fout_ghz by 1.06 GHz\n" -result {low_ghz 18.586 high_ghz 18.936 misses {low high}}
+
+test core-band-3 {an end exactly on its edge is no miss, and a falling law is read low to high} -body {
+    dict get [gsizer::core::band $band_target {low 10.000 high 7.000} tt] misses
+} -output "*" -match glob -result {}
+
+test core-band-4 {a band above the target's misses only its low end} -body {
+    dict get [gsizer::core::band $band_target {low 7.500 high 10.500} tt] misses
+} -output "*low end misses fout_ghz by 1.00 GHz\n" -match glob -result low
+
+test core-band-5 {an end with no 180-degree point is refused, naming its vctrl} -body {
+    catch {gsizer::core::band $band_target {low 9.293 high none} tt} message
+    set message
+} -result {infeasible target: the first cut has no 180-degree point below 200 GHz at vctrl 1.2 V}
+
 cleanupTests

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cases [file join $::root tests cases targets]
-set default [gsizer::target::load [file join $::root targets sil_vco.tcl]]
+set default [gsizer::target::load [file join $::root targets sil_vco_ring.tcl]]
 
 proc case {name} {
     gsizer::target::load [file join $::cases $name.tcl]
@@ -216,12 +216,18 @@ test firstcut-output-1 {the default output stage: three segments a side, 314 mVp
     list [dict get $output output_load] [format %.1f [dict get $output swing_mvppd]] [format %.1f [dict get $output aim_mvppd]]
 } -result {3 314.0 300.0}
 
-test firstcut-output-2 {a swing aim just past the output stage's reach is infeasible, and just under it is not} -body {
+test firstcut-output-2 {a swing aim just past the output stage's reach is no refusal, so the caller can warn} -body {
     set past [case swing_past_output]
-    set under [dict replace $past swing_mvppd 209]
+    set output [gsizer::firstcut::output_stage $past [gsizer::firstcut::currents $past] $units]
+    list [dict get $output output_load] [format %.1f [dict get $output swing_mvppd]] [format %.1f [dict get $output aim_mvppd]]
+} -result {3 314.0 315.0}
+
+test firstcut-output-5 {a swing_mvppd row just past the fully switched swing is refused, and just under it is not} -body {
+    set past [case swing_past_row]
+    set under [dict replace $past swing_mvppd 313]
     list [failure {gsizer::firstcut::output_stage $past [gsizer::firstcut::currents $past] $units}] \
         [dict get [gsizer::firstcut::output_stage $under [gsizer::firstcut::currents $under] $units] output_load]
-} -result {{infeasible target: the output stage swings 314.0 mVppd fully switched, under the 315.0 mVppd aim} 3}
+} -result {{infeasible target: the output stage swings 314.0 mVppd fully switched, under the target's swing_mvppd of 315} 3}
 
 test firstcut-output-3 {the output load is the most segments whose drop at half the tail stays within output_drop} -body {
     set currents [gsizer::firstcut::currents $default]
@@ -237,6 +243,29 @@ test firstcut-output-4 {a drop under one segment fails} -body {
         failure {gsizer::firstcut::output_stage $default [gsizer::firstcut::currents $default] $units}
     }
 } -result {infeasible target: the output stage's 0.50 V drop is under one rppd segment at 1.65 mA a side}
+
+# ring steps
+
+test firstcut-ring-1 {the ring's bias step prints its currents and returns them with the counts} -body {
+    set bias [gsizer::firstcut::ring_bias $default]
+    list [milli [dict get $bias currents] {itail ifollow}] [dict get $bias counts]
+} -output "first cut: pair tail 2.50 -0.100 mA/V, followers 0.90 +0.100 mA/V each, core 4.30 to 4.42 mA over vctrl; bridge 0.14 mA, gain stage 2.00 mA, output stage 3.30 mA\n" \
+  -result {{2.44 0.96} {pair 4 cascode 1 follower 1 bridge 2 ladder 1 gain 1 output 2}}
+
+test firstcut-roles-1 {every device of the ring takes a count of the first cut} -body {
+    set counts {pair cascode follower bridge ladder gain output load load_cap base_res base_cap emitter_cap
+        collector_res collector_cap vcas_cap input_coupling_cap input_bias_res bridge_feed ladder_res
+        coupling_cap gain_bias_res gain_emitter_res gain_emitter_cap gain_load output_load}
+    set missing {}
+    dict for {name role} $gsizer::firstcut::roles {
+        if {[lindex $role 1] ni $counts} { lappend missing $name }
+    }
+    list [dict size $gsizer::firstcut::roles] $missing
+} -result {52 {}}
+
+test firstcut-describe-1 {a window row names its devices and corner} -body {
+    gsizer::firstcut::describe {device follower_tail vcc 3.465 temp 85 vctrl 1.2}
+} -result {follower tail devices at 3.465 V, 85 C, vctrl 1.2 V}
 
 # gain stage
 

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set sample {
+    core ring
     unit {npn13G2 {Nx 1 le 0.9u we 0.07u} rppd {w 1u l 1u}}
     bias {itail 2m}
     device {Q1 {cell npn13G2 units 4 role {pair, p side}} RL1 {cell rppd units 2 role load}}
@@ -22,14 +23,25 @@ test sizes-roundtrip-1 {a written sizes file reads back the same, with its heade
     set first [gets $channel]
     close $channel
     set read [gsizer::sizes::read $path]
-    set same [expr {[dict keys $read] eq [dict keys $sample]}]
-    dict for {section entries} $sample {
+    set same [expr {[dict keys $read] eq [dict keys $sample] && [dict get $read core] eq "ring"}]
+    dict for {section entries} [dict remove $sample core] {
         dict for {key value} $entries {
             if {[dict get $read $section $key] ne $value} { set same 0 }
         }
     }
     list $first $same [file exists $path.partial]
 } -result {{# sil_vco sizes, test} 1 0}
+
+test sizes-core-1 {the core is a top-level line of its own, ahead of the sections} -body {
+    set path [file join [temporaryDirectory] sizes_core.tcl]
+    gsizer::sizes::write $path "sil_vco sizes, test" $sample
+    set channel [open $path r]
+    set lines [lrange [split [read $channel] \n] 1 3]
+    close $channel
+    list $lines [dict get [gsizer::sizes::read $path] core]
+} -cleanup {
+    file delete $path
+} -result {{{} {core ring} {}} ring}
 
 test sizes-unchanged-1 {sizes that are already in the file leave it as it is, first line and all} -body {
     set path [file join [temporaryDirectory] sizes_unchanged.tcl]
@@ -77,16 +89,18 @@ test sizes-milli-1 {currents become SPICE values with no rounding of their digit
 } -result {2m 0.714286m}
 
 foreach {name text pattern} {
-    garbled   "unit \{"                                       {*not a Tcl dict of sections}
-    section   "unit {} bias {} device {}"                     {*missing or garbled section predicted}
-    nounits   "unit {rppd {}} bias {} predicted {} device {R {cell rppd}}"            {*device R needs a cell and units}
-    zero      "unit {rppd {}} bias {} predicted {} device {R {cell rppd units 0}}"    {*device R has 0 units*}
-    fraction  "unit {rppd {}} bias {} predicted {} device {R {cell rppd units 1.5}}"  {*device R has 1.5 units*}
-    nocell    "unit {rppd {}} bias {} predicted {} device {R {cell rhigh units 1}}"   {*cell rhigh, which the unit section lacks}
-    nokey     "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Ny 2}}}"  {*device Q overrides Ny, which unit npn13G2 lacks}
-    nxzero    "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx 0}}}"  {*device Q has Nx 0*}
-    nxtext    "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx two}}}" {*device Q has Nx two*}
-    override  "unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx}}}"    {*device Q has a garbled unit override}
+    garbled   "core ring unit \{"                                       {*not a Tcl dict of sections}
+    section   "core ring unit {} bias {} device {}"                     {*missing or garbled section predicted}
+    nounits   "core ring unit {rppd {}} bias {} predicted {} device {R {cell rppd}}"            {*device R needs a cell and units}
+    zero      "core ring unit {rppd {}} bias {} predicted {} device {R {cell rppd units 0}}"    {*device R has 0 units*}
+    fraction  "core ring unit {rppd {}} bias {} predicted {} device {R {cell rppd units 1.5}}"  {*device R has 1.5 units*}
+    nocell    "core ring unit {rppd {}} bias {} predicted {} device {R {cell rhigh units 1}}"   {*cell rhigh, which the unit section lacks}
+    nokey     "core ring unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Ny 2}}}"  {*device Q overrides Ny, which unit npn13G2 lacks}
+    nxzero    "core ring unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx 0}}}"  {*device Q has Nx 0*}
+    nxtext    "core ring unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx two}}}" {*device Q has Nx two*}
+    override  "core ring unit {npn13G2 {Nx 1}} bias {} predicted {} device {Q {cell npn13G2 units 1 unit {Nx}}}"    {*device Q has a garbled unit override}
+    nocore    "unit {} bias {} device {} predicted {}"         {sizes *: no core entry (ring or multivibrator)}
+    crystal   "core crystal unit {} bias {} device {} predicted {}"  {sizes *: core must be ring or multivibrator, not 'crystal'}
 } {
     test sizes-garbled-$name "a garbled sizes file fails: $name" -body {
         catch {gsizer::sizes::read [written $text]} message

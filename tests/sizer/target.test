@@ -107,11 +107,47 @@ foreach {name pattern} {
     missing_branch  {*branch_ma must give core bridge gain output bias}
     garbled_branch  {*branch_ma must be numeric, not 'two'}
     supply_order    {*vcc_v must be low, nominal and high in that order}
+    core_unknown    {*core must be ring or multivibrator, not 'crystal'}
+    core_missing    {*missing key core}
 } {
     test target-garbled-$name "a garbled target fails: $name" -body {
         set message [load_error $name]
         list [string match $pattern $message] [llength [split $message \n]]
     } -result {1 1}
 }
+
+test target-ring-1 {the ring target is the default target on the ring core} -body {
+    set ring [gsizer::target::load [file join $::root targets sil_vco_ring.tcl]]
+    list [dict get $default core] [dict get $ring core] [expr {[dict remove $ring core] eq [dict remove $default core]}]
+} -result {multivibrator ring 1}
+
+# A key of one core only, for the length of a script
+proc with_core_key {core key kind script} {
+    set saved $gsizer::target::cores
+    dict set gsizer::target::cores $core $key $kind
+    set code [catch {uplevel 1 $script} result]
+    set gsizer::target::cores $saved
+    return -code $code $result
+}
+
+test target-core-1 {a key of the multivibrator alone is checked on its core and unknown on the ring} -body {
+    set ring [gsizer::target::load [file join $::root targets sil_vco_ring.tcl]]
+    set multivibrator [dict replace $ring core multivibrator]
+    with_core_key multivibrator bias_ua positive {
+        lmap {name target} [list \
+            ring [dict replace $ring bias_ua 40] \
+            extra [dict replace $multivibrator bias_ua 40] \
+            negative [dict replace $multivibrator bias_ua -40] \
+            without $multivibrator] {
+            if {[catch {gsizer::target::check $name $target} message]} { set message } { set message ok }
+        }
+    }
+} -result {{target ring: unknown key bias_ua} ok {target negative: bias_ua must be positive, not -40} {target without: missing key bias_ua}}
+
+test target-core-2 {a core value that is not one word fails in one line} -body {
+    set ring [gsizer::target::load [file join $::root targets sil_vco_ring.tcl]]
+    catch {gsizer::target::check case [dict replace $ring core {ring multivibrator}]} message
+    set message
+} -result {target case: core must be ring or multivibrator, not 'ring multivibrator'}
 
 cleanupTests

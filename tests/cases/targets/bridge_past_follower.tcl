@@ -1,4 +1,5 @@
 # Test target: a bridge of 0.226 mA, just past a quarter of the 0.9 mA follower
+core             ring
 fout_ghz         {14 20}
 swing_mvppd      200
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Test target: a 7.5 mA core, whose pair tail lands on a whole 4.3 mA step and so draws exactly 7.5 mA at vctrl 1.2 V
+core             ring
 fout_ghz         {14 20}
 swing_mvppd      200
 current_limit_ma 14

@@ -1,4 +1,5 @@
 # Test target: falling band
+core             ring
 fout_ghz         {20 14}
 swing_mvppd      200
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Test target: nan swing
+core             ring
 fout_ghz         {14 20}
 swing_mvppd      NaN
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Test target: non number
+core             ring
 fout_ghz         {14 20}
 swing_mvppd      two-hundred
 current_limit_ma 12

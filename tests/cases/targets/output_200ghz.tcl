@@ -1,4 +1,5 @@
 # Test target: output 200 GHz, whose poles no MIM unit can set
+core             ring
 fout_ghz         {160 200}
 swing_mvppd      200
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Test target: output 36 to 40 GHz at 12 mA
+core             ring
 fout_ghz         {36 40}
 swing_mvppd      200
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Test target: output 40ghz from 5ma
+core             ring
 fout_ghz         {36 40}
 swing_mvppd      200
 current_limit_ma 5

@@ -1,4 +1,5 @@
 # Test target: a 210 mVppd swing, whose 315 mVppd aim is just past the output stage's 314 mVppd
+core             ring
 fout_ghz         {14 20}
 swing_mvppd      210
 current_limit_ma 12

@@ -1,4 +1,5 @@
 # Test target: a 5 mA core for 17 to 24 GHz, whose pair tail device falls under 0.4 V when cold
+core             ring
 fout_ghz         {17 24}
 swing_mvppd      200
 current_limit_ma 12

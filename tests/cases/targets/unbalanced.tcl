@@ -1,4 +1,5 @@
 # Test target: unbalanced
+core             ring
 fout_ghz         {14 20
 swing_mvppd      200
 current_limit_ma 12
