@@ -1,4 +1,6 @@
-# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit 6e2ed4d
+# sil_vco sizes, written by gradient-sizer from targets/sil_vco_ring.tcl at commit 63b52f7
+
+core ring
 
 unit {
     npn13G2  {Nx 1 le 0.9u we 0.07u}
@@ -85,6 +87,9 @@ predicted {
     swing_switched_mvppd 314
     f180_vctrl_low_ghz   9.293
     f180_vctrl_high_ghz  9.468
+    band_low_ghz         18.586
+    band_high_ghz        18.936
+    band_misses          {low high}
     vce_pair_v           0.808
     vce_cascode_v        0.892
     vce_follower_v       1.045
