@@ -1,6 +1,7 @@
 # Sizes file: the core, then one entry a device, with the unit cells, the bench bias and the prediction
 namespace eval gsizer::sizes {
     variable sections {unit bias device predicted}
+    variable optional {wiring}
 }
 
 # Size step: the ring's devices, bias and prediction, written to the sizes file
@@ -80,9 +81,10 @@ proc gsizer::sizes::save {path target_path sizes} {
 # size leaves the commit of the last change in place. Returns 1 when the file was written.
 proc gsizer::sizes::write {path header sizes} {
     variable sections
+    variable optional
     set body ""
     foreach key [dict keys $sizes] {
-        if {$key ni $sections} {
+        if {$key ni $sections && $key ni $optional} {
             append body "\n$key [list [dict get $sizes $key]]\n"
             continue
         }
@@ -126,6 +128,12 @@ proc gsizer::sizes::read {path} {
         if {![string is integer -strict $units] || $units < 1} {
             error "sizes $path: device $name has $units units, not a whole number of at least 1"
         }
+        if {[dict exists $entry strings]} {
+            set strings [dict get $entry strings]
+            if {![string is integer -strict $strings] || $strings < 1} {
+                error "sizes $path: device $name has $strings strings, not a whole number of at least 1"
+            }
+        }
         if {![dict exists $body unit $cell]} {
             error "sizes $path: device $name is of cell $cell, which the unit section lacks"
         }
@@ -140,6 +148,16 @@ proc gsizer::sizes::read {path} {
                 if {$key eq "Nx" && (![string is integer -strict $value] || $value < 1)} {
                     error "sizes $path: device $name has Nx $value, not a whole number of at least 1"
                 }
+            }
+        }
+    }
+    if {[dict exists $body wiring]} {
+        if {[catch {dict size [dict get $body wiring]}]} {
+            error "sizes $path: garbled section wiring"
+        }
+        dict for {net farads} [dict get $body wiring] {
+            if {![regexp {^[0-9.]+f$} $farads]} {
+                error "sizes $path: wiring of $net is $farads, not a number of fF such as 15f"
             }
         }
     }

@@ -61,3 +61,11 @@ proc gsizer::util::commit {} {
     }
     return "commit $hash"
 }
+
+# Processors to run ngspice on, one thread each
+proc gsizer::util::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}

@@ -4,6 +4,93 @@ namespace eval gsizer::views {
     # pins in the cell's order (c b e for npn13G2, a b for the others), and the groups they are
     # written in.
     variable cells {
+        sil_core {
+            ports {vcc vss vtc lp ln bp bn tailp tailn ep en}
+            fixed {}
+            topology {
+                Q1  {lp bp e1}
+                Q2  {ln bn e2}
+                QT1 {e1 vtc tailp}
+                QT2 {e2 vtc tailn}
+                CT  {e1 e2}
+                RK  {vcc lc}
+                CK  {lc vcc}
+                RL1 {lc tp}
+                RL2 {lc tn}
+                RM1 {tp lp}
+                RM2 {tn ln}
+                QD1 {vcc vcc kp}
+                QD2 {vcc vcc kn}
+                RD1 {kp lp}
+                RD2 {kn ln}
+                Q5  {lc tp ep}
+                Q6  {lc tn en}
+            }
+            groups {
+                {{emitter-coupled pair, %s unit devices a side} {Q1 Q2}}
+                {{timing tail cascodes, %s unit devices a side} {QT1 QT2}}
+                {{timing capacitor between the emitters} {CT}}
+                {{common load feed, %s unit segments in parallel} {RK}}
+                {{common load feed bypass, %s units} {CK}}
+                {{loads above the follower taps, %s unit segments a side} {RL1 RL2}}
+                {{loads below the follower taps, %s unit segments a side} {RM1 RM2}}
+                {{clamp diodes from vcc, %s unit devices a side} {QD1 QD2}}
+                {{clamp resistors, %s unit segments in parallel a side} {RD1 RD2}}
+                {{output followers from the taps, %s unit devices a side} {Q5 Q6}}
+            }
+        }
+        sil_loop {
+            ports {vcc vss vtc lp ln bp bn tailp tailn ep en btail gtailp gtailn otail outp outn}
+            fixed {{core {Xcore vcc vss vtc lp ln bp bn tailp tailn ep en sil_core}}}
+            topology {
+                CX1 {xp ep}
+                CX2 {xn en}
+                RX1 {bm xp}
+                RX2 {bm xn}
+                QB1 {bt bt xp}
+                QB2 {bt bt xn}
+                QB3 {xp xp btail}
+                QB4 {xn xn btail}
+                RT  {vcc bt}
+                RA1 {bt lt1}
+                QL1 {lt1 lt1 bm}
+                QL2 {bm bm lb1}
+                RA2 {btail lb1}
+                RA3 {bt lt2}
+                QL3 {lt2 lt2 bm}
+                QL4 {bm bm lb2}
+                RA4 {btail lb2}
+                CG1 {bt gip}
+                CG2 {btail gin}
+                RB1 {bm gip}
+                RB2 {bm gin}
+                QG1 {gcp gip gtailp}
+                QG2 {gcn gin gtailn}
+                RE  {gtailp gtailn}
+                CE  {gtailp gtailn}
+                RG1 {vcc gcp}
+                RG2 {vcc gcn}
+                QO1 {outp gcp otail}
+                QO2 {outn gcn otail}
+                RO1 {vcc outp}
+                RO2 {vcc outn}
+            }
+            groups {
+                {{bridge input coupling, %s units a side} {CX1 CX2}}
+                {{bridge input bias, %s unit segments a side} {RX1 RX2}}
+                {{bridge of diode-connected devices, %s units each} {QB1 QB2 QB3 QB4}}
+                {{bridge top feed, %s unit segments} {RT}}
+                {{ladder, %s unit segments a resistor} {RA1 QL1 QL2 RA2 RA3 QL3 QL4 RA4}}
+                {{gain stage coupling, %s units a side} {CG1 CG2}}
+                {{gain stage base bias, %s unit segments a side} {RB1 RB2}}
+                {{gain stage} {QG1 QG2}}
+                {{emitter degeneration, %s unit segments} {RE}}
+                {{emitter bypass, %s units} {CE}}
+                {{gain stage loads, %s unit segments a side} {RG1 RG2}}
+                {{output stage, %s unit devices a side} {QO1 QO2}}
+                {{output loads, %s unit segments a side} {RO1 RO2}}
+            }
+        }
         sil_core_ring {
             ports {vcc vss vcas tail inp inn ep en}
             fixed {}
@@ -99,6 +186,17 @@ namespace eval gsizer::views {
     variable benches {
         openloop {itail ifollow ibridge igain ioutput vcasdrop}
         spectrum {itail0 itail1 ifollow0 ifollow1 ibridge igain ioutput vcasdrop}
+        tune {itime0 itime1 ifollow ibridge igain ioutput vtcdrop}
+    }
+
+    # Each core's cells and benches, and the nets that the tune bench's instance gives sil_loop's ports
+    variable views {
+        ring {cells {sil_core_ring sil_loop_ring} benches {openloop spectrum}}
+        multivibrator {cells {sil_core sil_loop} benches {tune}}
+    }
+    variable tune_nets {
+        vcc vcc vss 0 vtc vtc lp cp ln cn bp cn bn cp tailp tailp tailn tailn ep ep en en
+        btail btail gtailp gtailp gtailn gtailn otail otail outp outp outn outn
     }
 
     variable letters {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z}
@@ -137,7 +235,8 @@ proc gsizer::views::netlist {sizes source {cell sil_core_ring}} {
     }
     foreach group [dict get $description groups] {
         lassign $group comment members
-        set units [dict get $devices [lindex $members 0] units]
+        set first [dict get $devices [lindex $members 0]]
+        set units [expr {[dict exists $first strings] ? [dict get $first strings] : [dict get $first units]}]
         append text "\n* [format $comment $units]\n"
         foreach name $members {
             append text [instances $sizes $name [dict get $topology $name]]
@@ -200,6 +299,19 @@ proc gsizer::views::instances {sizes name pins} {
     set parameters {}
     dict for {key value} $unit {
         lappend parameters $key=$value
+    }
+
+    # Parallel strings of single segments: one instance a string, all between the same two nodes.
+    set strings [expr {[dict exists $entry strings] ? [dict get $entry strings] : 1}]
+    if {$strings > 1} {
+        if {$cell ne "rppd" || $units != 1} {
+            error "views: device $name has $strings strings, which only single rppd segments may have"
+        }
+        set text ""
+        for {set index 0} {$index < $strings} {incr index} {
+            append text "X$name[suffix $name $strings $index] [join $pins] vss $cell [join $parameters]\n"
+        }
+        return $text
     }
 
     set text ""
@@ -269,21 +381,26 @@ proc gsizer::views::probe {bench netlists {parameters {vdd=3.3}}} {
 
 proc gsizer::views::write {sizes_path out} {
     variable library
+    variable views
     set sizes [gsizer::sizes::read $sizes_path]
-    foreach name {openloop spectrum} {
+    set core [dict get $sizes core]
+    set cells [dict get $views $core cells]
+    set files {}
+    foreach cell $cells {
+        dict set files $cell.spice [netlist $sizes $sizes_path $cell]
+    }
+    foreach name [dict get $views $core benches] {
         set channel [open [file join $library templates $name.sp] r]
-        set template($name) [read $channel]
+        set template [read $channel]
         close $channel
+        set text [bench $sizes $sizes_path $template $name]
+        if {$name eq "tune"} {
+            set text [tune_lines $sizes $text]
+        }
+        dict set files benches/$name.sp $text
+        set parameters [expr {$name eq "spectrum" ? {vdd=3.3 vctrl=0.6} : {vdd=3.3}}]
+        dict set files $name.sp [probe $text [lmap cell $cells {string cat $cell .spice}] $parameters]
     }
-
-    set files [dict create \
-        sil_core_ring.spice [netlist $sizes $sizes_path sil_core_ring] \
-        sil_loop_ring.spice [netlist $sizes $sizes_path sil_loop_ring]]
-    foreach name {openloop spectrum} {
-        dict set files benches/$name.sp [bench $sizes $sizes_path $template($name) $name]
-    }
-    dict set files openloop.sp [probe [dict get $files benches/openloop.sp] {sil_core_ring.spice sil_loop_ring.spice}]
-    dict set files spectrum.sp [probe [dict get $files benches/spectrum.sp] {sil_core_ring.spice sil_loop_ring.spice} {vdd=3.3 vctrl=0.6}]
 
     set written {}
     dict for {name text} $files {
@@ -292,6 +409,68 @@ proc gsizer::views::write {sizes_path out} {
         lappend written $path
     }
     return $written
+}
+
+# A net of sil_loop (xcore.NAME for one of the core's own) as the tune bench names it
+proc gsizer::views::tune_net {net} {
+    variable cells
+    variable tune_nets
+    if {[regexp {^xcore\.(.+)$} $net - inner]} {
+        if {$inner ni [dict get $cells sil_core ports]} {
+            return x1.xcore.$inner
+        }
+        set net $inner
+    }
+    if {[dict exists $tune_nets $net]} {
+        return [dict get $tune_nets $net]
+    }
+    return x1.$net
+}
+
+# The tune bench's lumped wiring estimate and its collector-emitter probe of every HBT
+proc gsizer::views::tune_lines {sizes text} {
+    variable cells
+    set lines [split [string trimright $text \n] \n]
+
+    set wiring_at [lsearch -all -exact $lines "* lumped wiring estimate"]
+    if {[llength $wiring_at] != 1} {
+        error "views: the tune bench template needs exactly one wiring line, not [llength $wiring_at]"
+    }
+    if {![dict exists $sizes wiring] || [dict size [dict get $sizes wiring]] == 0} {
+        error "views: the sizes file has no wiring estimate for the tune bench"
+    }
+    set wiring [list "* lumped wiring estimate of the loop, until it is drawn"]
+    dict for {net farads} [dict get $sizes wiring] {
+        lappend wiring "Cwire_[string map {. _} $net] [tune_net $net] 0 $farads"
+    }
+    set lines [lreplace $lines [lindex $wiring_at 0] [lindex $wiring_at 0] {*}$wiring]
+
+    set pairs {}
+    foreach {cell prefix} {sil_core xcore. sil_loop ""} {
+        dict for {name pins} [dict get $cells $cell topology] {
+            if {[dict get $sizes device $name cell] ne "npn13G2"} {
+                continue
+            }
+            lassign $pins collector - emitter
+            set pair [list [tune_net $prefix$collector] [tune_net $prefix$emitter]]
+            if {$pair ni $pairs} {
+                lappend pairs $pair
+            }
+        }
+    }
+    set probe_at [lsearch -all -exact $lines "  * collector-emitter probes"]
+    if {[llength $probe_at] != 1} {
+        error "views: the tune bench template needs exactly one probe line, not [llength $probe_at]"
+    }
+    set probes [list "  * collector-emitter probes, one a pair of HBT nets"]
+    foreach pair $pairs {
+        lassign $pair collector emitter
+        set collector [expr {$collector eq "0" ? "0" : "v($collector)"}]
+        lappend probes "  let vce = vecmax($collector-v($emitter))" \
+            "  if vce gt vce_step" "    let vce_step = vce" "  end"
+    }
+    set lines [lreplace $lines [lindex $probe_at 0] [lindex $probe_at 0] {*}$probes]
+    return "[join $lines \n]\n"
 }
 
 namespace eval gsizer::views {

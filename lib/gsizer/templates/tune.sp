@@ -13,6 +13,8 @@ Vcc vcc 0 {vdd}
 Vtc vtc 0 {vdd-vtcdrop}
 X1 vcc 0 vtc cp cn cn cp tailp tailn ep en btail gtailp gtailn otail outp outn sil_loop
 
+* lumped wiring estimate
+
 * bench sinks until the bias network exists
 * Each timing tail follows vctrl by the bench law itime0 + itime1*vctrl. The sinks are plain
 * current sources because G elements made the transients tens of times slower.
