@@ -9,12 +9,14 @@ SIZER = bin/gradient-sizer
 TARGET = targets/sil_vco.tcl
 SIZES = sizes/sil_vco.tcl
 RING_SIZES = sizes/sil_vco_ring.tcl
-LIBRARY = $(wildcard lib/gsizer/*.tcl) lib/gsizer/templates/openloop.sp lib/gsizer/templates/spectrum.sp
+LIBRARY = $(wildcard lib/gsizer/*.tcl) $(wildcard lib/gsizer/templates/*.sp)
 
 CELLS = sil_core_ring
 LEAVES = $(wildcard layout/leaf/*.mag)
 NETLISTS = build/views/sil_core_ring.spice build/views/sil_loop_ring.spice build/views/benches/openloop.sp \
     build/views/benches/spectrum.sp build/views/openloop.sp build/views/spectrum.sp
+MULTIVIBRATOR_NETLISTS = build/views/sil_core.spice build/views/sil_loop.spice build/views/benches/tune.sp \
+    build/views/tune.sp
 
 .PHONY: all size views signoff start test study study-output study-bridge clean
 
@@ -27,10 +29,13 @@ size:
 	$(SIZER) size -target targets/sil_vco_ring.tcl -sizes $(RING_SIZES)
 	$(SIZER) size -target $(TARGET) -sizes $(SIZES)
 
-views: $(NETLISTS) $(CELLS:%=build/views/%.gds) build/views/sil_loop_ring.gds
+views: $(NETLISTS) $(MULTIVIBRATOR_NETLISTS) $(CELLS:%=build/views/%.gds) build/views/sil_loop_ring.gds
 
 $(NETLISTS) &: $(RING_SIZES) $(LIBRARY) $(SIZER)
 	$(SIZER) views -sizes $(RING_SIZES) -out build/views
+
+$(MULTIVIBRATOR_NETLISTS) &: $(SIZES) $(LIBRARY) $(SIZER)
+	$(SIZER) views -sizes $(SIZES) -out build/views
 
 build/devices/stamp: layout/devices.py layout/devices.txt
 	rm -rf build/devices

@@ -115,11 +115,11 @@ proc gsizer::multivibrator::first_cut {target kit ring} {
     set top [expr {4.0 * $timing_c * $swing_top / ($period_top - $fixed_delay)}]
     set low [expr {$top * $fout_low * (1.0 - $band_margin) / ($fout_high * (1.0 + $band_margin)) / $corner_spread}]
 
-    # common feed drop at the top, loads that still swing past the clamp at the bottom
+    # common feed drop at the top, and loads that would pull past the clamp even at the bottom
     set feed_current [expr {2.0 * $top + 2.0 * $follower_current}]
     set feed_r [expr {($vbe_clamp - $swing_top) / $feed_current}]
     set feed [expr {max(1, int(round($r_unit / $feed_r)))}]
-    set load_r [expr {$swing_max / (2.0 * $low)}]
+    set load_r [expr {$vbe_clamp / (2.0 * $low)}]
     set half [expr {max(1, int(ceil($load_r / (2.0 * $r_unit))))}]
     set pair [expr {max(1, int(ceil(2.0 * $top / $unit_current)))}]
 
@@ -213,12 +213,12 @@ proc gsizer::multivibrator::deck {sizes corner vcc itime} {
     foreach pair [probes $sizes] {
         lassign $pair collector emitter
         append text "let vce$index = v($collector)-v($emitter)\n"
-        append text "meas tran vce${index}_high max vce$index from=0.5n\nmeas tran vce${index}_low min vce$index from=0.5n\n"
+        append text "meas tran vce${index}_high max vce$index from=1.5n\nmeas tran vce${index}_low min vce$index from=1.5n\n"
         append text "echo \"vce${index}_high = \$&vce${index}_high\"\necho \"vce${index}_low = \$&vce${index}_low\"\n"
         incr index
     }
     foreach {tail net} [tail_nets] {
-        append text "meas tran ${tail}_high max v($net) from=0.5n\nmeas tran ${tail}_low min v($net) from=0.5n\n"
+        append text "meas tran ${tail}_high max v($net) from=1.5n\nmeas tran ${tail}_low min v($net) from=1.5n\n"
         append text "echo \"${tail}_high = \$&${tail}_high\"\necho \"${tail}_low = \$&${tail}_low\"\n"
     }
     append text ".endc\n.end\n"

@@ -462,11 +462,12 @@ proc gsizer::views::tune_lines {sizes text} {
     if {[llength $probe_at] != 1} {
         error "views: the tune bench template needs exactly one probe line, not [llength $probe_at]"
     }
-    set probes [list "  * collector-emitter probes, one a pair of HBT nets"]
+    # The kick and the start are the bench's own, so each step's peak is read after it settles.
+    set probes [list "  * collector-emitter probes after the start, one a pair of HBT nets"]
     foreach pair $pairs {
         lassign $pair collector emitter
         set collector [expr {$collector eq "0" ? "0" : "v($collector)"}]
-        lappend probes "  let vce = vecmax($collector-v($emitter))" \
+        lappend probes "  let vce = vecmax($collector-v($emitter)-1e3*(time lt settle))" \
             "  if vce gt vce_step" "    let vce_step = vce" "  end"
     }
     set lines [lreplace $lines [lindex $probe_at 0] [lindex $probe_at 0] {*}$probes]

@@ -117,11 +117,6 @@ test cli-band-1 {a band above the default one sizes and names each end that it m
         [dict get $predicted band_misses]
 } -result {0 1 {low high}}
 
-test cli-multivibrator-1 {the default target's multivibrator core fails in one line and writes no sizes file} -body {
-    lassign [size multivibrator [file join $::root targets sil_vco.tcl]] code output
-    list $code [last_line $output] [file exists [sizes_for multivibrator]]
-} -result {1 {gradient-sizer: the multivibrator core is not in this sizer yet} 0}
-
 test cli-multivibrator-2 {a multivibrator core takes the parsed options and the loaded target} -setup {
     namespace eval ::gsizer::multivibrator {}
     set real [expr {[info commands ::gsizer::multivibrator::size] ne ""}]
@@ -173,10 +168,11 @@ test cli-default-6 {the doubled band over vctrl is printed against the target's 
         [regexp -line {^prediction: doubled output [0-9.]+ to [0-9.]+ GHz at tt over vctrl, against the target's 14 to 20 GHz$} [lindex $default_run 1]]
 } -result {1 1}
 
-test cli-default-7 {the ring target at the default band names no missed end} -body {
+# The ring tunes only through its followers, so at the default band it misses both ends (review V2).
+test cli-default-7 {the ring target at the default band names both ends that it misses} -body {
     set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
     list [dict get $predicted band_misses] [regexp -all -line {^prediction: warning: } [lindex $default_run 1]]
-} -result {{} 0}
+} -result {{low high} 2}
 
 test cli-default-4 {every bench-fed tail node is listed from its lowest to its highest level, and printed} -body {
     set predicted [dict get [gsizer::sizes::read [sizes_for default]] predicted]
