@@ -1,4 +1,4 @@
-# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit 64937f1 with uncommitted changes
+# sil_vco sizes, written by gradient-sizer from targets/sil_vco.tcl at commit d6fbd16
 
 core multivibrator
 
