@@ -261,7 +261,7 @@ def test_supply_current(tmp_path, bias):
 # broken runs
 
 @pytest.mark.parametrize("text", [None, ".subckt sil_loop vcc vss lp ln outp outn\nR1 vcc vss 1k\n.ends sil_loop\n"], ids=["missing", "garbled"])
-def test_bad_cell_fails(tmp_path, text):
+def test_bad_tune_cell_fails(tmp_path, text):
     cell = tmp_path / "cell.spice"
     if text is not None:
         cell.write_text(text)

@@ -102,4 +102,5 @@ test mv-band-1 {the predicted band at tt is within 2% of the tune bench's ends} 
         [expr {abs([dict get $figures fout_max_ghz] / $high - 1.0) < 0.02}]
 } -result {1 1}
 
+file delete -force $work
 cleanupTests

@@ -113,4 +113,25 @@ test sizes-missing-1 {a missing sizes file fails} -body {
     string match {*no such file} $message
 } -result 1
 
+foreach {name device wiring pattern} {
+    strings_zero   {RK {cell rppd units 1 strings 0 role feed}} {}          {*device RK has 0 strings, not a whole number of at least 1}
+    strings_text   {RK {cell rppd units 1 strings two role feed}} {}        {*device RK has two strings, not a whole number of at least 1}
+    wiring_unit    {} {wiring {xcore.lp 15p}}                               {*wiring of xcore.lp is 15p, not a number of fF such as 15f}
+    wiring_garbled {} {wiring {xcore.lp}}                                   {*garbled section wiring}
+} {
+    test sizes-garbled-$name "a garbled strings count or wiring entry ($name) fails on reading" -body {
+        set body [string map [list "RL1 {cell rppd units 2 role load}" "RL1 {cell rppd units 2 role load} $device"] $sample]
+        append body "\n$wiring\n"
+        set path [written "# test\n$body"]
+        list [catch {gsizer::sizes::read $path} message] [string match $pattern $message]
+    } -result {1 1}
+}
+
+test sizes-wiring-1 {a wiring section in fF and a strings count read back} -body {
+    set body [string map [list "RL1 {cell rppd units 2 role load}" "RL1 {cell rppd units 2 role load} RK {cell rppd units 1 strings 3 role feed}"] $sample]
+    set path [written "# test\n$body\nwiring {xcore.lp 15f ep 66f}\n"]
+    set read [gsizer::sizes::read $path]
+    list [dict get $read wiring ep] [dict get $read device RK strings]
+} -result {66f 3}
+
 cleanupTests

@@ -85,11 +85,11 @@ test target-default-2 {the branches fit the supply current limit} -body {
     expr {$total <= [dict get $default current_limit_ma]}
 } -result 1
 
-test target-default-3 {the default branches leave 1.06 mA of the limit unused} -body {
+test target-default-3 {the default branches leave 1.26 mA of the limit unused} -body {
     set total 0.0
     dict for {name current} [dict get $default branch_ma] { set total [expr {$total + $current}] }
     list [dict get $default branch_ma] [format %.2f [expr {[dict get $default current_limit_ma] - $total}]]
-} -result {{core 4.5 bridge 0.14 gain 2.0 output 3.3 bias 1.0} 1.06}
+} -result {{core 4.3 bridge 0.14 gain 2.0 output 3.3 bias 1.0} 1.26}
 
 test target-missing-1 {a missing file fails} -body {
     catch {gsizer::target::load [file join $::cases nothere.tcl]} message
@@ -116,10 +116,12 @@ foreach {name pattern} {
     } -result {1 1}
 }
 
-test target-ring-1 {the ring target is the default target on the ring core} -body {
+# The multivibrator's core branch is the plan's 4.3 mA; the ring keeps the 4.5 mA it was sized for.
+test target-ring-1 {the ring target is the default target on the ring core, with its own core branch} -body {
     set ring [gsizer::target::load [file join $::root targets sil_vco_ring.tcl]]
-    list [dict get $default core] [dict get $ring core] [expr {[dict remove $ring core] eq [dict remove $default core]}]
-} -result {multivibrator ring 1}
+    list [dict get $default core] [dict get $ring core] [dict get $ring branch_ma core] \
+        [expr {[dict remove $ring core branch_ma] eq [dict remove $default core branch_ma]}]
+} -result {multivibrator ring 4.5 1}
 
 # A key of one core only, for the length of a script
 proc with_core_key {core key kind script} {

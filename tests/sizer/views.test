@@ -189,4 +189,34 @@ test views-write-1 {views writes the netlists, the benches and their probes, and
         [catch {gsizer::views::write [file join $::root nothere.tcl] $out}]
 } -result {6 1}
 
+# the multivibrator's tune bench
+set mv_path sizes/sil_vco.tcl
+set mv [gsizer::sizes::read [file join $::root $mv_path]]
+set tune [slurp [file join $::root lib gsizer templates tune.sp]]
+
+test views-tune-1 {the committed tune bench is the one the sizes file gives, with every HBT probed once after the start} -body {
+    set text [gsizer::views::tune_lines $mv [gsizer::views::bench $mv $mv_path $tune tune]]
+    list [expr {$text eq [slurp [file join $::root benches tune.sp]]}] \
+        [regexp -all -line {^  let vce = vecmax\(.*-1e3\*\(time lt settle\)\)$} $text] \
+        [llength [gsizer::multivibrator::probes $mv]]
+} -result {1 20 20}
+
+test views-tune-2 {core nets take the bench's names at the ports and hierarchical names inside} -body {
+    lmap net {xcore.lp xcore.bn xcore.e1 ep bt} {gsizer::views::tune_net $net}
+} -result {cp cp x1.xcore.e1 ep x1.bt}
+
+test views-tune-3 {a tune template without its wiring or probe line, or sizes without wiring, fail} -body {
+    set bench [gsizer::views::bench $mv $mv_path $tune tune]
+    list [catch {gsizer::views::tune_lines $mv [string map {"* lumped wiring estimate\n" ""} $bench]} one] $one \
+        [catch {gsizer::views::tune_lines $mv [string map {"  * collector-emitter probes\n" ""} $bench]} two] $two \
+        [catch {gsizer::views::tune_lines [dict remove $mv wiring] $bench} three] $three
+} -result {1 {views: the tune bench template needs exactly one wiring line, not 0} 1 {views: the tune bench template needs exactly one probe line, not 0} 1 {views: the sizes file has no wiring estimate for the tune bench}}
+
+test views-strings-1 {parallel strings are single segments between the same two nodes, and nothing else may have them} -body {
+    set netlist [gsizer::views::netlist $mv $mv_path sil_core]
+    set broken [with_device $mv RL1 {cell rppd units 2 strings 2 role load}]
+    list [regexp -all -line {^XRK[AB] vcc lc vss rppd w=1u l=1u$} $netlist] [regexp -all -line {^XRD1[ABC] kp lp vss rppd } $netlist] \
+        [catch {gsizer::views::netlist $broken $mv_path sil_core} message] $message
+} -result {2 3 1 {views: device RL1 has 2 strings, which only single rppd segments may have}}
+
 cleanupTests
