@@ -39,58 +39,6 @@ namespace eval gsizer::views {
                 {{output followers from the taps, %s unit devices a side} {Q5 Q6}}
             }
         }
-        sil_loop {
-            ports {vcc vss vtc lp ln bp bn tailp tailn ep en btail gtailp gtailn otail outp outn}
-            fixed {{core {Xcore vcc vss vtc lp ln bp bn tailp tailn ep en sil_core}}}
-            topology {
-                CX1 {xp ep}
-                CX2 {xn en}
-                RX1 {bm xp}
-                RX2 {bm xn}
-                QB1 {bt bt xp}
-                QB2 {bt bt xn}
-                QB3 {xp xp btail}
-                QB4 {xn xn btail}
-                RT  {vcc bt}
-                RA1 {bt lt1}
-                QL1 {lt1 lt1 bm}
-                QL2 {bm bm lb1}
-                RA2 {btail lb1}
-                RA3 {bt lt2}
-                QL3 {lt2 lt2 bm}
-                QL4 {bm bm lb2}
-                RA4 {btail lb2}
-                CG1 {bt gip}
-                CG2 {btail gin}
-                RB1 {bm gip}
-                RB2 {bm gin}
-                QG1 {gcp gip gtailp}
-                QG2 {gcn gin gtailn}
-                RE  {gtailp gtailn}
-                CE  {gtailp gtailn}
-                RG1 {vcc gcp}
-                RG2 {vcc gcn}
-                QO1 {outp gcp otail}
-                QO2 {outn gcn otail}
-                RO1 {vcc outp}
-                RO2 {vcc outn}
-            }
-            groups {
-                {{bridge input coupling, %s units a side} {CX1 CX2}}
-                {{bridge input bias, %s unit segments a side} {RX1 RX2}}
-                {{bridge of diode-connected devices, %s units each} {QB1 QB2 QB3 QB4}}
-                {{bridge top feed, %s unit segments} {RT}}
-                {{ladder, %s unit segments a resistor} {RA1 QL1 QL2 RA2 RA3 QL3 QL4 RA4}}
-                {{gain stage coupling, %s units a side} {CG1 CG2}}
-                {{gain stage base bias, %s unit segments a side} {RB1 RB2}}
-                {{gain stage} {QG1 QG2}}
-                {{emitter degeneration, %s unit segments} {RE}}
-                {{emitter bypass, %s units} {CE}}
-                {{gain stage loads, %s unit segments a side} {RG1 RG2}}
-                {{output stage, %s unit devices a side} {QO1 QO2}}
-                {{output loads, %s unit segments a side} {RO1 RO2}}
-            }
-        }
         sil_core_ring {
             ports {vcc vss vcas tail inp inn ep en}
             fixed {}
@@ -200,6 +148,12 @@ namespace eval gsizer::views {
     }
 
     variable letters {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z}
+
+    # The multivibrator's loop carries the ring's bridge, ladder and output path.
+    dict set cells sil_loop [dict merge [dict get $cells sil_loop_ring] {
+        ports {vcc vss vtc lp ln bp bn tailp tailn ep en btail gtailp gtailn otail outp outn}
+        fixed {{core {Xcore vcc vss vtc lp ln bp bn tailp tailn ep en sil_core}}}
+    }]
 }
 
 proc gsizer::views::netlist {sizes source {cell sil_core_ring}} {
