@@ -18,7 +18,7 @@ NETLISTS = build/views/sil_core_ring.spice build/views/sil_loop_ring.spice build
 MULTIVIBRATOR_NETLISTS = build/views/sil_core.spice build/views/sil_loop.spice build/views/benches/tune.sp \
     build/views/tune.sp
 
-.PHONY: all size views signoff start test study study-output study-bridge clean
+.PHONY: all size views signoff start test study study-output study-bridge study-ring-band clean
 
 all: size
 	$(MAKE) views
@@ -87,6 +87,10 @@ study-output: views
 # one bridge diode's emitter count against the half_rate row, on the schematic
 study-bridge:
 	benches/study/bridge_sweep.sh $(RING_SIZES) build/study/bridge
+
+# the ring's band from the tune bench on its extracted loop, outside CI
+study-ring-band: views
+	benches/study/ring_band.sh $(RING_SIZES) build/study/ring_band
 
 clean:
 	rm -rf build
