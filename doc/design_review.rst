@@ -94,7 +94,7 @@ These cases were found by reading the plan and the specification. Neither part t
      - high
      - A tuning curve that turns over (13.5 GHz at 0 V, 20.5 GHz at 0.9 V, 18.5 GHz at 1.2 V) passes fout_low, fout_high and tuning_gap, yet turns a PLL's feedback positive above 0.9 V.
      - Frequency rises with vctrl over the whole control range. The tuning bench prints its smallest signed step (``min_step_ghz``), and a project row holds it above zero at every corner.
-     - ``tests/test_plan_cases.py::test_tune_sense``, a listed miss until the tuning bench and the row exist. State: not built yet.
+     - ``tests/test_plan_cases.py::test_tune_sense``, which passes now that ``benches/tune.sp`` prints min_step_ghz and the project's row ``min_step`` in ``signoff/sil_vco.toml`` holds it above zero; ``tests/test_tune.py`` holds the figure to flat and falling steps. On the multivibrator's schematic it reads 0.174 to 0.273 GHz. State: answered on the schematic, the row pending until ``sil_loop`` is drawn.
    * - S2
      - high
      - The crossings leave out slow_hot at 3.135 V and never measure swing off 3.3 V, where a design that just meets 20 GHz and 200 mVppd at 3.3 V can miss both.
@@ -275,7 +275,7 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
 Review of the landed work at commit 1d659d8
 -------------------------------------------
 
-These come from the design review of the plan, section Review of the landed work at commit 1d659d8, in which the landed work was run from clean clones as a new user would. V2 to V5 belong to plan steps 5 and 6 and stay open until those are built.
+These come from the design review of the plan, section Review of the landed work at commit 1d659d8, in which the landed work was run from clean clones as a new user would. V3 and V5 belong to plan step 6 and stay open until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -294,8 +294,8 @@ These come from the design review of the plan, section Review of the landed work
    * - V2
      - high
      - The ring cannot cover the band at every corner. The kit's rppd (234 to 286 ohm per square) and MIM (0.9 to 1.1) corners spread the RC-timed ring 1.49 times, so coverage needs 1.43 x 1.49 = 2.13 times tuning at each corner, against 1.19 to 1.81 from tail currents, the kit's varicap and both.
-     - The emitter-coupled multivibrator as the block's core (plan step 5).
-     - The tune bench at every corner after extraction. State: open.
+     - The emitter-coupled multivibrator is the block's core (``sil_core``, ``sil_loop``, ``sizes/sil_vco.tcl``), and the ring keeps its drawn loop as ``sil_loop_ring`` (the design notes, sections The multivibrator core and Why the core changed).
+     - The tune bench in sign-off on the multivibrator's schematic with the lumped wiring estimate: 9.94 to 12.78 GHz at the bottom and 21.86 to 23.20 GHz at the top over the three corners, the largest gap 0.343 GHz (``signoff sim signoff/sil_vco.toml tune`` at commit d6fbd16, and CI at e788082). ``make study-ring-band`` records the ring's 3% a corner on its extracted loop. ``mv-band-1`` holds the sizer's predicted band to the tune bench at tt. State: answered on the schematic, open until ``sil_loop`` is drawn and judged after extraction.
    * - V3
      - high
      - The output path loses the band's top at slow_hot. Driven with 250 mVppd at the follower emitters, the extracted path gives 72 mVppd at slow_hot and 21.5 GHz, and 132 mVppd at tt.
@@ -305,7 +305,7 @@ These come from the design review of the plan, section Review of the landed work
      - medium
      - The sizer hides a missed band and refuses on its own margin. A target whose band lies above the default one was sized with its 180 degree point predicted within 3% of the default's and no word of it, and two targets with lower current limits were refused on the sizer's own 1.5 times swing aim though both exceed the 200 mVppd row.
      - The sizer reports its predicted band against the target and names the row it misses. An internal aim only warns, and a refusal names a row of the target (plan step 5).
-     - Sizer tests on targets of the project's own that show each case. State: open.
+     - ``cli-band-1`` (a 24 to 30 GHz ring target sizes and names both missed ends), ``cli-default-7`` (the ring target names both ends it misses at the default band), ``mv-size-1`` (the default multivibrator target names none), ``cli-swing-1`` (the 1.5 times aim warns) and ``cli-bad-swing_past_row`` (a switch under the target's own swing row is refused), ``mv-refuse-1`` (a core over the target's core branch is refused naming the branch). State: answered.
    * - V5
      - medium
      - The output loads run 1.65 mA through 1 um rppd units rated about 1.2 mA (finding L4), and sign-off does not check current density.
@@ -316,6 +316,46 @@ These come from the design review of the plan, section Review of the landed work
      - ``make`` on a clean clone rewrote the first line of ``sizes/sil_vco.tcl`` with the current commit even when no size changed, so a new user's tree showed a change after the README's first command.
      - The sizer leaves the sizes file as it is when only its first line would change (commit 0ebed26).
      - ``cli-make-size-clean`` in ``tests/sizer/cli.test`` runs ``make size`` twice on a one-commit copy of the tree and requires ``git status`` to be clean after each, and ``sizes-unchanged-1``, ``sizes-changed-1`` and ``sizes-changed-2`` in ``tests/sizer/sizes.test`` hold the rule. State: answered.
+
+Review of the tuning change
+---------------------------
+
+These come from the design review of the plan, section Review of the tuning change, in which the changed plan was worked through by hand from the requirements, the locked limits and the scratch studies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or why none yet
+     - Covered by
+   * - M1
+     - high
+     - A tuned timing tail leaves its VCE window. Its collector is a pair emitter near vcc - 2 VBE swinging by dV, so an rppd degeneration sized for the top of the range leaves the tail near 1.67 V at slow_hot and vctrl 0, and 1.83 V at 3.465 V. The study's core left no room for any tail.
+     - The core gives its timing nodes about one VBE more headroom: no feedback followers and no pair cascode, the clamp holding the swing, and a timing tail cascode (QT1, QT2) whose base sits at vcc - 1.6 V. The first cut reads every tail's collector at its lowest and highest point over the corners, both supply ends and both vctrl ends: the timing nodes sit at 1.31 to 2.14 V, the cascodes at 0.65 to 1.14 V VCE (``sizes/sil_vco.tcl`` at commit d6fbd16).
+     - ``mv-window-1``, the window lines of ``make size``, and the tune bench's vce_peak_v (1.26 V at most on the schematic). State: answered in part, until the bias issue builds the mirrors under the cascodes.
+   * - M2
+     - high
+     - The current budget held at tt only. A converter whose current follows 1/R gives 1.22 times more at fast_cold than at slow_hot, and a (vcc - 2 VBE) / R bias grows 11% at 3.465 V.
+     - The first cut tabulates every branch at vctrl 1.2 V at each corner for a supply-independent reference whose share proportional to absolute temperature (0.477) makes slow_hot equal fast_cold: 8.64 mA at tt and 8.58 mA at both extremes, the same at 3.135 and 3.465 V (the design notes, section Tails and currents).
+     - ``mv-currents-1`` and ``mv-currents-2``, and the tune bench's icc_max_ma at every corner. State: answered for the plan of the reference; the reference itself waits for the bias issue.
+   * - M3
+     - medium
+     - The multivibrator's law did not match its own figures. With unclamped loads dV = 2 I RL and f = 1 / (8 RL Ct) does not follow the current.
+     - The loads pull past the clamp even at the bottom current, the design notes show what sets dV (section What sets the swing), and the law T = a / I + b is fitted to two runs of the loop at each corner, twice.
+     - ``mv-band-1``: the predicted band at tt within 2% of the tune bench; the three corners came within 0.8% at commit d6fbd16. State: answered.
+   * - M4
+     - medium
+     - Re-ordering every bench on extracted netlists broke the CI budget.
+     - Each bench's start runs alone on five re-orderings after sign-off (the previous issue's start test).
+     - The CI time in the design notes (389 s on 8 cores at e788082, 14 s of it the start test). State: answered.
+   * - M5
+     - medium
+     - The shield would take the multivibrator's top-of-band margin, and no extraction included it.
+     - The lumped wiring estimate takes the ring's extracted wiring per net, raised 1.5 times for the shield on the core's load, tap, feed and clamp nodes (planned on Metal3 and above), with the timing nodes kept off the shield. Checked once on the ring: 14.40 GHz lumped against 15.07 GHz extracted at tt and vctrl 0.6 V.
+     - The tune bench on the schematic with that estimate (fout_max 21.86 GHz at least). State: answered on the schematic, open until ``sil_loop`` is drawn with its shield and extracted.
 
 Found while building the start test
 -----------------------------------

@@ -1,8 +1,245 @@
 # Design notes
 
-## The core
+## The multivibrator core
 
-The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) drives rppd loads, and emitter followers (Q5, Q6) feed the signal back to the pair's bases. The loop inverts at DC and oscillates where the poles add another 180 degrees. The cell `sil_core` holds the pair, the cascode, the loads, the followers with their collector resistors and bypass capacitors, and the cascode bias bypass. The tails are still fed by the benches, so their nodes are ports, and the feedback connection is brought out as two pairs of ports (`ep`, `en` at the follower emitters and `inp`, `inn` at the pair's bases) so that a bench can close or open the loop.
+The block's core is an emitter-coupled multivibrator. Its pair (Q1, Q2) steers the current of two timing tails from one side to the other, and the timing capacitor CT between the pair's emitters is charged by one tail while the other discharges it. The period is therefore set by the tail current slewing CT over the load swing, plus a delay in the devices, and the core tunes with its current. The pair's collectors (lp, ln) drive the opposite bases directly, with no followers or cascode inside the loop. Compared with the first multivibrator of the tuning study ("Tuning range and output bandwidth: scratch studies", section The same devices as an emitter-coupled multivibrator), this puts the timing nodes about one VBE higher, which leaves room for a cascode on each timing tail.
+
+The cell `sil_core` holds the core, and `sil_loop` holds it with the bridge, ladder and output path (section The output path). Both are sized in `sizes/sil_vco.tcl` from the default target `targets/sil_vco.tcl`, which has `core multivibrator`, and both exist on the schematic only until they are drawn. The ring that was the block's core keeps its cells under new names (section The ring core).
+
+| Device | Connection | Size |
+|---|---|---|
+| Q1, Q2 | pair, collectors lp, ln, bases bp, bn, emitters e1, e2 | 2 unit devices a side |
+| QT1, QT2 | timing tail cascodes, collectors e1, e2, base vtc, emitters tailp, tailn | 2 unit devices a side |
+| CT | timing capacitor between e1 and e2 | one MIM, 4.75 um square (33.8 fF by its area) |
+| RK | common load feed from vcc to lc | 2 unit segments in parallel |
+| CK | feed bypass from lc to vcc | 8 MIM units |
+| RL1, RL2 | loads from lc to the follower taps tp, tn | 2 unit segments in series a side |
+| RM1, RM2 | loads from the taps to lp, ln | 2 unit segments in series a side |
+| QD1, QD2 | clamp diodes, diode-connected from vcc to kp, kn | 1 unit device a side |
+| RD1, RD2 | clamp resistors from kp, kn to lp, ln | 3 unit segments in parallel a side |
+| Q5, Q6 | output followers, bases tp, tn, collectors on lc, emitters ep, en | 1 unit device a side |
+
+Both cores are built from the same unit devices. Every resistor is made of unit rppd segments (w = 1 um, l = 1 um) and every capacitor of unit MIMs (4 um by 4 um), except CT, which has its own size, so that the layout tiles from drawn unit cells. From the kit's typical model parameters, a segment is 260 ohm per square over one square plus 35 ohm at each head, about 328 ohm, and a MIM unit is 1.5 fF/um2 over 16 um2 plus 0.04 fF/um along its 16 um edge, 24.6 fF. Each transistor is a unit npn13G2 with one emitter.
+
+The tails are still fed by the benches, so their nodes are ports. The loop is closed outside the cell, because the tune bench ties bp to ln and bn to lp on its instance, and `sil_loop` brings out all four nodes so that an open-loop probe can break the loop there later.
+
+| Port | Description |
+|---|---|
+| vcc | 3.3 V supply |
+| vss | ground and substrate |
+| vtc | base of the timing tail cascodes, vcc - 1.6 V from the bench until the bias network exists |
+| lp, ln | collectors of the pair |
+| bp, bn | bases of the pair, tied to ln and lp by the bench |
+| tailp, tailn | emitters of the timing tail cascodes, fed by the timing tails |
+| ep, en | follower emitters, fed by the follower tails and driving the bridge |
+
+The ports of `sil_loop` are those of `sil_core` followed by btail, gtailp, gtailn, otail, outp and outn.
+
+### What sets the swing
+
+When Q1 is on, it carries the current of both tails (2 I). Its collector falls until the clamp from vcc holds it at VBE(clamp) + Iclamp RD under vcc. The loads' top is not vcc but the common node lc, one drop (2 I + 2 Ifollow) RK under vcc, and the off side sits there. The swing at the collectors is then
+
+    dV = VBE(clamp) + Iclamp RD - (2 I + 2 Ifollow) RK
+
+and the core's period is
+
+    T = 4 Ct dV / I + device delay
+
+The swing shrinks as the timing current grows, so T falls faster than 1/I. At tt the timing current's range of 1.82 to 1 gives a doubled band of 2.09 to 1 (section First cut of the multivibrator). Without the clamp the swing would be 2 I RL, with RL the whole load of a side, and f = 1 / (8 RL Ct) would not follow the current at all. The first cut therefore makes the loads pull past the clamp even at the bottom current (2 I RL at least VBE(clamp) there), so the clamp holds the low level over the whole range.
+
+At 85 C VBE is lower and RK higher, so dV is smaller and slow_hot runs faster than tt at the bottom of the band (12.69 against 11.03 GHz predicted). An RC-timed core does the reverse. The off device of the pair peaks at VCE = dV + VBE, so dV is kept under the 1.40 V aim less a cold VBE, 1.40 - 0.95 = 0.45 V.
+
+## The output path
+
+Both loops hold the same output path after their core: the four-diode bridge, the ladder, a gain stage at the doubled rate and the output stage. `sil_loop` holds it after an instance of `sil_core`, and `sil_loop_ring` after an instance of `sil_core_ring`. The path's sizes come from the ring's first-cut rules (section First cut of the ring) applied to each target, and the two targets give the same counts. Each loop's ports are those of its core followed by the path's tails and outputs.
+
+| Port | Description |
+|---|---|
+| btail | bottom node of the bridge, fed by the bridge's tail |
+| gtailp, gtailn | the gain stage's emitters, each fed by its own tail |
+| otail | common emitter of the output stage |
+| outp, outn | doubled outputs, open collectors with on-chip rppd loads |
+
+**Bridge.** Each follower emitter is coupled through a MIM (CX1, CX2, 16 units) to a bridge input (xp, xn), which is biased from the ladder's midpoint through an rppd (RX1, RX2, 10 segments). The top diodes (QB1, QB2) join at bt, one VBE above the lower input, and the bottom diodes (QB3, QB4) at btail, one VBE below the higher input, so bt and btail carry the full-wave rectified core in antiphase. Each diode is two unit devices, diode-connected. RT (20 segments) feeds bt from vcc and the bridge's tail takes 0.14 mA out of btail. We couple the inputs because each input then centres itself on the bridge's own threshold, so the core's offset (its pair's VBE mismatch and its load mismatch) never reaches the rectifier. With the bridge tied straight to the follower emitters, a 1 mV offset at the ring's pair input read -30 dBc of half-rate tone at the output, and with the coupling it reads -67 dBc (section Mismatch below).
+
+**Ladder.** Two arms of two diode-connected unit devices run from bt to btail, each with 16 segments at both ends. Their midpoint bm sits at the bridge's common mode, which is the core's, and biases both the bridge inputs and the gain stage's bases. The end resistors keep the arms from shunting the bridge's doubled tone. Arms tied straight across bt and btail conduct near the core's zero crossings, where the bridge output peaks, and took about a fifth of the tone in a scratch run (159 against 197 mVppd at slow_hot).
+
+**Gain stage.** bt and btail reach the bases of a unit pair (QG1, QG2) through CG1 and CG2 (24 units each), and the bases are biased from bm through RB1 and RB2 (10 segments each). The loads are 5 segments. Each emitter has its own tail of 1 mA, with RE (6 segments) and CE (23 units) between the emitters. The chain from here to the outputs is DC-coupled, and with a single tail the stage's DC gain of about 60 (gm RG with 1.05 mA through 1.64 kohm) took a few mV of mismatch offset to the output stage and saturated it. Half of a first 40-sample run then failed at the first time step ("timestep too small"). With RE the DC gain is 1.6, and CE restores the gain at the doubled rate, where the stage runs at about 6.
+
+**Output stage.** Two unit devices a side (QO1, QO2) at 3.3 mA, DC-coupled to the gain stage's collectors, with three segments (985 ohm) from each collector to vcc. Each side drives 50 ohm through the bench's DC block. The gain stage's loads put the output stage's emitters, and so its tail, near 0.7 V, which leaves the output devices about 1 V of VCE and keeps the output tail's node low (see Tails at the top of the supply).
+
+## First cut of the multivibrator
+
+The sizer (section The sizer) sizes the multivibrator in `lib/gsizer/multivibrator.tcl`, whose constants are named at the top of the file. The first cut uses hand equations, then the core's period law is fitted to runs of the loop at every corner, and the fitted law sets the timing currents. The output path comes from the ring's first cut of the same target.
+
+| Part | Rule | Default target |
+|---|---|---|
+| Timing capacitor CT | one MIM 4.75 um square at 1.5 fF/um2 | 33.8 fF |
+| Top timing current | I = 4 Ct dV / (T - 26 ps) with dV = 0.35 V and T the core period at the band's high end x 1.07 (93.5 ps) | 0.70 mA a tail |
+| Bottom timing current | the top current x (low end x 0.93) / (high end x 1.07), divided by a corner spread of 1.2 | 0.36 mA a tail |
+| Common feed RK | (VBE(clamp) - dV) / (2 I + 2 Ifollow) at the top, with VBE(clamp) = 0.85 V, rounded to unit segments in parallel | 2 in parallel (147 ohm wanted) |
+| Loads RL + RM | VBE(clamp) / (2 I) at the bottom current, split evenly at the tap | 2 + 2 segments a side |
+| Pair and cascode | 2 I at the top over 0.75 mA a unit device, rounded up | 2 units a side |
+| Clamp | fixed | 1 diode and 3 segments in parallel a side |
+| Followers | 1 mA each | 1 unit a side |
+| Feed bypass CK | fixed | 8 MIM units |
+| Cascode base vtc | vcc - 1.6 V | 1.7 V at 3.3 V |
+
+**Fitted law.** The law T = a / I + b is fitted at each corner to two runs of the loop at 3.3 V, one at each end of the timing current. The runs use the `sil_loop` netlist with the lumped wiring estimate and the tune bench's nets, and read the doubled rate after 1.5 ns. The fit is taken twice, the second time at the currents that the first one chose, so the band's ends need no extrapolation. From the second law, the bottom current is the largest that keeps every corner at or under 13.02 GHz doubled (14 x 0.93), rounded down to 10 uA, and the top current is the least that takes every corner to 21.4 GHz (20 x 1.07) or more, rounded up. slow_hot sets the bottom and fast_cold the top. The sizer prints the band that the law predicts at each corner against the target and names an end that misses. A core that would draw more than the target's core branch at the top is refused, because the branch is a row of the target (`mv-refuse-1` in `tests/sizer/multivibrator.test`).
+
+`bin/gradient-sizer size -target targets/sil_vco.tcl` at commit d6fbd16, which wrote the committed `sizes/sil_vco.tcl`:
+
+| Corner | Fit 1, at 0.356 and 0.702 mA | Fit 2, at 0.320 and 0.610 mA | Predicted doubled band |
+|---|---|---|---|
+| tt | a = 65.3 ps mA, b = -18.6 ps | a = 69.39 ps mA, b = -28.98 ps | 11.03 to 23.07 GHz |
+| slow_hot | 45.9 ps mA, +13.9 ps | 51.36 ps mA, +1.91 ps | 12.69 to 22.85 GHz |
+| fast_cold | 79.5 ps mA, -38.8 ps | 79.85 ps mA, -41.35 ps | 9.97 to 21.81 GHz |
+
+The first fit chose 0.320 to 0.610 mA a tail, and the second 0.330 to 0.600 mA over vctrl 0 to 1.2 V. The bench law in the sizes file is itime0 = 0.33 mA and itime1 = 0.225 mA per volt. The core draws 3.20 mA at the top, against 4.3 mA in the target's core branch, and no end of the band is missed. Note that a negative b is not a negative delay. It is how the fit carries a swing that falls as the current rises, which makes the period fall faster than 1/I. The law moved by up to 12% in a between the two fits (slow_hot), which is why the second fit is taken at the chosen currents.
+
+## Tails and currents
+
+**Window.** After the fit, the sizer runs the loop 12 times, at the three corners, both supply ends (3.135 and 3.465 V) and both ends of the timing current, and reads every HBT's VCE and every bench tail's collector after the first 1.5 ns. The highest VCE is 1.259 V (Q1 at fast_cold, 3.465 V and the bottom current), against the sizer's aim of 1.40 V and the vce_peak row's 1.5 V. From the same run (`bin/gradient-sizer size` at commit d6fbd16), with each device's range in the sizes file's predicted section:
+
+| Devices | VCE |
+|---|---|
+| Q1, Q2 (pair) | 0.446 to 1.259 V |
+| QT1, QT2 (timing cascodes) | 0.654 to 1.135 V |
+| QD1, QD2 (clamps) | 0.455 to 0.903 V |
+| Q5, Q6 (followers) | 0.929 to 1.179 V |
+| QB1 to QB4 (bridge) | 0.638 to 0.853 V |
+| QL1 to QL4 (ladder) | 0.646 to 0.780 V |
+| QG1, QG2 (gain stage) | 0.797 to 1.232 V |
+| QO1, QO2 (output stage) | 0.694 to 1.008 V |
+
+| Tail | Collector node | Range |
+|---|---|---|
+| timing | e1, e2 (above the cascode) | 1.31 to 2.14 V |
+| follower | ep, en | 1.54 to 2.12 V |
+| bridge | btail | 0.68 to 1.08 V |
+| gain stage | gtailp, gtailn | 0.52 to 0.91 V |
+| output stage | otail | 0.53 to 1.20 V |
+
+A tail fits the 0.4 to 1.5 V window over a fixed degeneration or a cascode only if its collector moves by less than 1.1 V, and every tail does. The timing node now sits one VBE and more above that of the tuning study's first multivibrator (0.25 to 1.81 V, section The multivibrator with real tails), which answers the headroom half of review finding M1. The cascode reads 0.65 to 1.14 V of VCE, and the mirror under it, which the bias issue builds, will see vtc less one VBE, about 0.7 to 1.0 V.
+
+**Currents.** The timing and follower tails are planned from a supply-independent reference whose share proportional to absolute temperature, 0.477, is chosen so that slow_hot gets the same current as fast_cold with the rppd sheet at 234, 260 and 286 ohm per square (fast_cold, tt, slow_hot). The sizer tabulates every branch at vctrl 1.2 V for that reference, with every branch mirrored from it, and the table is the same at 3.135 and 3.465 V (review finding M2). From the same run:
+
+| Corner | Timing | Follower | Bridge | Gain stage | Output stage | Total |
+|---|---|---|---|---|---|---|
+| tt | 1.200 mA | 2.000 mA | 0.140 mA | 2.000 mA | 3.300 mA | 8.640 mA |
+| slow_hot | 1.191 mA | 1.986 mA | 0.139 mA | 1.986 mA | 3.276 mA | 8.578 mA |
+| fast_cold | 1.191 mA | 1.986 mA | 0.139 mA | 1.986 mA | 3.276 mA | 8.578 mA |
+
+The references and the converter, 0.6 mA in the plan's budget, are not in the table yet. The bench's tails take the tt values at every corner, 0.7% over the table's other two corners.
+
+## Lumped wiring estimate
+
+Until `sil_loop` is drawn, the tune bench and the sizer's own runs carry a lumped estimate of its wiring, kept in the sizes file's wiring section. The sizer writes it into the tune bench as one capacitor from each hierarchical net to ground (for example `Cwire_xcore_tp x1.xcore.tp 0 7.5f`).
+
+| Nets | Each | Basis |
+|---|---|---|
+| lp, ln (loads) | 15 fF | 10 fF, raised 1.5 times for the shield |
+| tp, tn (taps) | 7.5 fF | 5 fF, raised 1.5 times |
+| lc (feed) | 10.5 fF | 7 fF, raised 1.5 times |
+| kp, kn (clamps) | 4.5 fF | 3 fF, raised 1.5 times |
+| e1, e2 (timing) | 10 fF | not raised, to be kept off the shield |
+| ep, en | 66 fF | today's extraction of `sil_loop_ring`, net by net |
+| btail, bt | 36 fF, 35 fF | as above |
+| gtailp, gtailn | 29 fF, 34 fF | as above |
+| gip, gin, bm | 30 fF | as above |
+| xp, xn | 29 fF | as above |
+| otail | 8 fF | as above |
+| gcp, gcn | 5.2 fF | as above |
+| outp, outn | 4.7 fF | as above |
+
+The path's nets take what the extraction of the ring's loop gives them, since the path is the same. The core's own nets take about what the ring core's extracted load, base and follower collector nets carry (4.6 to 10.5 fF), raised 1.5 times for the Metal1 shield, because they are planned on Metal3 and above over it (review finding M5). The timing nodes must stay off the shield. In the tuning study, 1.5 times the wiring on e1 and e2 took the slow_hot top from 21.25 to 17.90 GHz (section The multivibrator with real tails).
+
+We checked the method once against today's extraction of the ring. The ring's spectrum bench at tt and vctrl 0.6 V, run on the ring's schematic at commit d6fbd16 with each net's extracted wiring lumped to ground (549 fF in all), read 14.40 GHz and 216.4 mVppd. The bare schematic read 17.96 GHz and 296.8 mVppd, and sign-off's spectrum run on the extracted loop at commit 8c62be1 (the same ring) read 15.07 GHz and 212.6 mVppd. Lumping therefore reads the frequency 4.4% low, which is on the safe side for the band's top, and the swing within 2%. It errs the other way at the bottom of the band, where slow_hot keeps 1.22 GHz to the 14 GHz limit. These were scratch runs of `build/views/spectrum.sp` with added capacitors, and the decks are not committed.
+
+## Tune bench
+
+`benches/tune.sp` runs on the multivibrator's `sil_loop`. The sizer writes it from `lib/gsizer/templates/tune.sp` with the bias line of the sizes file, the wiring estimate and one collector-emitter probe for each pair of HBT nets (20 pairs). The instance ties the pair's bases to the opposite collectors, which closes the loop. Every tail is a bench sink, the timing tails following vctrl by the law itime0 + itime1 * vctrl and the others fixed, and each output drives 50 ohm behind a 100 pF DC block.
+
+The bench steps vctrl over 41 even steps from 0 to 1.2 V, with one short run a step. Each step sets vctrl with `alterparam`, rebuilds the circuit with `reset`, gives `option klu` again because `reset` drops it, and runs a 3.5 ns transient at a 2 ps step from the symmetric operating point, kicked by 12 fC into one collector. Every figure is read from 1.5 to 3.5 ns. A step needs 8 whole core periods and 20 mVpp on the core in that window, and a dead step prints no frequency, so the run fails and never reads 0 GHz.
+
+| Figure | Reading |
+|---|---|
+| fout_min_ghz, fout_max_ghz | twice the core rate, from the rising zero crossings of v(cp) - v(cn), lowest and highest over the steps |
+| max_gap_ghz | largest step between neighbouring points |
+| min_step_ghz | smallest signed step, which the project's min_step row holds above zero |
+| icc_max_ma | largest mean supply current in the window, set by the bench sinks until the bias network exists |
+| vce_peak_v | largest v(c) - v(e) of any HBT after 1.5 ns, over every step |
+| half_rate_worst_dbc | worst line at the core rate in outp - outn against the doubled line, over the steps |
+
+The VCE peak is read after 1.5 ns because the kick drove the gain stage's QG1 to 1.65 V in the first 100 ps at fast_cold, which belongs to the bench's start and not to the circuit. The bench prints no lv_peak_v until sg13_lv devices exist, so the lv_stress row fails and never reads zero. A run costs about 64 CPU-s a corner on the schematic (63.9 CPU-s for one standalone run of the probe `build/views/tune.sp` at tt under `time`, on an earlier sizing before commit d6fbd16), against the plan's 3 minutes.
+
+**Tuning sense.** The output frequency rises with vctrl over the whole control range, at every corner. A curve that turns over can meet fout_low, fout_high and tuning_gap and still lock a PLL to the rail, because the loop's feedback turns positive past the peak. The tune bench therefore prints the smallest signed step between neighbouring control points (`min_step_ghz`), and the project's min_step row in `signoff/sil_vco.toml` holds it at 0.0001 GHz or more at every corner.
+
+`tests/test_tune.py` holds the deck's readings to a stand-in `sil_loop` of known frequency steps (`tests/cases/tune_loop.spice`), in 34 cases. They cover a linear rise, a rise and a fall in both orders, steps of 1.00 and 1.01 GHz (read as 0.999998 and 1.01), a flat step and a step of -0.01 GHz, dead steps, a half-rate line 6 dB over the doubled one early and late in the sweep, the larger VCE probe in both orders, the supply current against a hand sum, and garbled and failing cells. `mv-band-1` in `tests/sizer/multivibrator.test` compares the sizer's predicted band with the bench at tt, in 3 steps, within 2%.
+
+## The multivibrator's loop on the schematic
+
+`signoff sim signoff/sil_vco.toml tune` at commit d6fbd16, on the schematic of `sil_loop` with the lumped wiring estimate and bench tails:
+
+| Corner | fout_min | fout_max | max_gap | min_step | icc_max (bench sinks) | vce_peak | half_rate_worst |
+|---|---|---|---|---|---|---|---|
+| tt | 11.045 GHz | 23.204 GHz | 0.322 GHz | 0.273 GHz | 8.639 mA | 1.120 V | -89.0 dBc |
+| slow_hot | 12.783 GHz | 22.968 GHz | 0.319 GHz | 0.174 GHz | 8.636 mA | 1.073 V | -90.4 dBc |
+| fast_cold | 9.942 GHz | 21.861 GHz | 0.343 GHz | 0.228 GHz | 8.640 mA | 1.259 V | -89.6 dBc |
+
+Every end lies within 0.8% of the sizer's predicted band. The aims that this step set for the schematic are all met with the stated wiring:
+
+| Aim | Reached |
+|---|---|
+| fout_min at most 13.0 GHz at fast_cold | 9.94 GHz, and at most 12.78 GHz at every corner |
+| fout_max at least 21.5 GHz at slow_hot | 22.97 GHz, and at least 21.86 GHz at every corner (fast_cold) |
+| max_gap at most 0.5 GHz | 0.343 GHz |
+| min_step above zero | 0.174 GHz |
+| vce_peak at most 1.40 V | 1.259 V |
+| Core current at the top at most 4.3 mA | 3.20 mA |
+
+Sign-off's schematic items on the tune rows pass, and the rows stay on the pending list because the loop is not drawn.
+
+**Output swing.** The output path is still the ring's, and it does not carry the band's top. Scratch runs of `build/views/tune.sp` cut to vctrl 0 and 1.2 V at commit d6fbd16 read the peak-to-peak of outp - outn into 50 ohm a side, and of ep - en, from 1.5 to 3.5 ns:
+
+| Corner | outp - outn, vctrl 0 / 1.2 V | ep - en, vctrl 0 / 1.2 V |
+|---|---|---|
+| tt | 268 / 86 mVppd | 298 / 229 mVppd |
+| slow_hot | 95 / 39 mVppd | 210 / 199 mVppd |
+| fast_cold | 324 / 225 mVppd | 391 / 288 mVppd |
+
+The core gives 199 to 391 mVppd at the follower emitters, under the 494 mVppd of the tuning study's headroom core (section A multivibrator with headroom for real tails), because the followers take half of the load swing at the tap. The output path over the whole band is the next issue, which rebuilds it.
+
+**Mismatch.** `signoff sim build/mc/mc.toml tune --corner tt --schematic` at commit d6fbd16, with 40 mismatch samples at vctrl 0.6 V, read a worst half-rate tone of -17.7 dBc (sample 3). Five of the 40 samples read above -20 dBc, the best -48.4 dBc and the median -28.3 dBc. Without mismatch the bench reads -89 to -90 dBc. `build/mc/mc.toml` is a scratch configuration that lists `sil_core` and `sil_loop` on the schematic and judges `tune.half_rate_worst_dbc` at 40 samples, with the tune bench cut to two steps at vctrl 0.6 V. Neither file is committed. The multivibrator with today's output path therefore leaks more under mismatch than the ring's extracted loop (-18.9 dBc worst, two samples over the limit) and misses the half_rate_mc limit already on the schematic. The output path issue must find what leaks and size for margin.
+
+## Why the core changed
+
+Every timing pole of the ring is an rppd segment against MIM units. The kit's corners move the rppd sheet from 234 to 286 ohm per square and the MIM from 0.9 to 1.1 times nominal, so the RC product spreads 1.49 times between fast_cold and slow_hot. With the band's own 20 / 14 = 1.43, an RC-timed core must tune 1.43 x 1.49 = 2.13 times at every corner. These attempts on the ring were recorded:
+
+| Attempt | Tuning at each corner | Recorded in |
+|---|---|---|
+| Tail currents (only the follower current moves it) | 1.19 to 1.30 | the tuning study, section Tail currents on the present ring (extracted) |
+| The kit's MOS varicap in place of the timing MIMs | 1.43 to 1.51 | the tuning study, section The kit's MOS varicap |
+| The varicap and the follower current together | 1.64 to 1.81 | the same section |
+| A capacitively degenerated pair | 1.16 to 1.19 | the plan ("Self-injection-locked VCO and gradient sizer"), section The circuit |
+
+The multivibrator's period follows its current, and at a fixed current its corners spread only 1.18 to 1.25 times, because VBE falls with temperature while the MIM rises (the tuning study, section The same devices as an emitter-coupled multivibrator). This is review finding V2.
+
+The ring's band on its drawn loop comes from `make study-ring-band` at commit e788082, which cuts the tune bench's template to the ring's ports and its own bench law (from `benches/spectrum.sp`) and runs it with `signoff sim` on the extracted `sil_loop_ring` at every corner. It is kept out of CI because it takes 10.5 CPU-min for the three corners. The extracted ring's HBTs are not probed.
+
+| Corner | fout_min | fout_max | max_gap | min_step | icc (bench sinks) | half_rate_worst |
+|---|---|---|---|---|---|---|
+| tt | 14.858 GHz | 15.295 GHz | 0.011 GHz | 0.010 GHz | 9.855 mA | -54.6 dBc |
+| slow_hot | 12.456 GHz | 12.795 GHz | 0.009 GHz | 0.008 GHz | 9.853 mA | -54.4 dBc |
+| fast_cold | 18.375 GHz | 18.995 GHz | 0.016 GHz | 0.014 GHz | 9.858 mA | -55.4 dBc |
+
+With its bench law the ring tunes 3% at a corner and spreads 1.49 times over the corners, so it misses fout_low at tt and fast_cold and fout_high at every corner.
+
+## The ring core
+
+The ring is the reference design's core, and we keep it as the sizer's second core because the lock analysis is defined on it. Its cells are `sil_core_ring` and `sil_loop_ring`, sized in `sizes/sil_vco_ring.tcl` from `targets/sil_vco_ring.tcl` (`core ring`). Both are drawn, and sign-off holds them by DRC, LVS and extraction. The open-loop bench probes the ring's loop, and the spectrum bench stays on its extracted loop, so that the half_rate row keeps passing after extraction while `sil_loop` is not drawn. The ring's tuning is not judged in CI (section Why the core changed).
+
+It is a single-stage differential ring. A cascode pair (Q1 to Q4) drives rppd loads, and emitter followers (Q5, Q6) feed the signal back to the pair's bases. The loop inverts at DC and oscillates where the poles add another 180 degrees. The cell `sil_core_ring` holds the pair, the cascode, the loads, the followers with their collector resistors and bypass capacitors, and the cascode bias bypass. The tails are still fed by the benches, so their nodes are ports, and the feedback connection is brought out as two pairs of ports (`ep`, `en` at the follower emitters and `inp`, `inn` at the pair's bases) so that a bench can close or open the loop.
 
 | Port | Description |
 |---|---|
@@ -13,33 +250,11 @@ The VCO core is a single-stage differential ring. A cascode pair (Q1 to Q4) driv
 | inp, inn | bases of the pair |
 | ep, en | follower emitters, fed by the follower tails and driving the bridge |
 
-Every resistor is built from one unit rppd segment (w = 1 um, l = 1 um) and every capacitor from one unit MIM (4 um by 4 um), so that the layout tiles from drawn unit cells. From the kit's typical model parameters, a segment is 260 ohm per square over one square plus 35 ohm at each head, about 328 ohm, and a MIM unit is 1.5 fF/um2 over 16 um2 plus 0.04 fF/um along its 16 um edge, 24.6 fF. Each transistor is a unit npn13G2 with one emitter.
+## First cut of the ring
 
-## The output path
+The ring's sizes come from hand equations, which the sizer (`bin/gradient-sizer size`, rules in `lib/gsizer/firstcut.tcl`) evaluates from the target. They are written for a free-running core at the top of its band, half the target's highest output frequency (10 GHz for 14 to 20 GHz), because the bridge pulls it down. The ring's target gives exactly the drawn core and the output path above, and each constant of the rules is a named variable at the top of the rules file.
 
-The cell `sil_loop` holds the core (as an instance of `sil_core`), the four-diode bridge, the ladder, a gain stage at the doubled rate and the output stage. Its ports are those of `sil_core` plus the output path's tails and outputs.
-
-| Port | Description |
-|---|---|
-| vcc, vss, vcas, tail, inp, inn, ep, en | as in `sil_core` |
-| btail | bottom node of the bridge, fed by the bridge's tail |
-| gtailp, gtailn | the gain stage's emitters, each fed by its own tail |
-| otail | common emitter of the output stage |
-| outp, outn | doubled outputs, open collectors with on-chip rppd loads |
-
-**Bridge.** Each follower emitter is coupled through a MIM (CX1, CX2, 16 units) to a bridge input (xp, xn), which is biased from the ladder's midpoint through an rppd (RX1, RX2, 10 segments). The top diodes (QB1, QB2) join at bt, one VBE above the lower input, and the bottom diodes (QB3, QB4) at btail, one VBE below the higher input, so bt and btail carry the full-wave rectified core in antiphase. Each diode is two unit devices, diode-connected. RT (20 segments) feeds bt from vcc and the bridge's tail takes 0.14 mA out of btail. We couple the inputs because each input then centres itself on the bridge's own threshold, so the core's offset (its pair's VBE mismatch and its load mismatch) never reaches the rectifier. With the bridge tied straight to the follower emitters, a 1 mV offset at the pair's input read -30 dBc of half-rate tone at the output, and with the coupling it reads -67 dBc (section Mismatch below).
-
-**Ladder.** Two arms of two diode-connected unit devices run from bt to btail, each with 16 segments at both ends. Their midpoint bm sits at the bridge's common mode, which is the core's, and biases both the bridge inputs and the gain stage's bases. The end resistors keep the arms from shunting the bridge's doubled tone. Arms tied straight across bt and btail conduct near the core's zero crossings, where the bridge output peaks, and took about a fifth of the tone in a scratch run (159 against 197 mVppd at slow_hot).
-
-**Gain stage.** bt and btail reach the bases of a unit pair (QG1, QG2) through CG1 and CG2 (24 units each), and the bases are biased from bm through RB1 and RB2 (10 segments each). The loads are 5 segments. Each emitter has its own tail of 1 mA, with RE (6 segments) and CE (23 units) between the emitters. The chain from here to the outputs is DC-coupled, and with a single tail the stage's DC gain of about 60 (gm RG with 1.05 mA through 1.64 kohm) took a few mV of mismatch offset to the output stage and saturated it. Half of a first 40-sample run then failed at the first time step ("timestep too small"). With RE the DC gain is 1.6, and CE restores the gain at the doubled rate, where the stage runs at about 6.
-
-**Output stage.** Two unit devices a side (QO1, QO2) at 3.3 mA, DC-coupled to the gain stage's collectors, with three segments (985 ohm) from each collector to vcc. Each side drives 50 ohm through the bench's DC block. The gain stage's loads put the output stage's emitters, and so its tail, near 0.7 V, which leaves the output devices about 1 V of VCE and keeps the output tail's node low (see Tails at the top of the supply).
-
-## First cut
-
-The sizes come from hand equations, which the sizer (`bin/gradient-sizer size`, rules in `lib/gsizer/firstcut.tcl`) evaluates from the target. They are written for a free-running core at the top of its band, half the target's highest output frequency (10 GHz for 14 to 20 GHz), because the bridge pulls it down. The default target gives exactly the drawn core and the output path above, and each constant of the rules is a named variable at the top of the rules file.
-
-**Currents.** The target splits its current into branches: core 4.5 mA, bridge 0.14 mA, gain stage 2.0 mA, output stage 3.3 mA and mirror references 1.0 mA (10.94 mA of the 12 mA limit). A target whose branches need more than its current limit is refused. Until the converter exists, vctrl moves current from the pair's tail into the followers by a linear law. Each follower takes a fifth of the core branch at vctrl 0 (0.9 mA) and gains a ninth of that per volt (0.1 mA/V), and the pair gives up the same, starting from what is left of the branch at the top of the control range, rounded down to 0.1 mA:
+**Currents.** The ring's target splits its current into branches: core 4.5 mA, bridge 0.14 mA, gain stage 2.0 mA, output stage 3.3 mA and mirror references 1.0 mA (10.94 mA of the 12 mA limit). A target whose branches need more than its current limit is refused. Until the converter exists, vctrl moves current from the pair's tail into the followers by a linear law. Each follower takes a fifth of the core branch at vctrl 0 (0.9 mA) and gains a ninth of that per volt (0.1 mA/V), and the pair gives up the same, starting from what is left of the branch at the top of the control range, rounded down to 0.1 mA:
 
     itail = 2.5 mA - 0.1 mA/V * vctrl,   ifollow = 0.9 mA + 0.1 mA/V * vctrl (each)
 
@@ -63,13 +278,13 @@ so the load is the smallest whole number of segments with A0 of at least 24. Wit
 
 These three poles alone would reach 180 degrees well above the band. As before, the follower's output impedance, inductive above a few GHz when driven from RF, adds the missing phase, and the sizer's small-signal model carries it. The bridge then pulls the core down by its load on the follower emitters.
 
-**Follower collector.** Without a collector resistor the follower's VCE is vcc - V(ep) = 1.67 V at rest, over the 1.5 V limit before any swing. The first cut takes enough whole segments to bring it to 1.25 V or below, which is two (657 ohm at 0.96 mA, 1.02 V at rest). A collector resistor alone then swings with the emitter capacitor's current and adds that swing to the peak, which is how the core reached 1.52 V (review finding O1). So the collector is bypassed to vcc by CC, sized for a reactance of at most RC / 2.5 at the lowest core frequency (7 GHz), which takes four units (98 fF). The followers now peak at 1.31 V in the extracted core at every corner, and 1.35 V in `sil_loop` at tt and fast_cold.
+**Follower collector.** Without a collector resistor the follower's VCE is vcc - V(ep) = 1.67 V at rest, over the 1.5 V limit before any swing. The first cut takes enough whole segments to bring it to 1.25 V or below, which is two (657 ohm at 0.96 mA, 1.02 V at rest). A collector resistor alone then swings with the emitter capacitor's current and adds that swing to the peak, which is how the core reached 1.52 V (review finding O1). So the collector is bypassed to vcc by CC, sized for a reactance of at most RC / 2.5 at the lowest core frequency (7 GHz), which takes four units (98 fF). The followers now peak at 1.31 V in the extracted core at every corner, and 1.35 V in `sil_loop_ring` at tt and fast_cold.
 
 **Cascode bias.** With the tail at V(ep) - VBE and the pair's collectors at vcas - VBE, vcas is set to split the room between the pair and the cascode evenly and rounded to 0.1 V. That gives 2.5 V, which the benches take as vdd - 0.80 V until the bias network exists. The bypass is sized so that its reactance at the lowest core frequency is at most a fifth of the load, which takes eight unit MIMs (197 fF) to vss.
 
-**Output path.** The rules run from the output back to the bridge.
+**Output path.** The rules run from the output back to the bridge. Both targets give the same path.
 
-| Part | Rule | Default target |
+| Part | Rule | Both targets |
 |---|---|---|
 | Output stage current | the output branch | 3.3 mA |
 | Output units a side | one per mA at half the stage's current, rounded up | 2 |
@@ -91,15 +306,17 @@ The sizer also lists each bench-fed tail's node at 3.465 V over both temperature
 
 ## The sizer
 
-`bin/gradient-sizer size` reads the target, applies the first cut, characterises the unit devices in ngspice, predicts the core's open loop, checks every device's VCE window, lists the tail nodes and writes `sizes/sil_vco.tcl`. `bin/gradient-sizer views` writes from the sizes file, with no simulation, the netlists `build/views/sil_core.spice` and `build/views/sil_loop.spice`, the sign-off benches `build/views/benches/openloop.sp` and `build/views/benches/spectrum.sp`, and probes for standalone runs (`build/views/openloop.sp`, `build/views/spectrum.sp`). The committed netlists in `cells/` and benches in `benches/` are held equal to them by `[[rebuilt]]`. The sizes file has one entry a device, each with its unit cell and count, and the bench bias as SPICE text, so the views are copied from it and never rounded.
+`bin/gradient-sizer size` reads the target and dispatches on its core. The size command is a pipeline of step procedures, one file a step for the ring (`target.tcl`, `firstcut.tcl`, `kit.tcl`, `core.tcl`, `lock.tcl` and `sizes.tcl` in `lib/gsizer/`) and `multivibrator.tcl` for the multivibrator, which takes the output path from the ring's first-cut and kit steps. For the ring the sizer applies the first cut, characterises the unit devices in ngspice, predicts the core's open loop, checks every device's VCE window, lists the tail nodes, reports the lock condition and writes the sizes file named by `-sizes`. `make size` sizes both targets, the ring's into `sizes/sil_vco_ring.tcl` and the default into `sizes/sil_vco.tcl`.
+
+`bin/gradient-sizer views` writes the views of one sizes file into `build/views/` with no simulation, and the file's core picks the cells and benches. From the ring's sizes it writes the netlists `sil_core_ring.spice` and `sil_loop_ring.spice`, the sign-off benches `benches/openloop.sp` and `benches/spectrum.sp`, and probes for standalone runs (`openloop.sp`, `spectrum.sp`). From the multivibrator's it writes `sil_core.spice`, `sil_loop.spice`, the sign-off bench `benches/tune.sp` and its probe `tune.sp`. `make views` writes both cores' views and the ring's layouts. The committed netlists in `cells/` and benches in `benches/` are held equal to them by `[[rebuilt]]`. The sizes file has one entry a device, each with its unit cell and count, and the bench bias as SPICE text, so the views are copied from it and never rounded.
 
 The unit devices are characterised in one ngspice run a temperature (`build/runs/size/kit`), at each device's own current. For the npn13G2 it reads the VBIC operating point (gm, gpi, gmu, gx, go, cbe, cbc, cbcx, cbep, cbcp and VBE), and adds the extrinsic rbx, re and rcx and the overlap capacitances cbeo and cbco from the kit's model card, which the operating point leaves out. Note that ngspice's VBIC go is dIc/dVbc, so the output conductance is minus go. The rppd and MIM units are measured at each temperature. On one unit device at 0.25 mA and VCE 0.9 V, the y-parameters of this hybrid-pi at 10 GHz came within 0.5% of ngspice's ac analysis for y12 and y22, within 0.1% in the magnitude of y21 with 0.5 degrees less phase, and 7% low in the susceptance of y11. That comparison was a scratch run and is not committed.
 
-The model is the core's differential half circuit, with the tail, vcas and vcc at ac ground, the follower collector's bypass in parallel with its resistor, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The bridge's load is left out. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. The default target has two misses, both the pair's tail device at 3.135 V and -40 C (0.31 to 0.40 V), which the bias issue answers with the tail's degeneration. The output path's devices are checked at DC only, because the model has no amplitude for the doubled-rate chain. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown (a ring with no predicted amplitude).
+The model is the core's differential half circuit, with the tail, vcas and vcc at ac ground, the follower collector's bypass in parallel with its resistor, and the next stage's pair and cascode loading the follower emitter as in the closed ring. The bridge's load is left out. The loop is broken at the pair's base and read at the follower emitter, and Q = (w0/2)|dphi/dw| is taken at the 180 degree point. The ring's amplitude comes from the describing function of a tanh pair at the loop gain there, and each device's ac VCE is scaled to it. The VCE window is checked at both supply ends (3.135 and 3.465 V), both temperature ends (-40 and 85 C) and both vctrl ends, from 0.4 V (where the kit's model card is measured from) to the target's limit, and every device that leaves it is named. The ring's target has two misses, both the pair's tail device at 3.135 V and -40 C (0.31 to 0.40 V), which the bias issue answers with the tail's degeneration. The output path's devices are checked at DC only, because the model has no amplitude for the doubled-rate chain. The sizer always writes its outputs, and only `-require-lock` makes it exit non-zero on a margin that is below 1 or unknown (a ring with no predicted amplitude).
 
 Einj/E comes from a translinear model of the bridge. E is the f0 line of ep - en, which is half of the predicted swing_core_mvppd, and each bridge input swings e = E/2 with the coupling capacitors taken as shorts at f0. With the bridge's top and bottom currents held constant, each pair of diodes shares its current by the translinear principle, so v(bt) - v(btail) = const - 2 VT ln(2 cosh(e cos(theta)/VT)). Einj is the 2f line of that waveform, summed over 512 points of one period, with VT at the target's nominal temperature (27 C). The ratio grows as e/(4 VT) for a small drive and approaches 4/(3 pi) = 0.424 for a large one, so with Q near 0.64 the margin Einj/E / (2Q) stays below 0.34 at any amplitude. The model leaves out the coupling capacitors' divider, the diodes' capacitance and the bridge's loads (the feed resistor, the ladder and the gain stage's coupling). `tests/sizer/lock.test` holds it to hand calculations at four drives: e/(4 VT) at e = VT/20, the series of ln cosh at e = VT (0.2165), a Simpson sum over a quarter period at e = 2 VT, and 4/(3 pi) - pi VT^2/(6 e^2) = 0.4231 at e = 20 VT. The sizes file carries the result as einj_ratio, lock_margin and lock_verdict.
 
-The default target, from `make size` at commit 75cde5d, against the sizer's open-loop probe on the schematic at tt (`make views` at the same commit, then the probe as below):
+The ring's target (the default target until the multivibrator), from `make size` at commit 75cde5d, against the sizer's open-loop probe on the schematic at tt (`make views` at the same commit, then the probe as below):
 
 | Figure | Predicted | Simulated |
 |---|---|---|
@@ -115,7 +332,7 @@ The 180 degree frequency reads 4% high, as it did for the first core (3%), and t
 
 ## Open-loop bench
 
-The open-loop bench `benches/openloop.sp` runs on `sil_loop`. It breaks the loop at the pair's bases and closes it at DC through two 1 mH inductors, and a copy of the core loads the follower emitters as the closed loop does. A closed `sil_loop` ring in the same deck gives the free-running frequency, the core's own amplitude and the follower's peak VCE. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and its figures are printed only when its swing from 3 to 4 ns is within 2% of the nanosecond before and it crosses zero rising at least five times from 2 ns. The broken loop is then driven at f180 with the ring's own amplitude, and Einj/E and the lock margin are read from that transient (the lock study says how). Every tail is an ideal bench sink at its vctrl 0.6 V value and vcas is vdd - 0.80 V. Both transients start from the operating point with every sink at its full value, and the part that a transient does not need (the probe and its replica for the ring, the ring for the driven loop) falls to a thousandth of its current over the first 100 ps (section Bench starts). A run without a 180 degree crossing, a settled ring or a doubled tone is void, so sign-off never reads a zero. `signoff run` runs it at every corner on the extracted netlists, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
+The open-loop bench `benches/openloop.sp` runs on the ring's `sil_loop_ring`. It breaks the loop at the pair's bases and closes it at DC through two 1 mH inductors, and a copy of the core loads the follower emitters as the closed loop does. A closed `sil_loop_ring` in the same deck gives the free-running frequency, the core's own amplitude and the follower's peak VCE. The ring starts from its symmetric operating point and is kicked by 12 fC into one load node, because an asymmetric start would leave the two halves at different self-heating temperatures. It runs 4 ns, and its figures are printed only when its swing from 3 to 4 ns is within 2% of the nanosecond before and it crosses zero rising at least five times from 2 ns. The broken loop is then driven at f180 with the ring's own amplitude, and Einj/E and the lock margin are read from that transient (the lock study says how). Every tail is an ideal bench sink at its vctrl 0.6 V value and vcas is vdd - 0.80 V. Both transients start from the operating point with every sink at its full value, and the part that a transient does not need (the probe and its replica for the ring, the ring for the driven loop) falls to a thousandth of its current over the first 100 ps (section Bench starts). A run without a 180 degree crossing, a settled ring or a doubled tone is void, so sign-off never reads a zero. `signoff run` runs it at every corner on the extracted netlists, and `.ci/run` prints its figures. The sizer's probe runs it alone on the schematic:
 
     make views && cd build/views && SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b openloop.sp
 
@@ -135,11 +352,11 @@ On the schematic (`signoff sim` of the bench with `--schematic` at commit 3316f1
 
 The deck's readings are held against hand figures on stand-in loops in `tests/test_openloop.py`. The stand-in core is a tanh limiter with three buffered RC poles, with equal and unequal poles in both orders, and the stand-in bridge is k |v(ep) - v(en)|. The tests hold the frequency within 1%, Q within 2%, the ring frequency within 3%, the swing within 5% of the limiter's describing-function amplitude, and Einj/E and the margin within 2%. A ring whose loop gain is too low or that still grows, a bridge with a flat output, two poles that never reach 180 degrees, and a missing or garbled cell all void the run. The bench's ring ran 3 ns until commit 43f1201, which voided the extracted run at slow_hot, where the loop still grew by 4.7% from 2 to 3 ns (review finding L6).
 
-The bridge loads the follower emitters and moves the 180 degree point from 9.03 GHz (`sil_core` alone, the sizer's probe at commit 75cde5d) to 9.79 GHz on the schematic, with 2.9 dB less loop gain there. The first extracted layout (commit 0dceee3) kept only 1.3 dB there at slow_hot, where its ring was also the slowest to settle. With the core's emitter route widened (commit 424dbe5) the extracted loop keeps 2.6 dB there.
+The bridge loads the follower emitters and moves the 180 degree point from 9.03 GHz (`sil_core_ring` alone, the sizer's probe at commit 75cde5d) to 9.79 GHz on the schematic, with 2.9 dB less loop gain there. The first extracted layout (commit 0dceee3) kept only 1.3 dB there at slow_hot, where its ring was also the slowest to settle. With the core's emitter route widened (commit 424dbe5) the extracted loop keeps 2.6 dB there.
 
 ## Output path on the schematic
 
-Every figure in this section is one of `sil_loop` with bench tails, on the schematic. The spectrum bench runs in `make signoff` at every corner and at vctrl 0, 0.6 and 1.2 V, from commit 75cde5d:
+Every figure in this section is one of the ring's loop, `sil_loop_ring`, with bench tails, on the schematic. The spectrum bench runs in `make signoff` at every corner and at vctrl 0, 0.6 and 1.2 V, from commit 75cde5d:
 
 | Corner | vctrl | Doubled output | Swing | Half-rate tone | Core swing |
 |---|---|---|---|---|---|
@@ -215,7 +432,7 @@ Less bridge current leaves the core more swing, but the bridge's own tone falls 
 
 ## Output path after extraction
 
-With `sil_loop` drawn, sign-off judges the spectrum rows on its extracted netlist (parasitics "rc", 567 fF of wiring over `sil_loop` and 195 fF over the core). From `bash .ci/run` on a clean clone at commit 424dbe5:
+With `sil_loop_ring` drawn, sign-off judges the spectrum rows on its extracted netlist (parasitics "rc", 567 fF of wiring over `sil_loop_ring` and 195 fF over the core). From `bash .ci/run` on a clean clone at commit 424dbe5:
 
 | Corner | vctrl | Doubled output | Swing | Half-rate tone | Core swing | Core's own doubled line |
 |---|---|---|---|---|---|---|
@@ -250,7 +467,7 @@ The bench tails show where more margin could come from. In scratch runs at slow_
 
 ## Spectrum bench
 
-`benches/spectrum.sp` closes the loop of `sil_loop` at its feedback ports, feeds its tails from ideal bench sinks and loads each output with 50 ohm behind a 100 pF DC block. vctrl maps to the tails by the law of section First cut, stated in the deck:
+`benches/spectrum.sp` closes the loop of `sil_loop_ring` at its feedback ports, feeds its tails from ideal bench sinks and loads each output with 50 ohm behind a 100 pF DC block. vctrl maps to the tails by the law of section First cut of the ring, stated in the deck:
 
     pair tail = itail0 + itail1 * vctrl,   each follower = ifollow0 + ifollow1 * vctrl
     bridge, gain stage (igain / 2 each emitter) and output stage fixed
@@ -267,7 +484,7 @@ The deck runs `op` and then a transient of 8 ns at a 2 ps step (1 ps before comm
 | fcore_ghz, core_mvppd | the core's frequency and its peak-to-peak from 3 ns |
 | core_2f_dbc | the line at twice the core frequency in the core's own v(ep) - v(en) against its fundamental, above 0 dB only for a core locked to its doubled tone |
 
-`tests/test_spectrum.py` runs the deck on a stand-in `sil_loop` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. At a 1 ps step one run on the schematic of `sil_loop` took about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min). On the extracted loop at a 2 ps step it takes 12 to 14 CPU-s (section CI time), against the plan's budget of 20 s. `test_core_second_line` reads a core with a line of known size at twice its frequency, -12.04 and -7.96 dB, within 0.1 dB.
+`tests/test_spectrum.py` runs the deck on a stand-in `sil_loop_ring` (`tests/cases/tone_loop.spice`) whose core ports and outputs are driven by sources of known tones. A doubled sine of 100 mV amplitude reads 199.7 mVppd, and a doubled square wave of 200 mVppd reads 200.4 mVppd, where its tone alone reads 252.6. A line at f 6 dB above the line at 2f reads +6.03 dBc, and the reverse -6.01 dBc. fout is twice the core within 0.5% at 7, 9 and 11.5 GHz, and core_mvppd reads four times the stand-in's amplitude on each side within 1%. A core held still, one swinging 18 mVpp, and one at 1.59 GHz (7 periods in the window) print no figures, and a missing cell or a wrong port list fails the run. At a 1 ps step one run on the schematic of `sil_loop_ring` took about 9 CPU-s (the 41 runs of the mismatch command above took 6 CPU-min). On the extracted loop at a 2 ps step it takes 12 to 14 CPU-s (section CI time), against the plan's budget of 20 s. `test_core_second_line` reads a core with a line of known size at twice its frequency, -12.04 and -7.96 dB, within 0.1 dB.
 
 ## Bench starts
 
@@ -293,7 +510,7 @@ The start deck of the old bench's driven transient keeps the probe off, because 
 
 ## Bridge fault
 
-The bridge_emitter_size fault gives one bridge diode (QB1, top p side) a different emitter count from its three twins. Its patch (`tests/faults/bridge_emitter_size.patch`) sets `unit {Nx 2}` on QB1's entry in the sizes file and carries the matching two lines of `cells/sil_loop.spice`, as a re-sized commit would. Its build is `make views`, which tiles the two-emitter diodes into the layout (`layout/tile.tcl` reads each bridge device's Nx), so LVS still matches and sign-off judges the half_rate row on the copy's extraction.
+The bridge_emitter_size fault gives one bridge diode (QB1, top p side) a different emitter count from its three twins. Its patch (`tests/faults/bridge_emitter_size.patch`) sets `unit {Nx 2}` on QB1's entry in `sizes/sil_vco_ring.tcl` and carries the matching two lines of `cells/sil_loop_ring.spice`, as a re-sized commit would. Its build is `make views`, which tiles the two-emitter diodes into the layout (`layout/tile.tcl` reads each bridge device's Nx), so LVS still matches and sign-off judges the half_rate row on the copy's extraction.
 
 The count comes from `make study-bridge` at commit 28df172, which runs the spectrum bench on the schematic at every corner and vctrl point with QB1 at each emitter count. The worst of the nine points for each count:
 
@@ -310,17 +527,17 @@ Two emitters already miss the -20 dBc limit by 7.5 dB (by 5.1 to 5.5 dB at tt an
 
 ## Rules for parts still to come
 
-**Tuning sense.** The output frequency rises with vctrl over the whole control range, at every corner. A curve that turns over can meet fout_low, fout_high and tuning_gap and still lock a PLL to the rail, because the loop's feedback turns positive past the peak. The tuning bench therefore prints the smallest signed step between neighbouring control points (`min_step_ghz`), and a project row holds it above zero at every corner.
-
 **Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing.
 
 ## Layout
 
-The layout of `sil_core` is 92.7 um by 28.8 um (2674 um2, 194.5 fF of extracted wiring since commit 424dbe5), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and its route from each follower emitter to the emitter capacitors runs about 23 um over the vcc bus. Until commit 424dbe5 that route went through single via stacks and had about 7.6 ohm, and the core's vcc reached its bypass plate through 8.7 ohm. In the extracted loop this cost about a quarter of the core's swing and 39 to 47% of the doubled output (tt and slow_hot, vctrl 0.6 V). The route now runs on Metal3 and Metal4 in parallel, 3.35 um tall with via arrays along it, and joins the capacitors' plate along its whole bottom edge through a TopMetal1 strip, about 0.3 ohm in all, and the vcc stack is four times as wide (2.2 ohm). This added about 50 fF of wiring. The follower base still reaches its capacitor through about 20 ohm and vcas its bypass through about 14.5 ohm, both through the same small via stacks. The sizes of `sil_core` are fixed by this drawing, so a sizes file with other core counts fails its LVS.
+Only the ring is drawn. Sign-off lists the multivibrator's `sil_core` and `sil_loop` without a layout until the loop is redrawn with its core, and judges them on the schematic.
+
+The layout of `sil_core_ring` is 92.7 um by 28.8 um (2674 um2, 194.5 fF of extracted wiring since commit 424dbe5), mirror-symmetric about the vertical axis. The leaf cell `core_half` holds the p side, and the top cell places it twice, the second copy flipped, and joins tail, vcas, vcc and vss across the axis. The transistors sit in one row with the pair's four units next to the axis, then the cascode, a block of resistor segments and the follower. The MIM units lie in two rows above (the follower collector bypass, the load capacitors and the follower emitter capacitors) and a row below (the vcas bypass and the follower base capacitor), with the bottom plates joined on Metal5 and the top plates on TopMetal1. The collector bypass and the load capacitors share one vcc plate on Metal5. A ptap1 under each transistor ties the substrate to vss. The re-sized core (four follower base segments, two collector segments, the collector bypass and ten emitter units a side) added the upper MIM row, 5.8 um, and its route from each follower emitter to the emitter capacitors runs about 23 um over the vcc bus. Until commit 424dbe5 that route went through single via stacks and had about 7.6 ohm, and the core's vcc reached its bypass plate through 8.7 ohm. In the extracted loop this cost about a quarter of the core's swing and 39 to 47% of the doubled output (tt and slow_hot, vctrl 0.6 V). The route now runs on Metal3 and Metal4 in parallel, 3.35 um tall with via arrays along it, and joins the capacitors' plate along its whole bottom edge through a TopMetal1 strip, about 0.3 ohm in all, and the vcc stack is four times as wide (2.2 ohm). This added about 50 fF of wiring. The follower base still reaches its capacitor through about 20 ohm and vcas its bypass through about 14.5 ohm, both through the same small via stacks. The sizes of `sil_core_ring` are fixed by this drawing, so a sizes file with other core counts fails its LVS.
 
 Every wire and via array that carries DC is sized for the kit's maximum current densities (SG13G2 process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via) at tuning currents of up to 1.5 mA a side in the pair and 1.5 mA a follower, with at least 20% to spare. The rppd unit is the exception. At 1 um wide it is rated for 1.2 mA (section 2.8), which the loads and collector resistors meet at the 1 mA design point but not at 1.5 mA, so a tuning range that runs a side above 1.2 mA needs two segments in parallel or a wider unit. The contact bars inside the kit's device cells carry the full branch current and are left as the PCells draw them.
 
-`sil_loop` is tiled by `layout/tile.tcl` from the sizes file, around the core at the bottom of the cell, and is 92.7 um wide (12590 um2 and 567 fF of extracted wiring, the core included, from `bash .ci/run` at commit 1a88323). Above the core come the bridge input capacitors (CX, eight by two units a side), then the bridge at the axis with QB1 and QB2 in the upper row and QB3 and QB4 below, each half mirrored, and the ladder diodes just outside it. RX sits beyond the ladder diodes, and bm joins across the axis under the bridge. Over the bridge lie the ladder's resistors, with their bt and btail ends 10 um either side of the axis and RT centred between them. The gain stage's coupling capacitors (CG) follow directly, with the gain pair between them and RE centred below it, then the output stage, its loads and, on top, the emitter bypass CE centred over the two gtail tracks.
+`sil_loop_ring` is tiled by `layout/tile.tcl` from `sizes/sil_vco_ring.tcl`, around the core at the bottom of the cell, and is 92.7 um wide (12590 um2 and 567 fF of extracted wiring, the core included, from `bash .ci/run` at commit 1a88323). Above the core come the bridge input capacitors (CX, eight by two units a side), then the bridge at the axis with QB1 and QB2 in the upper row and QB3 and QB4 below, each half mirrored, and the ladder diodes just outside it. RX sits beyond the ladder diodes, and bm joins across the axis under the bridge. Over the bridge lie the ladder's resistors, with their bt and btail ends 10 um either side of the axis and RT centred between them. The gain stage's coupling capacitors (CG) follow directly, with the gain pair between them and RE centred below it, then the output stage, its loads and, on top, the emitter bypass CE centred over the two gtail tracks.
 
 The routing is where symmetry is won or lost. Nets run on vertical Metal4 tracks in a channel at the axis. vcc is 3 um wide on the axis, btail has a track on each side of it at 4.3 um, and xp and xn run at 5.9 um, so bt and btail see xp and xn equally (1.48 against 1.46 fF and 2.71 against 2.73 fF extracted). Above the bridge no net at the core frequency runs any more. The first tiling (commit fa7f49c) had bt's track beside xp and btail's beside xn, and its extracted loop read -13.7 dBc of half-rate tone without any mismatch (review finding L1). The balanced channel reads -52 dBc.
 
@@ -330,7 +547,7 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME took 236 s on all 8 cores at commit d443b4d, of which `signoff run` and the figure checks took 102 s and the start test 14 s. Held to two cores (`taskset -c 6,7`) at commit fcac430 it took 445 s, with 300 s in `signoff run` and the figure checks and 36 s in the start test. The tests and `make views` take about 2 minutes of the rest. At commit 2dd665b, before the change of the open-loop bench's start, the two-core run took 572 s with 462 s in `signoff run`.
+`bash .ci/run` on a clean clone with an empty HOME took 236 s on all 8 cores at commit d443b4d, of which `signoff run` and the figure checks took 102 s and the start test 14 s. Held to two cores (`taskset -c 6,7`) at commit fcac430 it took 445 s, with 300 s in `signoff run` and the figure checks and 36 s in the start test. The tests and `make views` take about 2 minutes of the rest. At commit 2dd665b, before the change of the open-loop bench's start, the two-core run took 572 s with 462 s in `signoff run`. With the multivibrator and the tune bench, `bash .ci/run` on a clean clone with an empty HOME took 389 s on 8 cores at commit e788082, of which `make test` and `make views` took about 4 minutes of wall time, mostly because the multivibrator's sizing tests run the sizer's loop at every corner, `signoff run` and the figure checks 131 s and the start test 14 s. No two-core run was made at that commit.
 
 The CPU time of one run, each deck rerun alone under GNU time from sign-off's own run folder, against the plan's budgets:
 
@@ -339,5 +556,7 @@ The CPU time of one run, each deck rerun alone under GNU time from sign-off's ow
 | openloop | 3 corners | 17.8 to 21.3 s (commit d443b4d, three runs at a time) | 1.0 | 1.5 |
 | spectrum | 9 points and 40 samples | 11.8 to 14.4 s (commit 424dbe5) | about 10.5 | 16.5 |
 | start test | 5 re-orderings, 3 starts each | 3 to 7 s, 84 s in all (commit 16d9ef8) | 1.4 | 1 |
+| tune | 3 corners on the schematic of `sil_loop` | 64 s at tt (commit d6fbd16, standalone) | 3.2 | 9 |
+| sizing of the multivibrator | 2 in `make test` (`mv-size-1`, `cli-make-size-clean` twice), 1 refused | about 65 CPU-s each | about 4 | part of the 10 for tests |
 
 The open-loop bench is now under its budget. Its closed ring runs in the same circuit as the probe and its replica, three times the netlist of the spectrum bench, and the probe at a thousandth of its bias costs little while the ring runs. Until commit bc392f5 the probe's sinks were set to zero for the ring instead, which took 38 to 44 CPU-s a run (commit 2dd665b), and with the probe fully biased the run at tt took 171 CPU-s (commit 424dbe5). The start test is 0.4 CPU-min over the plan's line for it, but the benches' savings leave the whole inside the plan's total. A 1 ps step in the spectrum bench took 26 to 37 CPU-s a run, and the 2 ps step halves that with figures within 0.7%.

@@ -48,3 +48,7 @@ The closed loop confirms it. The spectrum bench prints `core_2f_dbc`, the double
 ## Not done
 
 The sizer predicts at tt and the target's nominal temperature only, so the slow_hot and fast_cold figures have no prediction beside them. The two other targets are not drawn, because the tiler's leaf cells and the core's half cell hold the default target's counts, so they have no extracted figures. Nothing here tries to make the core lock. A bridge with gain, or a path that feeds the doubled tone into the pair's tail, would change the architecture and needs its own review first (review finding L2).
+
+## The multivibrator
+
+The block's core is now the emitter-coupled multivibrator (the design notes, section The multivibrator core), and its lock has not been measured yet. Its loop does not invert at DC, so its open-loop probe must read Q at the 0 or 360 degree crossing rather than at 180 degrees, and the open-loop bench still probes only the ring (`sil_loop_ring`), whose figures above stand. Setting both cores side by side waits for a probe of the multivibrator's `sil_loop`, which already brings out its pair's bases (bp, bn) apart from its collectors (lp, ln) so that the loop can be broken there.
