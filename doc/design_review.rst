@@ -320,7 +320,7 @@ These come from the design review of the plan, section Review of the landed work
 Review of the tuning change
 ---------------------------
 
-These come from the design review of the plan, section Review of the tuning change, in which the changed plan was worked through by hand from the requirements, the locked limits and the scratch studies.
+These come from the design review of the plan, section Review of the tuning change.
 
 .. list-table::
    :header-rows: 1
