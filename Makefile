@@ -24,7 +24,6 @@ all: size
 	$(MAKE) views
 	$(MAKE) signoff
 
-# The default target fails until the multivibrator core exists.
 size:
 	$(SIZER) size -target targets/sil_vco_ring.tcl -sizes $(RING_SIZES)
 	$(SIZER) size -target $(TARGET) -sizes $(SIZES)

@@ -63,7 +63,7 @@ Review of the plan
    * - R10
      - medium
      - The open-loop probe could not break the loop in the flat block, whose only ports are vcc, vss, vctrl, outp and outn.
-     - ``sil_core`` brings the feedback out as ports (``inp``, ``inn``, ``ep``, ``en``), and the open-loop bench breaks the loop there. The ``sil_loop`` cell follows (plan step 3).
+     - ``sil_core`` (now ``sil_core_ring``) brings the feedback out as ports (``inp``, ``inn``, ``ep``, ``en``), and the open-loop bench breaks the loop there. The ``sil_loop`` cell (now ``sil_loop_ring``) followed in plan step 3, and the multivibrator's ``sil_loop`` brings out its pair's bases (``bp``, ``bn``) apart from its collectors.
      - The open-loop bench, a ``[[bench]]`` of ``signoff run`` on the extracted ``sil_core`` at every corner. State: partly answered.
    * - R11
      - medium
@@ -74,7 +74,7 @@ Review of the plan
      - high
      - ``[[rebuilt]]`` had no separate built copy, because the sizer rewrote ``cells/`` in place during CI.
      - ``make views`` writes ``build/views/sil_core.spice`` and ``build/views/benches/openloop.sp`` from ``sizes/sil_vco.tcl`` with no simulation.
-     - Two ``[[rebuilt]]`` entries in ``signoff run`` hold ``cells/sil_core.spice`` and ``benches/openloop.sp`` equal to the built copies. State: answered.
+     - Seven ``[[rebuilt]]`` entries in ``signoff run`` hold both cores' netlists in ``cells/`` and the open-loop, spectrum and tune benches in ``benches/`` equal to the built copies. State: answered.
 
 Second review of the plan
 -------------------------
