@@ -421,6 +421,11 @@ These came out of the scratch runs, the sizer's runs and the sign-off simulation
      - With the spectrum bench on ``sil_loop``, all five of its re-ordered starts failed ("singular matrix: check node x1.xcore.lc", then "Transient op failed, timestep too small"). The start test kept the names of nets that the deck reaches as ``x1.NAME``, but for ``x1.xcore.lc`` it kept ``xcore`` and renamed ``lc``, so the bench's wiring capacitor hung on a new floating node.
      - A net reached through several instances keeps its last name.
      - ``start-probed-nested`` in ``tests/sizer/start.test``, and ``make start`` in CI (15 of 15 starts reach 2 ns). State: answered.
+   * - N11
+     - high
+     - Judged at three corners, half_rate_mc fails at slow_hot on the schematic: sample 30 reads -16.6 dBc, five of 40 over -20 dBc.
+     - None yet (see N1).
+     - ``half_rate_mc/schematic`` in CI. State: open.
 
 Found while building the start test
 -----------------------------------

@@ -648,14 +648,14 @@ Each unit device is written from the kit's PCell by `layout/devices.py` into `bu
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME took 236 s on all 8 cores at commit d443b4d, of which `signoff run` and the figure checks took 102 s and the start test 14 s. Held to two cores (`taskset -c 6,7`) at commit fcac430 it took 445 s, with 300 s in `signoff run` and the figure checks and 36 s in the start test. The tests and `make views` take about 2 minutes of the rest. At commit 2dd665b, before the change of the open-loop bench's start, the two-core run took 572 s with 462 s in `signoff run`. With the multivibrator and the tune bench, `bash .ci/run` on a clean clone with an empty HOME took 389 s on 8 cores at commit e788082, of which `make test` and `make views` took about 4 minutes of wall time, mostly because the multivibrator's sizing tests run the sizer's loop at every corner, `signoff run` and the figure checks 131 s and the start test 14 s. No two-core run was made at that commit. With the new output path, the spectrum bench on the schematic of `sil_loop` and the current check, it took 374 s on 8 cores at commit dfdd9af, of which `signoff run` and the figure checks took 151 s, `make currents` 1 s and the start test 18 s. No two-core run was made at that commit either.
+`bash .ci/run` on a clean clone with an empty HOME took 236 s on all 8 cores at commit d443b4d, of which `signoff run` and the figure checks took 102 s and the start test 14 s. Held to two cores (`taskset -c 6,7`) at commit fcac430 it took 445 s, with 300 s in `signoff run` and the figure checks and 36 s in the start test. The tests and `make views` take about 2 minutes of the rest. At commit 2dd665b, before the change of the open-loop bench's start, the two-core run took 572 s with 462 s in `signoff run`. With the multivibrator and the tune bench, `bash .ci/run` on a clean clone with an empty HOME took 389 s on 8 cores at commit e788082, of which `make test` and `make views` took about 4 minutes of wall time, mostly because the multivibrator's sizing tests run the sizer's loop at every corner, `signoff run` and the figure checks 131 s and the start test 14 s. No two-core run was made at that commit. With the new output path, the spectrum bench on the schematic of `sil_loop` and the current check, it took 374 s on 8 cores at commit dfdd9af, of which `signoff run` and the figure checks took 151 s, `make currents` 1 s and the start test 18 s. No two-core run was made at that commit either. With half_rate_mc judged at three corners it took 471 s on 8 cores at commit 6b1e52b, of which `signoff run` and the figure checks took 190 s and the start test 20 s.
 
 The CPU time of one run, each deck rerun alone under GNU time from sign-off's own run folder, against the plan's budgets:
 
 | Item | Runs in CI | CPU a run | CPU-min in CI | Budget |
 |---|---|---|---|---|
 | openloop | 3 corners | 17.8 to 21.3 s (commit d443b4d, three runs at a time) | 1.0 | 1.5 |
-| spectrum | 9 points and 40 samples on the schematic of `sil_loop` | about 4 s (162 CPU-s for the 40 samples, a scratch `signoff sim` on a snapshot of this step's netlists a few minutes before commit 804cd10) | about 3.3 | 16.5 |
+| spectrum | 9 points, and 40 samples at each of the 3 corners, on the schematic of `sil_loop` | about 4 s (162 CPU-s for the 40 samples at tt, a scratch `signoff sim` on a snapshot of this step's netlists a few minutes before commit 804cd10) | about 8.6 | 16.5 |
 | current check | 15 operating points | under 1 s | under 0.3 | none set |
 | start test | 5 re-orderings, 3 starts each | 3 to 7 s, 84 s in all (commit 16d9ef8) | 1.4 | 1 |
 | tune | 3 corners on the schematic of `sil_loop` | 64 s at tt (commit d6fbd16, standalone) | 3.2 | 9 |
