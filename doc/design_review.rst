@@ -426,6 +426,11 @@ These came out of the scratch runs, the sizer's runs and the sign-off simulation
      - Judged at three corners, half_rate_mc fails at slow_hot on the schematic: sample 30 reads -16.6 dBc, five of 40 over -20 dBc.
      - None yet (see N1).
      - ``half_rate_mc/schematic`` in CI. State: open.
+   * - N12
+     - medium
+     - With the kit's mismatch, the DC-coupled path's offsets hold QO1 or QO2 above 1.5 V of VCE in some samples. The notes' 1.336 V is for matched devices.
+     - None yet.
+     - Not covered, since vce_peak is judged without mismatch. State: open.
 
 Found while building the start test
 -----------------------------------

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REVIEW = ROOT / "doc" / "design_review.rst"
 REVIEW_IDS = ([f"R{number}" for number in range(1, 13)] + ["S1", "S2"] + [f"T{number}" for number in range(1, 5)]
               + [f"O{number}" for number in range(1, 5)] + [f"V{number}" for number in range(1, 7)]
-              + [f"M{number}" for number in range(1, 6)] + [f"N{number}" for number in range(1, 12)])
+              + [f"M{number}" for number in range(1, 6)] + [f"N{number}" for number in range(1, 13)])
 
 
 def parse_rst(path):

@@ -1,6 +1,6 @@
 # gradient sizer
 
-gradient sizer sizes an inductorless SiGe VCO on IHP SG13G2 from a target, and this repository holds the block it produces. The block's core is an emitter-coupled multivibrator built from npn13G2, rppd and MIM units, whose four-diode bridge doubler rectifies the core's two phases, so a core at half the output's rate gives the doubled output of 14 to 20 GHz (on the schematic the multivibrator's doubled output tunes from 10.2 to 12.8 GHz at the bottom to 21.6 to 22.6 GHz at the top over the corners, with 271 mVppd or more into 50 ohm a side). The reference design's single-stage ring (a cascode pair with rppd loads and emitter followers) is kept as the sizer's second core, drawn as `sil_loop_ring`, for the lock analysis, because its RC timing cannot cover the band at every corner. The design aims for the core to lock to its own doubled tone (self-injection lock), but the present diode bridge falls far short of Adler's condition (`doc/lock-study.md`), so the doubled output comes from rectification alone. The sizer is a Tcl program that sets the npn13G2 bias currents, the rppd loads, the bridge ladder and the output path's stages (the tail mirrors and their sg13_lv bias are not sized yet), checks Adler's lock condition, writes ngspice netlists and benches, and tiles drawn Magic leaf cells into the layout.
+gradient sizer sizes an inductorless SiGe VCO on IHP SG13G2 from a target, and this repository holds the block it produces. The block's core is an emitter-coupled multivibrator built from npn13G2, rppd and MIM units, whose four-diode bridge doubler rectifies the core's two phases, so a core at half the output's rate gives the doubled output of 14 to 20 GHz (on the schematic the multivibrator's doubled output tunes from 10.2 to 12.8 GHz at the bottom to 21.6 to 22.6 GHz at the top over the three sign-off corners, with 271 mVppd or more into 50 ohm a side, while at slow and cold the top falls short of 20 GHz). The reference design's single-stage ring (a cascode pair with rppd loads and emitter followers) is kept as the sizer's second core, drawn as `sil_loop_ring`, for the lock analysis, because its RC timing cannot cover the band at every corner. The design aims for the core to lock to its own doubled tone (self-injection lock), but the present diode bridge falls far short of Adler's condition (`doc/lock-study.md`), so the doubled output comes from rectification alone. The sizer is a Tcl program that sets the npn13G2 bias currents, the rppd loads, the bridge ladder and the output path's stages (the tail mirrors and their sg13_lv bias are not sized yet), checks Adler's lock condition, writes ngspice netlists and benches, and tiles drawn Magic leaf cells into the layout.
 
 The design and its numbers are in `doc/design.md`, the comparison of predicted and simulated open-loop figures in `doc/lock-study.md`, and the findings of the design reviews with their severity and what covers each in `doc/design_review.rst`.
 

@@ -163,7 +163,7 @@ The first fit chose 0.410 to 0.680 mA a tail, and the second 0.400 to 0.680 mA o
 
 ## Tails and currents
 
-**Window.** After the fit, the sizer runs the loop 12 times, at the three corners, both supply ends (3.135 and 3.465 V) and both ends of the timing current, and reads every HBT's VCE and every bench tail's collector after the first 1.5 ns. The highest VCE is 1.336 V (Q1 at fast_cold, 3.465 V and the bottom current), against the sizer's aim of 1.40 V and the vce_peak row's 1.5 V. From the same run (`bin/gradient-sizer size` at commit 804cd10), with each device's range in the sizes file's predicted section:
+**Window.** After the fit, the sizer runs the loop 12 times, at the three corners, both supply ends (3.135 and 3.465 V) and both ends of the timing current, and reads every HBT's VCE and every bench tail's collector after the first 1.5 ns. The highest VCE is 1.336 V (Q1 at fast_cold, 3.465 V and the bottom current), against the sizer's aim of 1.40 V and the vce_peak row's 1.5 V. These figures are for matched devices. With the kit's mismatch some samples hold QO1 or QO2 above 1.5 V, because the offsets of the DC-coupled path unbalance the output stage. From the same run (`bin/gradient-sizer size` at commit 804cd10), with each device's range in the sizes file's predicted section:
 
 | Devices | VCE |
 |---|---|
@@ -284,14 +284,14 @@ The aims that this step set for the schematic:
 |---|---|
 | Swing at least 240 mVppd at both vctrl ends, every corner | 270.8 mVppd or more (slow_hot, vctrl 1.2 V) |
 | Half-rate tone at most -30 dBc without mismatch | -76.3 dBc or less |
-| Worst of 40 mismatch samples at most -25 dBc | -22.1 dBc, missed (below) |
-| Every HBT's peak VCE at most 1.40 V | 1.335 V (fast_cold) |
+| Worst of 40 mismatch samples at most -25 dBc | -22.1 dBc at tt, missed (below) |
+| Every HBT's peak VCE at most 1.40 V | 1.335 V (fast_cold, matched devices) |
 | Core, bridge and path at most 10.4 mA at the top | 10.31 mA (bench sinks at 3.3 V) |
 | Every rppd within its rating at each bench's operating point | 0.75 of it at most (section Rated resistor currents) |
 
 The band is that of the sizer's prediction within 0.1% at the ends. Sign-off's schematic items on the tune and spectrum rows pass, and the rows stay on the pending list because the loop is not drawn.
 
-**Mismatch.** The same `signoff sim signoff/sil_vco.toml spectrum` ran the half_rate_mc row's 40 samples at tt and vctrl 0.6 V. The worst reads -22.1 dBc (sample 30) and the next -24.1 dBc (sample 27), so 2 of 40 are over the -25 dBc that this step aimed at, and none is over the row's -20 dBc. The best reads -47.2 dBc. At commit d6fbd16, with the ring's path on this core, the worst was -17.7 dBc with five samples over -20 dBc. What leaks is in section Mismatch of the multivibrator's loop.
+**Mismatch.** The same `signoff sim signoff/sil_vco.toml spectrum` ran the half_rate_mc row's 40 samples at tt and vctrl 0.6 V. The worst reads -22.1 dBc (sample 30) and the next -24.1 dBc (sample 27), so 2 of 40 are over the -25 dBc that this step aimed at, and none is over the row's -20 dBc. The best reads -47.2 dBc. At slow_hot the 40 samples fail the row. There sample 30 reads -16.6 dBc and 5 of the 40 are over -20 dBc, while fast_cold reads -28.4 dBc at worst (`bash .ci/run` at commit 6b1e52b). At commit d6fbd16, with the ring's path on this core, the worst was -17.7 dBc with five samples over -20 dBc. What leaks is in section Mismatch of the multivibrator's loop.
 
 ## Mismatch of the multivibrator's loop
 
@@ -307,7 +307,7 @@ The kit varies a unit npn13G2's area factor by 10% (one sigma), which scales its
 | Q1, Q2 (pair) | 0.6% | -51.2 dBc |
 | every other device | 0.1% or less each | |
 
-A VBE offset alone does not explain the tone (the root-sum-square of one-sigma offsets is -37.9 dBc). On QB3, scaling only its currents, only its junction capacitances or only its series resistances by 10% gives -42.5, -42.4 and -44.2 dBc, so the diode's capacitance and resistance leak as much as its current share does. The contributions add nearly in phase, and with an rms near -29.4 dBc the worst of 40 draws falls between -24.3 and -19.2 dBc (5 to 95%). The row's -20 dBc is therefore met with little margin, and -25 dBc at the median needs about -32.5 dBc rms.
+A VBE offset alone does not explain the tone (the root-sum-square of one-sigma offsets is -37.9 dBc). On QB3, scaling only its currents, only its junction capacitances or only its series resistances by 10% gives -42.5, -42.4 and -44.2 dBc, so the diode's capacitance and resistance leak as much as its current share does. The contributions add nearly in phase, and with an rms near -29.4 dBc the worst of 40 draws falls between -24.3 and -19.2 dBc (5 to 95%). The row's -20 dBc is therefore met at tt with little margin, and it fails at slow_hot. At the median, -25 dBc needs about -32.5 dBc rms.
 
 No sizing of this topology reached that. Two bridge units instead of one and 32 coupling units instead of 16 lowered the sum by 0.9 dB, which is the best of the changes tried. Four bridge units cut each unit's share by 6.6 dB rather than 12 dB, because the larger diodes' capacitance makes the same relative mismatch count more, and the other diodes' shares rise with them. More bridge current raises the bottom diodes' share and less raises the top diodes'. Doubling the followers or the clamps takes away their own share but raises the bridge's and moves the band (by 1.4 and 2.9 GHz at vctrl 0.6 V), and the doubled clamps leave 203 mVppd at slow_hot and vctrl 1.2 V. The worst of 40 also moves by several dB when instances are added, because the fixed seeds then fall on other devices. With 32 coupling units, which change no sensitivity, it read -19.5 dBc. The root-sum-square over every instance is the better measure of a change. Reaching -25 dBc needs a change of structure that makes the bridge's mismatch smaller against the doubled tone, such as a larger swing at the bridge's inputs, and the layout issue must judge the row after extraction with that in view.
 
@@ -628,7 +628,7 @@ Two emitters already miss the -20 dBc limit by 8.7 dB (slow_hot, vctrl 1.2 V), s
 
 ## Rules for parts still to come
 
-**Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing.
+**Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing. On the multivibrator's schematic the spectrum bench already fails three rows there. Slow and cold, and passives wcs against HBT bcs at -40 C, leave the band's top under 20 GHz, passives bcs against HBT wcs at 85 C leaves the swing under 200 mVppd at vctrl 1.2 V, and with passives wcs against HBT bcs at -40 C the path's follower QF1 passes 1.5 V of VCE while the oscillation builds up.
 
 ## Layout
 
