@@ -360,7 +360,7 @@ These come from the design review of the plan, section Review of the tuning chan
 Found while sizing the multivibrator's output path
 --------------------------------------------------
 
-These came out of the scratch runs, the sizer's runs and the sign-off simulations of ``sil_loop`` on the schematic in this step (the design notes, sections The output path, Rated resistor currents and Mismatch of the multivibrator's loop). The scratch decks are not committed.
+These came out of the scratch runs, the sizer's runs and the sign-off simulations of ``sil_loop`` on the schematic in this step (the design notes, sections The output path, Rated resistor currents and Mismatch of the multivibrator's loop). The scratch decks are not committed. N11 came later from the first sign-off that judged half_rate_mc at three corners, and N12 from mismatch runs of the spectrum bench at commit 773503a.
 
 .. list-table::
    :header-rows: 1

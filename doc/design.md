@@ -628,7 +628,7 @@ Two emitters already miss the -20 dBc limit by 8.7 dB (slow_hot, vctrl 1.2 V), s
 
 ## Rules for parts still to come
 
-**Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing. On the multivibrator's schematic the spectrum bench already fails three rows there. Slow and cold, and passives wcs against HBT bcs at -40 C, leave the band's top under 20 GHz, passives bcs against HBT wcs at 85 C leaves the swing under 200 mVppd at vctrl 1.2 V, and with passives wcs against HBT bcs at -40 C the path's follower QF1 passes 1.5 V of VCE while the oscillation builds up.
+**Crossings.** Besides the corners of the specification, the crossings run slow and cold, fast and hot, slow_hot and fast_cold at both 3.135 V and 3.465 V, and passives wcs against HBT bcs and the reverse. Each crossing runs the tuning bench and also the spectrum bench at vctrl 0, 0.6 and 1.2 V, since a lower supply lowers both the supply-derived bias and the headroom and so the top frequency and the swing. On the multivibrator's schematic, runs of the spectrum bench already miss there. Slow and cold, and passives wcs against HBT bcs at -40 C, leave the band's top under 20 GHz, and passives bcs against HBT wcs at 85 C leaves the swing under 200 mVppd at vctrl 1.2 V. With passives wcs against HBT bcs at -40 C the path's follower QF1 passes 1.5 V of VCE while the oscillation builds up. The tune bench reads VCE only after 1.5 ns and may miss such a peak, so the crossings must read VCE from the start.
 
 ## Layout
 
