@@ -223,8 +223,10 @@ getcell sil_core_ring child 0 0 parent 0um 0um
 identify core
 
 # coupling capacitors over the core; ep comes up on Metal4 from the core's Metal3
-place $leafname(CX1) coupling_p -45.4 19.14 0 {bottom ep top xp}
-place $leafname(CX2) coupling_n 45.4 19.14 1 {bottom en top xn}
+# Their Metal5 bottom plates are over 10 um wide and face each other over 11 um on the axis, so
+# they must keep 0.6 um apart there (Mn.f), not the 0.21 um of narrow lines.
+place $leafname(CX1) coupling_p -45.5 19.14 0 {bottom ep top xp}
+place $leafname(CX2) coupling_n 45.5 19.14 1 {bottom en top xn}
 foreach side {-1 1} {
     set x [expr {34.7 * $side}]
     V via3 [expr {$x-0.8}] 3.2 [expr {$x+0.8}] 4.4
