@@ -225,7 +225,7 @@ These came out of the schematic runs of ``sil_loop`` (the design notes, sections
 Found while drawing sil_loop and measuring the lock
 ---------------------------------------------------
 
-These came out of the first layout of ``sil_loop``, its extraction in ``make signoff``, and the open-loop bench on ``sil_loop`` (the design notes, sections Layout and Bridge fault, and the lock study).
+These came out of the first layout of ``sil_loop``, its extraction in ``make signoff``, and the open-loop bench on ``sil_loop`` (the design notes, sections Layout and Bridge fault, and the lock study). ``sil_loop`` was then the ring's loop, now ``sil_loop_ring``. L8 came later from a KLayout space check of its Metal5, run outside sign-off at commit 9a024b8.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +271,11 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - After extraction the output path misses the swing row at slow_hot, 156.4 to 163.9 mVppd against 200, while tt reads 208.9 to 213.5 mVppd (``bash .ci/run`` at commit 424dbe5). The smaller doubled tone turns the mismatch leak into -18.9 dBc worst of 40 samples (two above -20 dBc). The first extracted layout read only 77.5 mVppd at slow_hot, because the drawn core's 7.6 ohm from each follower emitter to its capacitors took the core's swing from 276 to 183 mV. Widening that route (commit 424dbe5) answered most of it. The wiring on bt, btail, gip and gin takes much of the rest.
      - The core's emitter route was widened (commit 424dbe5). Beyond that, none yet. Scratch runs on the first extracted loop show the pair tail as the lever (168 against 83 mVppd at slow_hot with 3.5 mA and vcas 1.0 V below vdd), which needs wider core loads for the current, and the output path must be re-sized against its extracted loads.
      - The swing and half_rate_mc rows on the extracted ``sil_loop`` in CI, both on the pending list with their best figures. State: open.
+   * - L8
+     - high
+     - The Metal5 bottom plates of CX1 and CX2 (45.8 by 11 um each) faced each other across the axis 0.4 um apart over their whole height. Beside a line wider than 10 um over a run of more than 10 um the kit asks for 0.6 um (Mn.f), so the layout of ``sil_loop_ring`` broke the rule at (0, 24.04). Sign-off's DRC passed it, and so did the kit's ``run_drc.py`` run by hand in deep and flat mode, whose Mn.f separation between the layer and its own wide part finds nothing here.
+     - The capacitors sit 0.1 um further out on each side (commit 2389d75), so the plates keep 0.6 um apart. The cell stays 92.7 um wide.
+     - A KLayout space check with projection metrics for M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, run by hand on both drawn cells: one pair on the old layout, none at commit 2389d75. Nothing in CI covers the rule, since sign-off's DRC does not flag the case. State: answered for the drawn cells.
 
 Review of the landed work at commit 1d659d8
 -------------------------------------------
