@@ -273,9 +273,9 @@ These came out of the first layout of ``sil_loop``, its extraction in ``make sig
      - The swing and half_rate_mc rows on the extracted ``sil_loop`` in CI, both on the pending list with their best figures. State: open.
    * - L8
      - high
-     - The Metal5 bottom plates of CX1 and CX2 (45.8 by 11 um each) faced each other across the axis 0.4 um apart over their whole height. Beside a line wider than 10 um over a run of more than 10 um the kit asks for 0.6 um (Mn.f), so the layout of ``sil_loop_ring`` broke the rule at (0, 24.04). Sign-off's DRC passed it, and so did the kit's ``run_drc.py`` run by hand in deep and flat mode, whose Mn.f separation between the layer and its own wide part finds nothing here.
+     - The Metal5 bottom plates of CX1 and CX2 (45.8 by 11 um each) faced each other across the axis 0.4 um apart over their whole height. Beside a line wider than 10 um over a run of more than 10 um the kit asks for 0.6 um (Mn.f), so the layout of ``sil_loop_ring`` broke the rule at (0, 24.04). Sign-off's DRC passed it, and so did a scratch run of the kit's ``run_drc.py`` in deep and in flat mode, whose Mn.f separation between the layer and its own wide part finds nothing here.
      - The capacitors sit 0.1 um further out on each side (commit 2389d75), so the plates keep 0.6 um apart. The cell stays 92.7 um wide.
-     - A KLayout space check with projection metrics for M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, run by hand on both drawn cells: one pair on the old layout, none at commit 2389d75. Nothing in CI covers the rule, since sign-off's DRC does not flag the case. State: answered for the drawn cells.
+     - A scratch KLayout script, not committed, that runs a space check with projection metrics for M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 of both drawn cells: one pair on the old layout, none at commit 2389d75. Nothing in CI covers the rule, since sign-off's DRC does not flag the case. State: answered for the drawn cells.
 
 Review of the landed work at commit 1d659d8
 -------------------------------------------
